@@ -1,0 +1,254 @@
+"""Slice template of the line-driver library: outline, rails, wells, channel tracks and straps.
+
+Coordinates are in um from the lower left corner of the slice outline. Every slice is
+placed unrotated in a column, so every feature that meets a neighbour at y = 0 or
+y = HEIGHT is drawn identically by both.
+"""
+
+import math
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from bilt import layers
+
+HEIGHT = 7.56
+ROW = 3.78
+X_GRID = 0.48
+
+# rails on Metal1, centred on the row lines
+RAIL_WIDTH = 0.44
+VSS_RAILS = (0.0, HEIGHT)
+VDD_RAIL = ROW
+
+# wells and device bands
+NWELL = (1.75, 5.81)
+NMOS_TOP = 1.28          # top edge of the lower NMOS active; the upper band is mirrored
+PMOS_BOTTOM = 2.06       # bottom edge of the lower PMOS active; the upper band is mirrored
+NMOS_FINGER_MAX = 0.80
+PMOS_FINGER_MAX = 1.20
+GATE_LENGTH = 0.13
+FINGER_PITCH = 0.51      # the kit PCell's contacted poly pitch at l = 0.13 um
+GATE_BAR = (1.50, 1.80)  # poly bar joining a stage's lower gates
+GATE_STRIP = (1.52, 1.78)
+OUTPUT_BAR = (1.49, 1.84)
+
+# taps from the kit's PCells, centred on the rails
+TAP_WIDTH = 1.0
+TAP_LENGTH = 0.3
+
+# upper-metal supply buses on Metal4 and Metal5, inside the outline
+VSS_BUSES = ((0.0, 1.56), (HEIGHT - 1.56, HEIGHT))
+VDD_BUS = (2.04, HEIGHT - 2.04)
+BUS_LAYERS = ("Metal4", "Metal5")
+
+# horizontal Metal3 tracks of the slices that use VCC or VBIAS
+VCC_TRACK = (0.60, 2.04)
+VBIAS_TRACK = (5.64, 6.24)
+
+
+@dataclass(frozen=True)
+class Track:
+    name: str
+    layer: str
+    x0: float
+    x1: float
+
+    @property
+    def width(self):
+        return round(self.x1 - self.x0, 3)
+
+    @property
+    def centre(self):
+        return round((self.x0 + self.x1) / 2, 3)
+
+
+# the channel, from x = 0 to CHANNEL_WIDTH, kept free of devices
+CHANNEL_WIDTH = 15.36
+STRAPS = (
+    Track("VBIAS", "Metal5", 0.48, 1.08),
+    Track("VCC", "TopMetal1", 1.44, 4.72),
+    Track("VSS", "TopMetal1", 6.36, 9.64),
+    Track("VDD", "TopMetal1", 11.28, 14.56),
+)
+LINE_TRACKS = (
+    Track("LINE_P", "Metal2", 11.52, 12.12),
+    Track("LINE_N", "Metal2", 12.48, 13.08),
+    Track("LINE", "Metal2", 13.56, 14.56),
+)
+TRACKS = STRAPS + LINE_TRACKS
+
+# rail ties: one stack from each rail to its bus, at one fixed x in every slice
+TIE_X = CHANNEL_WIDTH + 0.24
+TIE_WIDTH = 1.20
+DEVICE_X = TIE_X + TIE_WIDTH + 0.72
+
+# tech lef dc current density, mA per um of width or mA per cut
+CURRENT_DENSITY = {"Metal1": 1.0, "Metal2": 2.0, "Metal3": 2.0, "Metal4": 2.0, "Metal5": 2.0, "TopMetal1": 15.0}
+CUT_CURRENT = {"Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4, "TopVia1": 1.4}
+
+# cut rules: size, spacing in arrays, enclosure by the lower and the upper metal
+CUT_RULES = {
+    "Via1": (0.19, 0.29, 0.05, 0.05),
+    "Via2": (0.19, 0.29, 0.05, 0.05),
+    "Via3": (0.19, 0.29, 0.05, 0.05),
+    "Via4": (0.19, 0.29, 0.05, 0.05),
+    "TopVia1": (0.42, 0.42, 0.10, 0.42),
+}
+CUT_LAYERS = {"Via1": layers.VIA1, "Via2": layers.VIA2, "Via3": layers.VIA3, "Via4": layers.VIA4, "TopVia1": layers.TOPVIA1}
+CUT_BETWEEN = {
+    "Via1": ("Metal1", "Metal2"),
+    "Via2": ("Metal2", "Metal3"),
+    "Via3": ("Metal3", "Metal4"),
+    "Via4": ("Metal4", "Metal5"),
+    "TopVia1": ("Metal5", "TopMetal1"),
+}
+
+# column design currents, mA, averaged over a period at the maximum toggle rate
+COLUMN_CURRENT = {"VSS": 48.0, "VCC": 44.0, "VDD": 16.0, "VBIAS": 1.0}
+SLICE_CURRENT = {"VSS": 12.0, "VDD": 12.0}
+
+
+def snap(value, grid=0.005):
+    return round(round(value / grid) * grid, 3)
+
+
+def slice_width(device_extent):
+    """Outline width for a slice whose devices end at device_extent."""
+    return round(math.ceil((device_extent - 1e-6) / X_GRID) * X_GRID, 2)
+
+
+def cut_count(span, rule="Via1"):
+    size, space, _, _ = CUT_RULES[rule]
+    return max(0, int(math.floor((span - size) / (size + space) + 1e-6)) + 1)
+
+
+def cut_positions(start, end, rule):
+    """Centres of the most cuts that fit between start and end, centred in that span."""
+    size, space, _, _ = CUT_RULES[rule]
+    count = cut_count(end - start, rule)
+    used = count * size + (count - 1) * space
+    first = start + (end - start - used) / 2 + size / 2
+    return [snap(first + index * (size + space)) for index in range(count)]
+
+
+def capacity(layer, width):
+    return CURRENT_DENSITY[layer] * width
+
+
+class Canvas:
+    """A cell in um, with the kit's layers."""
+
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+
+    def index(self, spec):
+        return self.layout.layer(*spec)
+
+    def box(self, spec, x0, y0, x1, y1):
+        self.cell.shapes(self.index(spec)).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def metal(self, name, x0, y0, x1, y1):
+        self.box(layers.ROUTING[name][0], x0, y0, x1, y1)
+
+    def pin(self, name, net, x0, y0, x1, y1, label_at=None):
+        drawing, pin, text = layers.ROUTING[name]
+        self.box(drawing, x0, y0, x1, y1)
+        self.box(pin, x0, y0, x1, y1)
+        lx, ly = label_at if label_at else ((x0 + x1) / 2, (y0 + y1) / 2)
+        self.cell.shapes(self.index(text)).insert(db.DText(net, db.DTrans(db.DVector(lx, ly))))
+
+    def place(self, child, x, y):
+        self.cell.insert(db.DCellInstArray(child.cell_index(), db.DTrans(db.DVector(x, y))))
+
+    def cuts(self, rule, xs, ys):
+        size = CUT_RULES[rule][0]
+        spec = CUT_LAYERS[rule]
+        for x in xs:
+            for y in ys:
+                self.box(spec, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def via_array(self, rule, x0, y0, x1, y1, margin_x=None, margin_y=None):
+        """Cuts of one layer filling a box that both metals cover, less the enclosure."""
+        _, _, lower, upper = CUT_RULES[rule]
+        margin = max(lower, upper)
+        margin_x = margin if margin_x is None else margin_x
+        margin_y = margin if margin_y is None else margin_y
+        xs = cut_positions(x0 + margin_x, x1 - margin_x, rule)
+        ys = cut_positions(y0 + margin_y, y1 - margin_y, rule)
+        self.cuts(rule, xs, ys)
+        return len(xs) * len(ys)
+
+    def stack(self, bottom, top, x0, y0, x1, y1):
+        """Pads on every metal from bottom to top over one box, with a full cut array between each pair."""
+        order = layers.STACK
+        names = order[order.index(bottom):order.index(top) + 1]
+        counts = {}
+        for name in names:
+            self.metal(name, x0, y0, x1, y1)
+        for lower, upper in zip(names, names[1:]):
+            rule = next(rule for rule, pair in CUT_BETWEEN.items() if pair == (lower, upper))
+            counts[rule] = self.via_array(rule, x0, y0, x1, y1)
+        return counts
+
+
+def draw_frame(canvas, width, vdd_rail=True, nwell=True, buses=True):
+    """Outline, rails, buses, channel tracks and straps, rail ties and the well."""
+    canvas.box(layers.PR_BOUNDARY, 0, 0, width, HEIGHT)
+
+    half = RAIL_WIDTH / 2
+    for y in VSS_RAILS:
+        canvas.metal("Metal1", 0, y - half, width, y + half)
+    if vdd_rail:
+        canvas.metal("Metal1", 0, VDD_RAIL - half, width, VDD_RAIL + half)
+    if nwell:
+        canvas.box(layers.NWELL, TIE_X, NWELL[0], width, NWELL[1])
+
+    vss_strap = strap("VSS")
+    vdd_strap = strap("VDD")
+    if buses:
+        for name in BUS_LAYERS:
+            for y0, y1 in VSS_BUSES:
+                canvas.metal(name, vss_strap.x0, y0, width, y1)
+            canvas.metal(name, vdd_strap.x0, VDD_BUS[0], width, VDD_BUS[1])
+        for y0, y1 in VSS_BUSES:
+            canvas.via_array("Via4", vss_strap.x0, y0, vss_strap.x1, y1)
+            # topmetal1 must enclose the cuts by 0.42 at the outline too, for a slice on its own
+            canvas.via_array("TopVia1", vss_strap.x0, y0, vss_strap.x1, y1, margin_y=0.42)
+        canvas.via_array("Via4", vdd_strap.x0, VDD_BUS[0], vdd_strap.x1, VDD_BUS[1])
+        canvas.via_array("TopVia1", vdd_strap.x0, VDD_BUS[0], vdd_strap.x1, VDD_BUS[1], margin_y=0.10)
+        draw_ties(canvas, vdd_rail)
+
+    for track in TRACKS:
+        canvas.pin(track.layer, track.name, track.x0, 0, track.x1, HEIGHT)
+
+
+def draw_ties(canvas, vdd_rail=True):
+    """One stack from each rail up to its bus, at TIE_X."""
+    half = RAIL_WIDTH / 2
+    x0, x1 = TIE_X, TIE_X + TIE_WIDTH
+    rails = list(VSS_RAILS) + ([VDD_RAIL] if vdd_rail else [])
+    for y in rails:
+        canvas.stack("Metal1", "Metal5", x0, y - half, x1, y + half)
+
+
+def strap(name):
+    return next(track for track in STRAPS if track.name == name)
+
+
+def track(name):
+    return next(item for item in TRACKS if item.name == name)
+
+
+def tie_cuts():
+    """Cuts of one rail tie on each via layer."""
+    half = RAIL_WIDTH / 2
+    counts = {}
+    for rule in ("Via1", "Via2", "Via3", "Via4"):
+        _, _, lower, upper = CUT_RULES[rule]
+        margin = max(lower, upper)
+        xs = cut_positions(TIE_X + margin, TIE_X + TIE_WIDTH - margin, rule)
+        ys = cut_positions(-half + margin, half - margin, rule)
+        counts[rule] = len(xs) * len(ys)
+    return counts
