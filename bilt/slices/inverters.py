@@ -207,6 +207,19 @@ def layout_cell(layout, name, stages):
     return cell, width
 
 
+def in_pin_box(cell, layout):
+    """The IN pin of a chain, as (x0, y0, x1, y1) in um."""
+    pins = db.Region(cell.begin_shapes_rec(layout.layer(*layers.METAL2_PIN)))
+    for shape in cell.shapes(layout.layer(*layers.METAL2_TEXT)).each():
+        if shape.is_text() and shape.text.string == "IN":
+            point = db.Point(shape.text.x, shape.text.y)
+            for polygon in pins.merged().each():
+                if polygon.bbox().contains(point):
+                    box = polygon.bbox().to_dtype(layout.dbu)
+                    return box.left, box.bottom, box.right, box.top
+    raise ValueError(f"{cell.name} has no IN pin on Metal2")
+
+
 def build(name, stages, gds_path=None):
     layout = devices.new_layout()
     cell, width = layout_cell(layout, name, stages)
