@@ -180,7 +180,7 @@ class Canvas:
         self.cuts(rule, xs, ys)
         return len(xs) * len(ys)
 
-    def stack(self, bottom, top, x0, y0, x1, y1):
+    def stack(self, bottom, top, x0, y0, x1, y1, margin_x=None):
         """Pads on every metal from bottom to top over one box, with a full cut array between each pair."""
         order = layers.STACK
         names = order[order.index(bottom):order.index(top) + 1]
@@ -189,7 +189,9 @@ class Canvas:
             self.metal(name, x0, y0, x1, y1)
         for lower, upper in zip(names, names[1:]):
             rule = next(rule for rule, pair in CUT_BETWEEN.items() if pair == (lower, upper))
-            counts[rule] = self.via_array(rule, x0, y0, x1, y1)
+            counts[rule] = self.via_array(rule, x0, y0, x1, y1, margin_x=margin_x)
+            if counts[rule] == 0:
+                raise ValueError(f"{rule}: no cut fits in the stack at ({x0}, {y0}, {x1}, {y1})")
         return counts
 
 

@@ -133,7 +133,7 @@ def draw_diffusion_wiring(canvas, origin, stage):
         source = index % 2 == 0
         for y0, y1 in (nmos, pmos, mirror(*pmos), mirror(*nmos)):
             if source:
-                canvas.stack("Metal1", "Metal5", x0, y0, x1, y1)
+                canvas.stack("Metal1", "Metal5", x0, y0, x1, y1, margin_x=0.035)
             else:
                 canvas.metal("Metal1", x0, y0, x1, y1)
                 canvas.via_array("Via1", x0, y0, x1, y1, margin_x=0.035)
@@ -203,7 +203,8 @@ def layout_cell(layout, name, stages):
             landing(canvas, land)
 
     canvas.pin("Metal2", "IN", in_x - 0.15, t.OUTPUT_BAR[0], in_x + 0.15, t.HEIGHT - t.OUTPUT_BAR[0])
-    draw_taps(canvas, layout, t.DEVICE_X, width - 0.30)
+    # the kit's deck grows nBuLay from the well 1.0 um short of its end; a tap's own nBuLay stays inside that
+    draw_taps(canvas, layout, t.DEVICE_X, width - 1.30)
     return cell, width
 
 
