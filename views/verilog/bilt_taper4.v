@@ -1,0 +1,6 @@
+module bilt_taper4 (IN, LINE, LINE_P, LINE_N, VDD, VSS, VCC, VBIAS);
+  input IN;
+  output LINE;
+  inout LINE_P, LINE_N, VDD, VSS, VCC, VBIAS;
+  assign LINE = IN;
+endmodule
