@@ -22,9 +22,10 @@ WN_UNIT = 0.80
 WP_UNIT = 1.20
 FINGER_GRID_UM = 0.005
 
-# unit inverter
-UNIT_CIN_FF = 3.9
-UNIT_GAMMA = 0.9
+# unit inverter at tt, measured by `python -m bilt.study.unit` (make study) on the extracted
+# bilt_unit_inv, run of 2026-12-22: cin_ff = 8.301, gamma = 3.049
+UNIT_CIN_FF = 8.30
+UNIT_GAMMA = 3.05
 
 # driver group
 CIN_LIMIT_FF = 17.0

@@ -5,13 +5,13 @@ MACRO bilt_taper3
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN bilt_taper3 0 0 ;
-  SIZE 87.840 BY 7.560 ;
+  SIZE 54.240 BY 7.560 ;
   PIN IN
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 86.920 1.490 87.220 6.070 ;
+        RECT 53.260 1.490 53.560 6.070 ;
     END
   END IN
   PIN LINE
@@ -72,15 +72,15 @@ MACRO bilt_taper3
   END VBIAS
   OBS
     LAYER Metal1 ;
-      RECT 0.000 -0.220 87.840 0.220 ;
-      RECT 0.000 3.560 87.840 4.000 ;
-      RECT 0.000 7.340 87.840 7.780 ;
+      RECT 0.000 -0.220 54.240 0.220 ;
+      RECT 0.000 3.560 54.240 4.000 ;
+      RECT 0.000 7.340 54.240 7.780 ;
       RECT 18.040 0.480 18.300 1.280 ;
       RECT 18.040 2.060 18.300 3.260 ;
       RECT 18.040 4.300 18.300 5.500 ;
       RECT 18.040 6.280 18.300 7.080 ;
-      RECT 18.295 1.520 70.990 1.780 ;
-      RECT 18.295 5.780 70.990 6.040 ;
+      RECT 18.295 1.520 43.960 1.780 ;
+      RECT 18.295 5.780 43.960 6.040 ;
       RECT 18.550 0.480 18.810 1.280 ;
       RECT 18.550 2.060 18.810 3.260 ;
       RECT 18.550 4.300 18.810 5.500 ;
@@ -277,333 +277,69 @@ MACRO bilt_taper3
       RECT 43.030 2.060 43.290 3.260 ;
       RECT 43.030 4.300 43.290 5.500 ;
       RECT 43.030 6.280 43.290 7.080 ;
-      RECT 43.540 0.480 43.800 1.280 ;
-      RECT 43.540 2.060 43.800 3.260 ;
-      RECT 43.540 4.300 43.800 5.500 ;
-      RECT 43.540 6.280 43.800 7.080 ;
-      RECT 44.050 0.480 44.310 1.280 ;
-      RECT 44.050 2.060 44.310 3.260 ;
-      RECT 44.050 4.300 44.310 5.500 ;
-      RECT 44.050 6.280 44.310 7.080 ;
-      RECT 44.560 0.480 44.820 1.280 ;
-      RECT 44.560 2.060 44.820 3.260 ;
-      RECT 44.560 4.300 44.820 5.500 ;
-      RECT 44.560 6.280 44.820 7.080 ;
-      RECT 45.070 0.480 45.330 1.280 ;
-      RECT 45.070 2.060 45.330 3.260 ;
-      RECT 45.070 4.300 45.330 5.500 ;
-      RECT 45.070 6.280 45.330 7.080 ;
-      RECT 45.580 0.480 45.840 1.280 ;
-      RECT 45.580 2.060 45.840 3.260 ;
-      RECT 45.580 4.300 45.840 5.500 ;
-      RECT 45.580 6.280 45.840 7.080 ;
-      RECT 46.090 0.480 46.350 1.280 ;
-      RECT 46.090 2.060 46.350 3.260 ;
-      RECT 46.090 4.300 46.350 5.500 ;
-      RECT 46.090 6.280 46.350 7.080 ;
-      RECT 46.600 0.480 46.860 1.280 ;
-      RECT 46.600 2.060 46.860 3.260 ;
-      RECT 46.600 4.300 46.860 5.500 ;
-      RECT 46.600 6.280 46.860 7.080 ;
-      RECT 47.110 0.480 47.370 1.280 ;
-      RECT 47.110 2.060 47.370 3.260 ;
-      RECT 47.110 4.300 47.370 5.500 ;
-      RECT 47.110 6.280 47.370 7.080 ;
-      RECT 47.620 0.480 47.880 1.280 ;
-      RECT 47.620 2.060 47.880 3.260 ;
-      RECT 47.620 4.300 47.880 5.500 ;
-      RECT 47.620 6.280 47.880 7.080 ;
-      RECT 48.130 0.480 48.390 1.280 ;
-      RECT 48.130 2.060 48.390 3.260 ;
-      RECT 48.130 4.300 48.390 5.500 ;
-      RECT 48.130 6.280 48.390 7.080 ;
-      RECT 48.640 0.480 48.900 1.280 ;
-      RECT 48.640 2.060 48.900 3.260 ;
-      RECT 48.640 4.300 48.900 5.500 ;
-      RECT 48.640 6.280 48.900 7.080 ;
-      RECT 49.150 0.480 49.410 1.280 ;
-      RECT 49.150 2.060 49.410 3.260 ;
-      RECT 49.150 4.300 49.410 5.500 ;
-      RECT 49.150 6.280 49.410 7.080 ;
-      RECT 49.660 0.480 49.920 1.280 ;
-      RECT 49.660 2.060 49.920 3.260 ;
-      RECT 49.660 4.300 49.920 5.500 ;
-      RECT 49.660 6.280 49.920 7.080 ;
-      RECT 50.170 0.480 50.430 1.280 ;
-      RECT 50.170 2.060 50.430 3.260 ;
-      RECT 50.170 4.300 50.430 5.500 ;
-      RECT 50.170 6.280 50.430 7.080 ;
-      RECT 50.680 0.480 50.940 1.280 ;
-      RECT 50.680 2.060 50.940 3.260 ;
-      RECT 50.680 4.300 50.940 5.500 ;
-      RECT 50.680 6.280 50.940 7.080 ;
-      RECT 51.190 0.480 51.450 1.280 ;
-      RECT 51.190 2.060 51.450 3.260 ;
-      RECT 51.190 4.300 51.450 5.500 ;
-      RECT 51.190 6.280 51.450 7.080 ;
-      RECT 51.700 0.480 51.960 1.280 ;
-      RECT 51.700 2.060 51.960 3.260 ;
-      RECT 51.700 4.300 51.960 5.500 ;
-      RECT 51.700 6.280 51.960 7.080 ;
-      RECT 52.210 0.480 52.470 1.280 ;
-      RECT 52.210 2.060 52.470 3.260 ;
-      RECT 52.210 4.300 52.470 5.500 ;
-      RECT 52.210 6.280 52.470 7.080 ;
-      RECT 52.720 0.480 52.980 1.280 ;
-      RECT 52.720 2.060 52.980 3.260 ;
-      RECT 52.720 4.300 52.980 5.500 ;
-      RECT 52.720 6.280 52.980 7.080 ;
-      RECT 53.230 0.480 53.490 1.280 ;
-      RECT 53.230 2.060 53.490 3.260 ;
-      RECT 53.230 4.300 53.490 5.500 ;
-      RECT 53.230 6.280 53.490 7.080 ;
-      RECT 53.740 0.480 54.000 1.280 ;
-      RECT 53.740 2.060 54.000 3.260 ;
-      RECT 53.740 4.300 54.000 5.500 ;
-      RECT 53.740 6.280 54.000 7.080 ;
-      RECT 54.250 0.480 54.510 1.280 ;
-      RECT 54.250 2.060 54.510 3.260 ;
-      RECT 54.250 4.300 54.510 5.500 ;
-      RECT 54.250 6.280 54.510 7.080 ;
-      RECT 54.760 0.480 55.020 1.280 ;
-      RECT 54.760 2.060 55.020 3.260 ;
-      RECT 54.760 4.300 55.020 5.500 ;
-      RECT 54.760 6.280 55.020 7.080 ;
-      RECT 55.270 0.480 55.530 1.280 ;
-      RECT 55.270 2.060 55.530 3.260 ;
-      RECT 55.270 4.300 55.530 5.500 ;
-      RECT 55.270 6.280 55.530 7.080 ;
-      RECT 55.780 0.480 56.040 1.280 ;
-      RECT 55.780 2.060 56.040 3.260 ;
-      RECT 55.780 4.300 56.040 5.500 ;
-      RECT 55.780 6.280 56.040 7.080 ;
-      RECT 56.290 0.480 56.550 1.280 ;
-      RECT 56.290 2.060 56.550 3.260 ;
-      RECT 56.290 4.300 56.550 5.500 ;
-      RECT 56.290 6.280 56.550 7.080 ;
-      RECT 56.800 0.480 57.060 1.280 ;
-      RECT 56.800 2.060 57.060 3.260 ;
-      RECT 56.800 4.300 57.060 5.500 ;
-      RECT 56.800 6.280 57.060 7.080 ;
-      RECT 57.310 0.480 57.570 1.280 ;
-      RECT 57.310 2.060 57.570 3.260 ;
-      RECT 57.310 4.300 57.570 5.500 ;
-      RECT 57.310 6.280 57.570 7.080 ;
-      RECT 57.820 0.480 58.080 1.280 ;
-      RECT 57.820 2.060 58.080 3.260 ;
-      RECT 57.820 4.300 58.080 5.500 ;
-      RECT 57.820 6.280 58.080 7.080 ;
-      RECT 58.330 0.480 58.590 1.280 ;
-      RECT 58.330 2.060 58.590 3.260 ;
-      RECT 58.330 4.300 58.590 5.500 ;
-      RECT 58.330 6.280 58.590 7.080 ;
-      RECT 58.840 0.480 59.100 1.280 ;
-      RECT 58.840 2.060 59.100 3.260 ;
-      RECT 58.840 4.300 59.100 5.500 ;
-      RECT 58.840 6.280 59.100 7.080 ;
-      RECT 59.350 0.480 59.610 1.280 ;
-      RECT 59.350 2.060 59.610 3.260 ;
-      RECT 59.350 4.300 59.610 5.500 ;
-      RECT 59.350 6.280 59.610 7.080 ;
-      RECT 59.860 0.480 60.120 1.280 ;
-      RECT 59.860 2.060 60.120 3.260 ;
-      RECT 59.860 4.300 60.120 5.500 ;
-      RECT 59.860 6.280 60.120 7.080 ;
-      RECT 60.370 0.480 60.630 1.280 ;
-      RECT 60.370 2.060 60.630 3.260 ;
-      RECT 60.370 4.300 60.630 5.500 ;
-      RECT 60.370 6.280 60.630 7.080 ;
-      RECT 60.880 0.480 61.140 1.280 ;
-      RECT 60.880 2.060 61.140 3.260 ;
-      RECT 60.880 4.300 61.140 5.500 ;
-      RECT 60.880 6.280 61.140 7.080 ;
-      RECT 61.390 0.480 61.650 1.280 ;
-      RECT 61.390 2.060 61.650 3.260 ;
-      RECT 61.390 4.300 61.650 5.500 ;
-      RECT 61.390 6.280 61.650 7.080 ;
-      RECT 61.900 0.480 62.160 1.280 ;
-      RECT 61.900 2.060 62.160 3.260 ;
-      RECT 61.900 4.300 62.160 5.500 ;
-      RECT 61.900 6.280 62.160 7.080 ;
-      RECT 62.410 0.480 62.670 1.280 ;
-      RECT 62.410 2.060 62.670 3.260 ;
-      RECT 62.410 4.300 62.670 5.500 ;
-      RECT 62.410 6.280 62.670 7.080 ;
-      RECT 62.920 0.480 63.180 1.280 ;
-      RECT 62.920 2.060 63.180 3.260 ;
-      RECT 62.920 4.300 63.180 5.500 ;
-      RECT 62.920 6.280 63.180 7.080 ;
-      RECT 63.430 0.480 63.690 1.280 ;
-      RECT 63.430 2.060 63.690 3.260 ;
-      RECT 63.430 4.300 63.690 5.500 ;
-      RECT 63.430 6.280 63.690 7.080 ;
-      RECT 63.940 0.480 64.200 1.280 ;
-      RECT 63.940 2.060 64.200 3.260 ;
-      RECT 63.940 4.300 64.200 5.500 ;
-      RECT 63.940 6.280 64.200 7.080 ;
-      RECT 64.450 0.480 64.710 1.280 ;
-      RECT 64.450 2.060 64.710 3.260 ;
-      RECT 64.450 4.300 64.710 5.500 ;
-      RECT 64.450 6.280 64.710 7.080 ;
-      RECT 64.960 0.480 65.220 1.280 ;
-      RECT 64.960 2.060 65.220 3.260 ;
-      RECT 64.960 4.300 65.220 5.500 ;
-      RECT 64.960 6.280 65.220 7.080 ;
-      RECT 65.470 0.480 65.730 1.280 ;
-      RECT 65.470 2.060 65.730 3.260 ;
-      RECT 65.470 4.300 65.730 5.500 ;
-      RECT 65.470 6.280 65.730 7.080 ;
-      RECT 65.980 0.480 66.240 1.280 ;
-      RECT 65.980 2.060 66.240 3.260 ;
-      RECT 65.980 4.300 66.240 5.500 ;
-      RECT 65.980 6.280 66.240 7.080 ;
-      RECT 66.490 0.480 66.750 1.280 ;
-      RECT 66.490 2.060 66.750 3.260 ;
-      RECT 66.490 4.300 66.750 5.500 ;
-      RECT 66.490 6.280 66.750 7.080 ;
-      RECT 67.000 0.480 67.260 1.280 ;
-      RECT 67.000 2.060 67.260 3.260 ;
-      RECT 67.000 4.300 67.260 5.500 ;
-      RECT 67.000 6.280 67.260 7.080 ;
-      RECT 67.510 0.480 67.770 1.280 ;
-      RECT 67.510 2.060 67.770 3.260 ;
-      RECT 67.510 4.300 67.770 5.500 ;
-      RECT 67.510 6.280 67.770 7.080 ;
-      RECT 68.020 0.480 68.280 1.280 ;
-      RECT 68.020 2.060 68.280 3.260 ;
-      RECT 68.020 4.300 68.280 5.500 ;
-      RECT 68.020 6.280 68.280 7.080 ;
-      RECT 68.530 0.480 68.790 1.280 ;
-      RECT 68.530 2.060 68.790 3.260 ;
-      RECT 68.530 4.300 68.790 5.500 ;
-      RECT 68.530 6.280 68.790 7.080 ;
-      RECT 69.040 0.480 69.300 1.280 ;
-      RECT 69.040 2.060 69.300 3.260 ;
-      RECT 69.040 4.300 69.300 5.500 ;
-      RECT 69.040 6.280 69.300 7.080 ;
-      RECT 69.550 0.480 69.810 1.280 ;
-      RECT 69.550 2.060 69.810 3.260 ;
-      RECT 69.550 4.300 69.810 5.500 ;
-      RECT 69.550 6.280 69.810 7.080 ;
-      RECT 70.060 0.480 70.320 1.280 ;
-      RECT 70.060 2.060 70.320 3.260 ;
-      RECT 70.060 4.300 70.320 5.500 ;
-      RECT 70.060 6.280 70.320 7.080 ;
-      RECT 71.800 0.480 72.060 1.280 ;
-      RECT 71.800 2.060 72.060 3.260 ;
-      RECT 71.800 4.300 72.060 5.500 ;
-      RECT 71.800 6.280 72.060 7.080 ;
-      RECT 72.055 1.520 83.440 1.780 ;
-      RECT 72.055 5.780 83.440 6.040 ;
-      RECT 72.310 0.480 72.570 1.280 ;
-      RECT 72.310 2.060 72.570 3.260 ;
-      RECT 72.310 4.300 72.570 5.500 ;
-      RECT 72.310 6.280 72.570 7.080 ;
-      RECT 72.820 0.480 73.080 1.280 ;
-      RECT 72.820 2.060 73.080 3.260 ;
-      RECT 72.820 4.300 73.080 5.500 ;
-      RECT 72.820 6.280 73.080 7.080 ;
-      RECT 73.330 0.480 73.590 1.280 ;
-      RECT 73.330 2.060 73.590 3.260 ;
-      RECT 73.330 4.300 73.590 5.500 ;
-      RECT 73.330 6.280 73.590 7.080 ;
-      RECT 73.840 0.480 74.100 1.280 ;
-      RECT 73.840 2.060 74.100 3.260 ;
-      RECT 73.840 4.300 74.100 5.500 ;
-      RECT 73.840 6.280 74.100 7.080 ;
-      RECT 74.350 0.480 74.610 1.280 ;
-      RECT 74.350 2.060 74.610 3.260 ;
-      RECT 74.350 4.300 74.610 5.500 ;
-      RECT 74.350 6.280 74.610 7.080 ;
-      RECT 74.860 0.480 75.120 1.280 ;
-      RECT 74.860 2.060 75.120 3.260 ;
-      RECT 74.860 4.300 75.120 5.500 ;
-      RECT 74.860 6.280 75.120 7.080 ;
-      RECT 75.370 0.480 75.630 1.280 ;
-      RECT 75.370 2.060 75.630 3.260 ;
-      RECT 75.370 4.300 75.630 5.500 ;
-      RECT 75.370 6.280 75.630 7.080 ;
-      RECT 75.880 0.480 76.140 1.280 ;
-      RECT 75.880 2.060 76.140 3.260 ;
-      RECT 75.880 4.300 76.140 5.500 ;
-      RECT 75.880 6.280 76.140 7.080 ;
-      RECT 76.390 0.480 76.650 1.280 ;
-      RECT 76.390 2.060 76.650 3.260 ;
-      RECT 76.390 4.300 76.650 5.500 ;
-      RECT 76.390 6.280 76.650 7.080 ;
-      RECT 76.900 0.480 77.160 1.280 ;
-      RECT 76.900 2.060 77.160 3.260 ;
-      RECT 76.900 4.300 77.160 5.500 ;
-      RECT 76.900 6.280 77.160 7.080 ;
-      RECT 77.410 0.480 77.670 1.280 ;
-      RECT 77.410 2.060 77.670 3.260 ;
-      RECT 77.410 4.300 77.670 5.500 ;
-      RECT 77.410 6.280 77.670 7.080 ;
-      RECT 77.920 0.480 78.180 1.280 ;
-      RECT 77.920 2.060 78.180 3.260 ;
-      RECT 77.920 4.300 78.180 5.500 ;
-      RECT 77.920 6.280 78.180 7.080 ;
-      RECT 78.430 0.480 78.690 1.280 ;
-      RECT 78.430 2.060 78.690 3.260 ;
-      RECT 78.430 4.300 78.690 5.500 ;
-      RECT 78.430 6.280 78.690 7.080 ;
-      RECT 78.940 0.480 79.200 1.280 ;
-      RECT 78.940 2.060 79.200 3.260 ;
-      RECT 78.940 4.300 79.200 5.500 ;
-      RECT 78.940 6.280 79.200 7.080 ;
-      RECT 79.450 0.480 79.710 1.280 ;
-      RECT 79.450 2.060 79.710 3.260 ;
-      RECT 79.450 4.300 79.710 5.500 ;
-      RECT 79.450 6.280 79.710 7.080 ;
-      RECT 79.960 0.480 80.220 1.280 ;
-      RECT 79.960 2.060 80.220 3.260 ;
-      RECT 79.960 4.300 80.220 5.500 ;
-      RECT 79.960 6.280 80.220 7.080 ;
-      RECT 80.470 0.480 80.730 1.280 ;
-      RECT 80.470 2.060 80.730 3.260 ;
-      RECT 80.470 4.300 80.730 5.500 ;
-      RECT 80.470 6.280 80.730 7.080 ;
-      RECT 80.980 0.480 81.240 1.280 ;
-      RECT 80.980 2.060 81.240 3.260 ;
-      RECT 80.980 4.300 81.240 5.500 ;
-      RECT 80.980 6.280 81.240 7.080 ;
-      RECT 81.490 0.480 81.750 1.280 ;
-      RECT 81.490 2.060 81.750 3.260 ;
-      RECT 81.490 4.300 81.750 5.500 ;
-      RECT 81.490 6.280 81.750 7.080 ;
-      RECT 82.000 0.480 82.260 1.280 ;
-      RECT 82.000 2.060 82.260 3.260 ;
-      RECT 82.000 4.300 82.260 5.500 ;
-      RECT 82.000 6.280 82.260 7.080 ;
-      RECT 82.510 0.480 82.770 1.280 ;
-      RECT 82.510 2.060 82.770 3.260 ;
-      RECT 82.510 4.300 82.770 5.500 ;
-      RECT 82.510 6.280 82.770 7.080 ;
-      RECT 84.250 0.480 84.510 1.280 ;
-      RECT 84.250 2.060 84.510 3.260 ;
-      RECT 84.250 4.300 84.510 5.500 ;
-      RECT 84.250 6.280 84.510 7.080 ;
-      RECT 84.505 1.520 87.220 1.780 ;
-      RECT 84.505 5.780 87.220 6.040 ;
-      RECT 84.760 0.480 85.020 1.280 ;
-      RECT 84.760 2.060 85.020 3.260 ;
-      RECT 84.760 4.300 85.020 5.500 ;
-      RECT 84.760 6.280 85.020 7.080 ;
-      RECT 85.270 0.480 85.530 1.280 ;
-      RECT 85.270 2.060 85.530 3.260 ;
-      RECT 85.270 4.300 85.530 5.500 ;
-      RECT 85.270 6.280 85.530 7.080 ;
-      RECT 85.780 0.480 86.040 1.280 ;
-      RECT 85.780 2.060 86.040 3.260 ;
-      RECT 85.780 4.300 86.040 5.500 ;
-      RECT 85.780 6.280 86.040 7.080 ;
-      RECT 86.290 0.480 86.550 1.280 ;
-      RECT 86.290 2.060 86.550 3.260 ;
-      RECT 86.290 4.300 86.550 5.500 ;
-      RECT 86.290 6.280 86.550 7.080 ;
+      RECT 44.770 0.480 45.030 1.280 ;
+      RECT 44.770 2.060 45.030 3.260 ;
+      RECT 44.770 4.300 45.030 5.500 ;
+      RECT 44.770 6.280 45.030 7.080 ;
+      RECT 45.025 1.520 50.800 1.780 ;
+      RECT 45.025 5.780 50.800 6.040 ;
+      RECT 45.280 0.480 45.540 1.280 ;
+      RECT 45.280 2.060 45.540 3.260 ;
+      RECT 45.280 4.300 45.540 5.500 ;
+      RECT 45.280 6.280 45.540 7.080 ;
+      RECT 45.790 0.480 46.050 1.280 ;
+      RECT 45.790 2.060 46.050 3.260 ;
+      RECT 45.790 4.300 46.050 5.500 ;
+      RECT 45.790 6.280 46.050 7.080 ;
+      RECT 46.300 0.480 46.560 1.280 ;
+      RECT 46.300 2.060 46.560 3.260 ;
+      RECT 46.300 4.300 46.560 5.500 ;
+      RECT 46.300 6.280 46.560 7.080 ;
+      RECT 46.810 0.480 47.070 1.280 ;
+      RECT 46.810 2.060 47.070 3.260 ;
+      RECT 46.810 4.300 47.070 5.500 ;
+      RECT 46.810 6.280 47.070 7.080 ;
+      RECT 47.320 0.480 47.580 1.280 ;
+      RECT 47.320 2.060 47.580 3.260 ;
+      RECT 47.320 4.300 47.580 5.500 ;
+      RECT 47.320 6.280 47.580 7.080 ;
+      RECT 47.830 0.480 48.090 1.280 ;
+      RECT 47.830 2.060 48.090 3.260 ;
+      RECT 47.830 4.300 48.090 5.500 ;
+      RECT 47.830 6.280 48.090 7.080 ;
+      RECT 48.340 0.480 48.600 1.280 ;
+      RECT 48.340 2.060 48.600 3.260 ;
+      RECT 48.340 4.300 48.600 5.500 ;
+      RECT 48.340 6.280 48.600 7.080 ;
+      RECT 48.850 0.480 49.110 1.280 ;
+      RECT 48.850 2.060 49.110 3.260 ;
+      RECT 48.850 4.300 49.110 5.500 ;
+      RECT 48.850 6.280 49.110 7.080 ;
+      RECT 49.360 0.480 49.620 1.280 ;
+      RECT 49.360 2.060 49.620 3.260 ;
+      RECT 49.360 4.300 49.620 5.500 ;
+      RECT 49.360 6.280 49.620 7.080 ;
+      RECT 49.870 0.480 50.130 1.280 ;
+      RECT 49.870 2.060 50.130 3.260 ;
+      RECT 49.870 4.300 50.130 5.500 ;
+      RECT 49.870 6.280 50.130 7.080 ;
+      RECT 51.610 0.480 51.870 1.280 ;
+      RECT 51.610 2.060 51.870 3.260 ;
+      RECT 51.610 4.300 51.870 5.500 ;
+      RECT 51.610 6.280 51.870 7.080 ;
+      RECT 51.865 1.520 53.560 1.780 ;
+      RECT 51.865 5.780 53.560 6.040 ;
+      RECT 52.120 0.480 52.380 1.280 ;
+      RECT 52.120 2.060 52.380 3.260 ;
+      RECT 52.120 4.300 52.380 5.500 ;
+      RECT 52.120 6.280 52.380 7.080 ;
+      RECT 52.630 0.480 52.890 1.280 ;
+      RECT 52.630 2.060 52.890 3.260 ;
+      RECT 52.630 4.300 52.890 5.500 ;
+      RECT 52.630 6.280 52.890 7.080 ;
     LAYER Metal2 ;
-      RECT 14.560 1.490 69.550 1.840 ;
-      RECT 14.560 5.720 69.550 6.070 ;
+      RECT 14.560 1.490 43.030 1.840 ;
+      RECT 14.560 5.720 43.030 6.070 ;
       RECT 15.600 -0.220 16.800 0.220 ;
       RECT 15.600 3.560 16.800 4.000 ;
       RECT 15.600 7.340 16.800 7.780 ;
@@ -779,288 +515,57 @@ MACRO bilt_taper3
       RECT 42.520 2.060 42.780 3.260 ;
       RECT 42.520 4.300 42.780 5.500 ;
       RECT 42.520 6.280 42.780 7.080 ;
-      RECT 43.030 0.480 43.290 1.490 ;
-      RECT 43.030 1.840 43.290 5.720 ;
-      RECT 43.030 6.070 43.290 7.080 ;
-      RECT 43.540 0.480 43.800 1.280 ;
-      RECT 43.540 2.060 43.800 3.260 ;
-      RECT 43.540 4.300 43.800 5.500 ;
-      RECT 43.540 6.280 43.800 7.080 ;
-      RECT 44.050 0.480 44.310 1.490 ;
-      RECT 44.050 1.840 44.310 5.720 ;
-      RECT 44.050 6.070 44.310 7.080 ;
-      RECT 44.560 0.480 44.820 1.280 ;
-      RECT 44.560 2.060 44.820 3.260 ;
-      RECT 44.560 4.300 44.820 5.500 ;
-      RECT 44.560 6.280 44.820 7.080 ;
-      RECT 45.070 0.480 45.330 1.490 ;
-      RECT 45.070 1.840 45.330 5.720 ;
-      RECT 45.070 6.070 45.330 7.080 ;
-      RECT 45.580 0.480 45.840 1.280 ;
-      RECT 45.580 2.060 45.840 3.260 ;
-      RECT 45.580 4.300 45.840 5.500 ;
-      RECT 45.580 6.280 45.840 7.080 ;
-      RECT 46.090 0.480 46.350 1.490 ;
-      RECT 46.090 1.840 46.350 5.720 ;
-      RECT 46.090 6.070 46.350 7.080 ;
-      RECT 46.600 0.480 46.860 1.280 ;
-      RECT 46.600 2.060 46.860 3.260 ;
-      RECT 46.600 4.300 46.860 5.500 ;
-      RECT 46.600 6.280 46.860 7.080 ;
-      RECT 47.110 0.480 47.370 1.490 ;
-      RECT 47.110 1.840 47.370 5.720 ;
-      RECT 47.110 6.070 47.370 7.080 ;
-      RECT 47.620 0.480 47.880 1.280 ;
-      RECT 47.620 2.060 47.880 3.260 ;
-      RECT 47.620 4.300 47.880 5.500 ;
-      RECT 47.620 6.280 47.880 7.080 ;
-      RECT 48.130 0.480 48.390 1.490 ;
-      RECT 48.130 1.840 48.390 5.720 ;
-      RECT 48.130 6.070 48.390 7.080 ;
-      RECT 48.640 0.480 48.900 1.280 ;
-      RECT 48.640 2.060 48.900 3.260 ;
-      RECT 48.640 4.300 48.900 5.500 ;
-      RECT 48.640 6.280 48.900 7.080 ;
-      RECT 49.150 0.480 49.410 1.490 ;
-      RECT 49.150 1.840 49.410 5.720 ;
-      RECT 49.150 6.070 49.410 7.080 ;
-      RECT 49.660 0.480 49.920 1.280 ;
-      RECT 49.660 2.060 49.920 3.260 ;
-      RECT 49.660 4.300 49.920 5.500 ;
-      RECT 49.660 6.280 49.920 7.080 ;
-      RECT 50.170 0.480 50.430 1.490 ;
-      RECT 50.170 1.840 50.430 5.720 ;
-      RECT 50.170 6.070 50.430 7.080 ;
-      RECT 50.680 0.480 50.940 1.280 ;
-      RECT 50.680 2.060 50.940 3.260 ;
-      RECT 50.680 4.300 50.940 5.500 ;
-      RECT 50.680 6.280 50.940 7.080 ;
-      RECT 51.190 0.480 51.450 1.490 ;
-      RECT 51.190 1.840 51.450 5.720 ;
-      RECT 51.190 6.070 51.450 7.080 ;
-      RECT 51.700 0.480 51.960 1.280 ;
-      RECT 51.700 2.060 51.960 3.260 ;
-      RECT 51.700 4.300 51.960 5.500 ;
-      RECT 51.700 6.280 51.960 7.080 ;
-      RECT 52.210 0.480 52.470 1.490 ;
-      RECT 52.210 1.840 52.470 5.720 ;
-      RECT 52.210 6.070 52.470 7.080 ;
-      RECT 52.720 0.480 52.980 1.280 ;
-      RECT 52.720 2.060 52.980 3.260 ;
-      RECT 52.720 4.300 52.980 5.500 ;
-      RECT 52.720 6.280 52.980 7.080 ;
-      RECT 53.230 0.480 53.490 1.490 ;
-      RECT 53.230 1.840 53.490 5.720 ;
-      RECT 53.230 6.070 53.490 7.080 ;
-      RECT 53.740 0.480 54.000 1.280 ;
-      RECT 53.740 2.060 54.000 3.260 ;
-      RECT 53.740 4.300 54.000 5.500 ;
-      RECT 53.740 6.280 54.000 7.080 ;
-      RECT 54.250 0.480 54.510 1.490 ;
-      RECT 54.250 1.840 54.510 5.720 ;
-      RECT 54.250 6.070 54.510 7.080 ;
-      RECT 54.760 0.480 55.020 1.280 ;
-      RECT 54.760 2.060 55.020 3.260 ;
-      RECT 54.760 4.300 55.020 5.500 ;
-      RECT 54.760 6.280 55.020 7.080 ;
-      RECT 55.270 0.480 55.530 1.490 ;
-      RECT 55.270 1.840 55.530 5.720 ;
-      RECT 55.270 6.070 55.530 7.080 ;
-      RECT 55.780 0.480 56.040 1.280 ;
-      RECT 55.780 2.060 56.040 3.260 ;
-      RECT 55.780 4.300 56.040 5.500 ;
-      RECT 55.780 6.280 56.040 7.080 ;
-      RECT 56.290 0.480 56.550 1.490 ;
-      RECT 56.290 1.840 56.550 5.720 ;
-      RECT 56.290 6.070 56.550 7.080 ;
-      RECT 56.800 0.480 57.060 1.280 ;
-      RECT 56.800 2.060 57.060 3.260 ;
-      RECT 56.800 4.300 57.060 5.500 ;
-      RECT 56.800 6.280 57.060 7.080 ;
-      RECT 57.310 0.480 57.570 1.490 ;
-      RECT 57.310 1.840 57.570 5.720 ;
-      RECT 57.310 6.070 57.570 7.080 ;
-      RECT 57.820 0.480 58.080 1.280 ;
-      RECT 57.820 2.060 58.080 3.260 ;
-      RECT 57.820 4.300 58.080 5.500 ;
-      RECT 57.820 6.280 58.080 7.080 ;
-      RECT 58.330 0.480 58.590 1.490 ;
-      RECT 58.330 1.840 58.590 5.720 ;
-      RECT 58.330 6.070 58.590 7.080 ;
-      RECT 58.840 0.480 59.100 1.280 ;
-      RECT 58.840 2.060 59.100 3.260 ;
-      RECT 58.840 4.300 59.100 5.500 ;
-      RECT 58.840 6.280 59.100 7.080 ;
-      RECT 59.350 0.480 59.610 1.490 ;
-      RECT 59.350 1.840 59.610 5.720 ;
-      RECT 59.350 6.070 59.610 7.080 ;
-      RECT 59.860 0.480 60.120 1.280 ;
-      RECT 59.860 2.060 60.120 3.260 ;
-      RECT 59.860 4.300 60.120 5.500 ;
-      RECT 59.860 6.280 60.120 7.080 ;
-      RECT 60.370 0.480 60.630 1.490 ;
-      RECT 60.370 1.840 60.630 5.720 ;
-      RECT 60.370 6.070 60.630 7.080 ;
-      RECT 60.880 0.480 61.140 1.280 ;
-      RECT 60.880 2.060 61.140 3.260 ;
-      RECT 60.880 4.300 61.140 5.500 ;
-      RECT 60.880 6.280 61.140 7.080 ;
-      RECT 61.390 0.480 61.650 1.490 ;
-      RECT 61.390 1.840 61.650 5.720 ;
-      RECT 61.390 6.070 61.650 7.080 ;
-      RECT 61.900 0.480 62.160 1.280 ;
-      RECT 61.900 2.060 62.160 3.260 ;
-      RECT 61.900 4.300 62.160 5.500 ;
-      RECT 61.900 6.280 62.160 7.080 ;
-      RECT 62.410 0.480 62.670 1.490 ;
-      RECT 62.410 1.840 62.670 5.720 ;
-      RECT 62.410 6.070 62.670 7.080 ;
-      RECT 62.920 0.480 63.180 1.280 ;
-      RECT 62.920 2.060 63.180 3.260 ;
-      RECT 62.920 4.300 63.180 5.500 ;
-      RECT 62.920 6.280 63.180 7.080 ;
-      RECT 63.430 0.480 63.690 1.490 ;
-      RECT 63.430 1.840 63.690 5.720 ;
-      RECT 63.430 6.070 63.690 7.080 ;
-      RECT 63.940 0.480 64.200 1.280 ;
-      RECT 63.940 2.060 64.200 3.260 ;
-      RECT 63.940 4.300 64.200 5.500 ;
-      RECT 63.940 6.280 64.200 7.080 ;
-      RECT 64.450 0.480 64.710 1.490 ;
-      RECT 64.450 1.840 64.710 5.720 ;
-      RECT 64.450 6.070 64.710 7.080 ;
-      RECT 64.960 0.480 65.220 1.280 ;
-      RECT 64.960 2.060 65.220 3.260 ;
-      RECT 64.960 4.300 65.220 5.500 ;
-      RECT 64.960 6.280 65.220 7.080 ;
-      RECT 65.470 0.480 65.730 1.490 ;
-      RECT 65.470 1.840 65.730 5.720 ;
-      RECT 65.470 6.070 65.730 7.080 ;
-      RECT 65.980 0.480 66.240 1.280 ;
-      RECT 65.980 2.060 66.240 3.260 ;
-      RECT 65.980 4.300 66.240 5.500 ;
-      RECT 65.980 6.280 66.240 7.080 ;
-      RECT 66.490 0.480 66.750 1.490 ;
-      RECT 66.490 1.840 66.750 5.720 ;
-      RECT 66.490 6.070 66.750 7.080 ;
-      RECT 67.000 0.480 67.260 1.280 ;
-      RECT 67.000 2.060 67.260 3.260 ;
-      RECT 67.000 4.300 67.260 5.500 ;
-      RECT 67.000 6.280 67.260 7.080 ;
-      RECT 67.510 0.480 67.770 1.490 ;
-      RECT 67.510 1.840 67.770 5.720 ;
-      RECT 67.510 6.070 67.770 7.080 ;
-      RECT 68.020 0.480 68.280 1.280 ;
-      RECT 68.020 2.060 68.280 3.260 ;
-      RECT 68.020 4.300 68.280 5.500 ;
-      RECT 68.020 6.280 68.280 7.080 ;
-      RECT 68.530 0.480 68.790 1.490 ;
-      RECT 68.530 1.840 68.790 5.720 ;
-      RECT 68.530 6.070 68.790 7.080 ;
-      RECT 69.040 0.480 69.300 1.280 ;
-      RECT 69.040 2.060 69.300 3.260 ;
-      RECT 69.040 4.300 69.300 5.500 ;
-      RECT 69.040 6.280 69.300 7.080 ;
-      RECT 69.550 0.480 69.810 7.080 ;
-      RECT 70.060 0.480 70.320 1.280 ;
-      RECT 70.060 2.060 70.320 3.260 ;
-      RECT 70.060 4.300 70.320 5.500 ;
-      RECT 70.060 6.280 70.320 7.080 ;
-      RECT 70.690 1.490 82.510 1.840 ;
-      RECT 70.690 5.720 82.510 6.070 ;
-      RECT 71.800 0.480 72.060 1.280 ;
-      RECT 71.800 2.060 72.060 3.260 ;
-      RECT 71.800 4.300 72.060 5.500 ;
-      RECT 71.800 6.280 72.060 7.080 ;
-      RECT 72.310 0.480 72.570 1.490 ;
-      RECT 72.310 1.840 72.570 5.720 ;
-      RECT 72.310 6.070 72.570 7.080 ;
-      RECT 72.820 0.480 73.080 1.280 ;
-      RECT 72.820 2.060 73.080 3.260 ;
-      RECT 72.820 4.300 73.080 5.500 ;
-      RECT 72.820 6.280 73.080 7.080 ;
-      RECT 73.330 0.480 73.590 1.490 ;
-      RECT 73.330 1.840 73.590 5.720 ;
-      RECT 73.330 6.070 73.590 7.080 ;
-      RECT 73.840 0.480 74.100 1.280 ;
-      RECT 73.840 2.060 74.100 3.260 ;
-      RECT 73.840 4.300 74.100 5.500 ;
-      RECT 73.840 6.280 74.100 7.080 ;
-      RECT 74.350 0.480 74.610 1.490 ;
-      RECT 74.350 1.840 74.610 5.720 ;
-      RECT 74.350 6.070 74.610 7.080 ;
-      RECT 74.860 0.480 75.120 1.280 ;
-      RECT 74.860 2.060 75.120 3.260 ;
-      RECT 74.860 4.300 75.120 5.500 ;
-      RECT 74.860 6.280 75.120 7.080 ;
-      RECT 75.370 0.480 75.630 1.490 ;
-      RECT 75.370 1.840 75.630 5.720 ;
-      RECT 75.370 6.070 75.630 7.080 ;
-      RECT 75.880 0.480 76.140 1.280 ;
-      RECT 75.880 2.060 76.140 3.260 ;
-      RECT 75.880 4.300 76.140 5.500 ;
-      RECT 75.880 6.280 76.140 7.080 ;
-      RECT 76.390 0.480 76.650 1.490 ;
-      RECT 76.390 1.840 76.650 5.720 ;
-      RECT 76.390 6.070 76.650 7.080 ;
-      RECT 76.900 0.480 77.160 1.280 ;
-      RECT 76.900 2.060 77.160 3.260 ;
-      RECT 76.900 4.300 77.160 5.500 ;
-      RECT 76.900 6.280 77.160 7.080 ;
-      RECT 77.410 0.480 77.670 1.490 ;
-      RECT 77.410 1.840 77.670 5.720 ;
-      RECT 77.410 6.070 77.670 7.080 ;
-      RECT 77.920 0.480 78.180 1.280 ;
-      RECT 77.920 2.060 78.180 3.260 ;
-      RECT 77.920 4.300 78.180 5.500 ;
-      RECT 77.920 6.280 78.180 7.080 ;
-      RECT 78.430 0.480 78.690 1.490 ;
-      RECT 78.430 1.840 78.690 5.720 ;
-      RECT 78.430 6.070 78.690 7.080 ;
-      RECT 78.940 0.480 79.200 1.280 ;
-      RECT 78.940 2.060 79.200 3.260 ;
-      RECT 78.940 4.300 79.200 5.500 ;
-      RECT 78.940 6.280 79.200 7.080 ;
-      RECT 79.450 0.480 79.710 1.490 ;
-      RECT 79.450 1.840 79.710 5.720 ;
-      RECT 79.450 6.070 79.710 7.080 ;
-      RECT 79.960 0.480 80.220 1.280 ;
-      RECT 79.960 2.060 80.220 3.260 ;
-      RECT 79.960 4.300 80.220 5.500 ;
-      RECT 79.960 6.280 80.220 7.080 ;
-      RECT 80.470 0.480 80.730 1.490 ;
-      RECT 80.470 1.840 80.730 5.720 ;
-      RECT 80.470 6.070 80.730 7.080 ;
-      RECT 80.980 0.480 81.240 1.280 ;
-      RECT 80.980 2.060 81.240 3.260 ;
-      RECT 80.980 4.300 81.240 5.500 ;
-      RECT 80.980 6.280 81.240 7.080 ;
-      RECT 81.490 0.480 81.750 1.490 ;
-      RECT 81.490 1.840 81.750 5.720 ;
-      RECT 81.490 6.070 81.750 7.080 ;
-      RECT 82.000 0.480 82.260 1.280 ;
-      RECT 82.000 2.060 82.260 3.260 ;
-      RECT 82.000 4.300 82.260 5.500 ;
-      RECT 82.000 6.280 82.260 7.080 ;
-      RECT 82.510 0.480 82.770 7.080 ;
-      RECT 83.140 1.490 85.780 1.840 ;
-      RECT 83.140 5.720 85.780 6.070 ;
-      RECT 84.250 0.480 84.510 1.280 ;
-      RECT 84.250 2.060 84.510 3.260 ;
-      RECT 84.250 4.300 84.510 5.500 ;
-      RECT 84.250 6.280 84.510 7.080 ;
-      RECT 84.760 0.480 85.020 1.490 ;
-      RECT 84.760 1.840 85.020 5.720 ;
-      RECT 84.760 6.070 85.020 7.080 ;
-      RECT 85.270 0.480 85.530 1.280 ;
-      RECT 85.270 2.060 85.530 3.260 ;
-      RECT 85.270 4.300 85.530 5.500 ;
-      RECT 85.270 6.280 85.530 7.080 ;
-      RECT 85.780 0.480 86.040 7.080 ;
-      RECT 86.290 0.480 86.550 1.280 ;
-      RECT 86.290 2.060 86.550 3.260 ;
-      RECT 86.290 4.300 86.550 5.500 ;
-      RECT 86.290 6.280 86.550 7.080 ;
+      RECT 43.030 0.480 43.290 7.080 ;
+      RECT 43.660 1.490 49.360 1.840 ;
+      RECT 43.660 5.720 49.360 6.070 ;
+      RECT 44.770 0.480 45.030 1.280 ;
+      RECT 44.770 2.060 45.030 3.260 ;
+      RECT 44.770 4.300 45.030 5.500 ;
+      RECT 44.770 6.280 45.030 7.080 ;
+      RECT 45.280 0.480 45.540 1.490 ;
+      RECT 45.280 1.840 45.540 5.720 ;
+      RECT 45.280 6.070 45.540 7.080 ;
+      RECT 45.790 0.480 46.050 1.280 ;
+      RECT 45.790 2.060 46.050 3.260 ;
+      RECT 45.790 4.300 46.050 5.500 ;
+      RECT 45.790 6.280 46.050 7.080 ;
+      RECT 46.300 0.480 46.560 1.490 ;
+      RECT 46.300 1.840 46.560 5.720 ;
+      RECT 46.300 6.070 46.560 7.080 ;
+      RECT 46.810 0.480 47.070 1.280 ;
+      RECT 46.810 2.060 47.070 3.260 ;
+      RECT 46.810 4.300 47.070 5.500 ;
+      RECT 46.810 6.280 47.070 7.080 ;
+      RECT 47.320 0.480 47.580 1.490 ;
+      RECT 47.320 1.840 47.580 5.720 ;
+      RECT 47.320 6.070 47.580 7.080 ;
+      RECT 47.830 0.480 48.090 1.280 ;
+      RECT 47.830 2.060 48.090 3.260 ;
+      RECT 47.830 4.300 48.090 5.500 ;
+      RECT 47.830 6.280 48.090 7.080 ;
+      RECT 48.340 0.480 48.600 1.490 ;
+      RECT 48.340 1.840 48.600 5.720 ;
+      RECT 48.340 6.070 48.600 7.080 ;
+      RECT 48.850 0.480 49.110 1.280 ;
+      RECT 48.850 2.060 49.110 3.260 ;
+      RECT 48.850 4.300 49.110 5.500 ;
+      RECT 48.850 6.280 49.110 7.080 ;
+      RECT 49.360 0.480 49.620 7.080 ;
+      RECT 49.870 0.480 50.130 1.280 ;
+      RECT 49.870 2.060 50.130 3.260 ;
+      RECT 49.870 4.300 50.130 5.500 ;
+      RECT 49.870 6.280 50.130 7.080 ;
+      RECT 50.500 1.490 52.120 1.840 ;
+      RECT 50.500 5.720 52.120 6.070 ;
+      RECT 51.610 0.480 51.870 1.280 ;
+      RECT 51.610 2.060 51.870 3.260 ;
+      RECT 51.610 4.300 51.870 5.500 ;
+      RECT 51.610 6.280 51.870 7.080 ;
+      RECT 52.120 0.480 52.380 7.080 ;
+      RECT 52.630 0.480 52.890 1.280 ;
+      RECT 52.630 2.060 52.890 3.260 ;
+      RECT 52.630 4.300 52.890 5.500 ;
+      RECT 52.630 6.280 52.890 7.080 ;
     LAYER Metal3 ;
       RECT 15.600 -0.220 16.800 0.220 ;
       RECT 15.600 3.560 16.800 4.000 ;
@@ -1165,180 +670,48 @@ MACRO bilt_taper3
       RECT 42.520 2.060 42.780 3.260 ;
       RECT 42.520 4.300 42.780 5.500 ;
       RECT 42.520 6.280 42.780 7.080 ;
-      RECT 43.540 0.480 43.800 1.280 ;
-      RECT 43.540 2.060 43.800 3.260 ;
-      RECT 43.540 4.300 43.800 5.500 ;
-      RECT 43.540 6.280 43.800 7.080 ;
-      RECT 44.560 0.480 44.820 1.280 ;
-      RECT 44.560 2.060 44.820 3.260 ;
-      RECT 44.560 4.300 44.820 5.500 ;
-      RECT 44.560 6.280 44.820 7.080 ;
-      RECT 45.580 0.480 45.840 1.280 ;
-      RECT 45.580 2.060 45.840 3.260 ;
-      RECT 45.580 4.300 45.840 5.500 ;
-      RECT 45.580 6.280 45.840 7.080 ;
-      RECT 46.600 0.480 46.860 1.280 ;
-      RECT 46.600 2.060 46.860 3.260 ;
-      RECT 46.600 4.300 46.860 5.500 ;
-      RECT 46.600 6.280 46.860 7.080 ;
-      RECT 47.620 0.480 47.880 1.280 ;
-      RECT 47.620 2.060 47.880 3.260 ;
-      RECT 47.620 4.300 47.880 5.500 ;
-      RECT 47.620 6.280 47.880 7.080 ;
-      RECT 48.640 0.480 48.900 1.280 ;
-      RECT 48.640 2.060 48.900 3.260 ;
-      RECT 48.640 4.300 48.900 5.500 ;
-      RECT 48.640 6.280 48.900 7.080 ;
-      RECT 49.660 0.480 49.920 1.280 ;
-      RECT 49.660 2.060 49.920 3.260 ;
-      RECT 49.660 4.300 49.920 5.500 ;
-      RECT 49.660 6.280 49.920 7.080 ;
-      RECT 50.680 0.480 50.940 1.280 ;
-      RECT 50.680 2.060 50.940 3.260 ;
-      RECT 50.680 4.300 50.940 5.500 ;
-      RECT 50.680 6.280 50.940 7.080 ;
-      RECT 51.700 0.480 51.960 1.280 ;
-      RECT 51.700 2.060 51.960 3.260 ;
-      RECT 51.700 4.300 51.960 5.500 ;
-      RECT 51.700 6.280 51.960 7.080 ;
-      RECT 52.720 0.480 52.980 1.280 ;
-      RECT 52.720 2.060 52.980 3.260 ;
-      RECT 52.720 4.300 52.980 5.500 ;
-      RECT 52.720 6.280 52.980 7.080 ;
-      RECT 53.740 0.480 54.000 1.280 ;
-      RECT 53.740 2.060 54.000 3.260 ;
-      RECT 53.740 4.300 54.000 5.500 ;
-      RECT 53.740 6.280 54.000 7.080 ;
-      RECT 54.760 0.480 55.020 1.280 ;
-      RECT 54.760 2.060 55.020 3.260 ;
-      RECT 54.760 4.300 55.020 5.500 ;
-      RECT 54.760 6.280 55.020 7.080 ;
-      RECT 55.780 0.480 56.040 1.280 ;
-      RECT 55.780 2.060 56.040 3.260 ;
-      RECT 55.780 4.300 56.040 5.500 ;
-      RECT 55.780 6.280 56.040 7.080 ;
-      RECT 56.800 0.480 57.060 1.280 ;
-      RECT 56.800 2.060 57.060 3.260 ;
-      RECT 56.800 4.300 57.060 5.500 ;
-      RECT 56.800 6.280 57.060 7.080 ;
-      RECT 57.820 0.480 58.080 1.280 ;
-      RECT 57.820 2.060 58.080 3.260 ;
-      RECT 57.820 4.300 58.080 5.500 ;
-      RECT 57.820 6.280 58.080 7.080 ;
-      RECT 58.840 0.480 59.100 1.280 ;
-      RECT 58.840 2.060 59.100 3.260 ;
-      RECT 58.840 4.300 59.100 5.500 ;
-      RECT 58.840 6.280 59.100 7.080 ;
-      RECT 59.860 0.480 60.120 1.280 ;
-      RECT 59.860 2.060 60.120 3.260 ;
-      RECT 59.860 4.300 60.120 5.500 ;
-      RECT 59.860 6.280 60.120 7.080 ;
-      RECT 60.880 0.480 61.140 1.280 ;
-      RECT 60.880 2.060 61.140 3.260 ;
-      RECT 60.880 4.300 61.140 5.500 ;
-      RECT 60.880 6.280 61.140 7.080 ;
-      RECT 61.900 0.480 62.160 1.280 ;
-      RECT 61.900 2.060 62.160 3.260 ;
-      RECT 61.900 4.300 62.160 5.500 ;
-      RECT 61.900 6.280 62.160 7.080 ;
-      RECT 62.920 0.480 63.180 1.280 ;
-      RECT 62.920 2.060 63.180 3.260 ;
-      RECT 62.920 4.300 63.180 5.500 ;
-      RECT 62.920 6.280 63.180 7.080 ;
-      RECT 63.940 0.480 64.200 1.280 ;
-      RECT 63.940 2.060 64.200 3.260 ;
-      RECT 63.940 4.300 64.200 5.500 ;
-      RECT 63.940 6.280 64.200 7.080 ;
-      RECT 64.960 0.480 65.220 1.280 ;
-      RECT 64.960 2.060 65.220 3.260 ;
-      RECT 64.960 4.300 65.220 5.500 ;
-      RECT 64.960 6.280 65.220 7.080 ;
-      RECT 65.980 0.480 66.240 1.280 ;
-      RECT 65.980 2.060 66.240 3.260 ;
-      RECT 65.980 4.300 66.240 5.500 ;
-      RECT 65.980 6.280 66.240 7.080 ;
-      RECT 67.000 0.480 67.260 1.280 ;
-      RECT 67.000 2.060 67.260 3.260 ;
-      RECT 67.000 4.300 67.260 5.500 ;
-      RECT 67.000 6.280 67.260 7.080 ;
-      RECT 68.020 0.480 68.280 1.280 ;
-      RECT 68.020 2.060 68.280 3.260 ;
-      RECT 68.020 4.300 68.280 5.500 ;
-      RECT 68.020 6.280 68.280 7.080 ;
-      RECT 69.040 0.480 69.300 1.280 ;
-      RECT 69.040 2.060 69.300 3.260 ;
-      RECT 69.040 4.300 69.300 5.500 ;
-      RECT 69.040 6.280 69.300 7.080 ;
-      RECT 70.060 0.480 70.320 1.280 ;
-      RECT 70.060 2.060 70.320 3.260 ;
-      RECT 70.060 4.300 70.320 5.500 ;
-      RECT 70.060 6.280 70.320 7.080 ;
-      RECT 71.800 0.480 72.060 1.280 ;
-      RECT 71.800 2.060 72.060 3.260 ;
-      RECT 71.800 4.300 72.060 5.500 ;
-      RECT 71.800 6.280 72.060 7.080 ;
-      RECT 72.820 0.480 73.080 1.280 ;
-      RECT 72.820 2.060 73.080 3.260 ;
-      RECT 72.820 4.300 73.080 5.500 ;
-      RECT 72.820 6.280 73.080 7.080 ;
-      RECT 73.840 0.480 74.100 1.280 ;
-      RECT 73.840 2.060 74.100 3.260 ;
-      RECT 73.840 4.300 74.100 5.500 ;
-      RECT 73.840 6.280 74.100 7.080 ;
-      RECT 74.860 0.480 75.120 1.280 ;
-      RECT 74.860 2.060 75.120 3.260 ;
-      RECT 74.860 4.300 75.120 5.500 ;
-      RECT 74.860 6.280 75.120 7.080 ;
-      RECT 75.880 0.480 76.140 1.280 ;
-      RECT 75.880 2.060 76.140 3.260 ;
-      RECT 75.880 4.300 76.140 5.500 ;
-      RECT 75.880 6.280 76.140 7.080 ;
-      RECT 76.900 0.480 77.160 1.280 ;
-      RECT 76.900 2.060 77.160 3.260 ;
-      RECT 76.900 4.300 77.160 5.500 ;
-      RECT 76.900 6.280 77.160 7.080 ;
-      RECT 77.920 0.480 78.180 1.280 ;
-      RECT 77.920 2.060 78.180 3.260 ;
-      RECT 77.920 4.300 78.180 5.500 ;
-      RECT 77.920 6.280 78.180 7.080 ;
-      RECT 78.940 0.480 79.200 1.280 ;
-      RECT 78.940 2.060 79.200 3.260 ;
-      RECT 78.940 4.300 79.200 5.500 ;
-      RECT 78.940 6.280 79.200 7.080 ;
-      RECT 79.960 0.480 80.220 1.280 ;
-      RECT 79.960 2.060 80.220 3.260 ;
-      RECT 79.960 4.300 80.220 5.500 ;
-      RECT 79.960 6.280 80.220 7.080 ;
-      RECT 80.980 0.480 81.240 1.280 ;
-      RECT 80.980 2.060 81.240 3.260 ;
-      RECT 80.980 4.300 81.240 5.500 ;
-      RECT 80.980 6.280 81.240 7.080 ;
-      RECT 82.000 0.480 82.260 1.280 ;
-      RECT 82.000 2.060 82.260 3.260 ;
-      RECT 82.000 4.300 82.260 5.500 ;
-      RECT 82.000 6.280 82.260 7.080 ;
-      RECT 84.250 0.480 84.510 1.280 ;
-      RECT 84.250 2.060 84.510 3.260 ;
-      RECT 84.250 4.300 84.510 5.500 ;
-      RECT 84.250 6.280 84.510 7.080 ;
-      RECT 85.270 0.480 85.530 1.280 ;
-      RECT 85.270 2.060 85.530 3.260 ;
-      RECT 85.270 4.300 85.530 5.500 ;
-      RECT 85.270 6.280 85.530 7.080 ;
-      RECT 86.290 0.480 86.550 1.280 ;
-      RECT 86.290 2.060 86.550 3.260 ;
-      RECT 86.290 4.300 86.550 5.500 ;
-      RECT 86.290 6.280 86.550 7.080 ;
+      RECT 44.770 0.480 45.030 1.280 ;
+      RECT 44.770 2.060 45.030 3.260 ;
+      RECT 44.770 4.300 45.030 5.500 ;
+      RECT 44.770 6.280 45.030 7.080 ;
+      RECT 45.790 0.480 46.050 1.280 ;
+      RECT 45.790 2.060 46.050 3.260 ;
+      RECT 45.790 4.300 46.050 5.500 ;
+      RECT 45.790 6.280 46.050 7.080 ;
+      RECT 46.810 0.480 47.070 1.280 ;
+      RECT 46.810 2.060 47.070 3.260 ;
+      RECT 46.810 4.300 47.070 5.500 ;
+      RECT 46.810 6.280 47.070 7.080 ;
+      RECT 47.830 0.480 48.090 1.280 ;
+      RECT 47.830 2.060 48.090 3.260 ;
+      RECT 47.830 4.300 48.090 5.500 ;
+      RECT 47.830 6.280 48.090 7.080 ;
+      RECT 48.850 0.480 49.110 1.280 ;
+      RECT 48.850 2.060 49.110 3.260 ;
+      RECT 48.850 4.300 49.110 5.500 ;
+      RECT 48.850 6.280 49.110 7.080 ;
+      RECT 49.870 0.480 50.130 1.280 ;
+      RECT 49.870 2.060 50.130 3.260 ;
+      RECT 49.870 4.300 50.130 5.500 ;
+      RECT 49.870 6.280 50.130 7.080 ;
+      RECT 51.610 0.480 51.870 1.280 ;
+      RECT 51.610 2.060 51.870 3.260 ;
+      RECT 51.610 4.300 51.870 5.500 ;
+      RECT 51.610 6.280 51.870 7.080 ;
+      RECT 52.630 0.480 52.890 1.280 ;
+      RECT 52.630 2.060 52.890 3.260 ;
+      RECT 52.630 4.300 52.890 5.500 ;
+      RECT 52.630 6.280 52.890 7.080 ;
     LAYER Metal4 ;
-      RECT 6.360 0.000 87.840 1.560 ;
-      RECT 6.360 6.000 87.840 7.560 ;
-      RECT 11.280 2.040 87.840 5.520 ;
+      RECT 6.360 0.000 54.240 1.560 ;
+      RECT 6.360 6.000 54.240 7.560 ;
+      RECT 11.280 2.040 54.240 5.520 ;
       RECT 15.600 -0.220 16.800 0.000 ;
       RECT 15.600 7.560 16.800 7.780 ;
     LAYER Metal5 ;
-      RECT 6.360 0.000 87.840 1.560 ;
-      RECT 6.360 6.000 87.840 7.560 ;
-      RECT 11.280 2.040 87.840 5.520 ;
+      RECT 6.360 0.000 54.240 1.560 ;
+      RECT 6.360 6.000 54.240 7.560 ;
+      RECT 11.280 2.040 54.240 5.520 ;
       RECT 15.600 -0.220 16.800 0.000 ;
       RECT 15.600 7.560 16.800 7.780 ;
   END

@@ -1,0 +1,138 @@
+"""Input capacitance and self-loading of the unit inverter, at tt, on its extracted netlist.
+
+Cin is the charge that the input source delivers over one full edge, divided by VDD, with a
+second unit inverter as the load (fanout of one); the figure is the mean of both edges. Gamma
+comes from the delay of the unit inverter, driven by another unit inverter, into k Cin for
+k = 1 to 6: the mean of the rise and fall delay is a + b k, and gamma = a / b.
+
+    python -m bilt.study.unit [--netlist build/extracted/bilt_unit_inv.spice] [--run build/study/unit]
+"""
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+VDD = 1.2
+LOADS = (1, 2, 3, 4, 5, 6)
+PORTS = "IN LINE LINE_P LINE_N VDD VSS VCC VBIAS"
+TIMEOUT_COUNT = 200000  # most time points an ngspice run may take
+
+
+class StudyError(RuntimeError):
+    pass
+
+
+def kit():
+    root = os.environ.get("PDK_ROOT")
+    if not root or not os.path.isdir(os.path.join(root, "ihp-sg13g2")):
+        raise StudyError("no ihp-sg13g2 kit under PDK_ROOT")
+    return os.path.join(root, "ihp-sg13g2")
+
+
+def header(netlist):
+    models = os.path.join(kit(), "libs.tech", "ngspice", "models", "cornerMOSlv.lib")
+    return (
+        f".lib {models} mos_tt\n"
+        f".include {os.path.abspath(netlist)}\n"
+        ".temp 25\n"
+        ".option reltol=1e-4\n"
+        f"Vdd vdd 0 {VDD}\n"
+    )
+
+
+def cin_deck(netlist):
+    return (
+        "* unit inverter input capacitance\n" + header(netlist) +
+        f"Vin in 0 PWL(0 0 1n 0 1.1n {VDD} 4n {VDD} 4.1n 0 7n 0)\n"
+        f"Xdut in out 0 0 vdd 0 0 0 bilt_unit_inv\n"
+        f"Xload out o2 0 0 vdd 0 0 0 bilt_unit_inv\n"
+        ".tran 2p 7n\n"
+        ".control\nset num_threads=1\nrun\n"
+        "meas tran q_rise integ i(Vin) from=0.9n to=3.9n\n"
+        "meas tran q_fall integ i(Vin) from=3.9n to=6.9n\n"
+        "quit\n.endc\n.end\n"
+    )
+
+
+def delay_deck(netlist, load_ff):
+    return (
+        "* unit inverter delay into a capacitor\n" + header(netlist) +
+        f"Vin in 0 PWL(0 0 1n 0 1.05n {VDD} 4n {VDD} 4.05n 0 8n 0)\n"
+        f"Xdrv in a 0 0 vdd 0 0 0 bilt_unit_inv\n"
+        f"Xdut a out 0 0 vdd 0 0 0 bilt_unit_inv\n"
+        f"Cload out 0 {load_ff}f\n"
+        ".tran 1p 8n\n"
+        ".control\nset num_threads=1\nrun\n"
+        f"meas tran t_rise trig v(a) val={VDD / 2} fall=1 targ v(out) val={VDD / 2} rise=1\n"
+        f"meas tran t_fall trig v(a) val={VDD / 2} rise=1 targ v(out) val={VDD / 2} fall=1\n"
+        "quit\n.endc\n.end\n"
+    )
+
+
+def parse(text, names):
+    values = {}
+    for name in names:
+        match = re.search(rf"^\s*{name}\s*=\s*([-+0-9.eE]+)", text, re.MULTILINE)
+        if not match:
+            raise StudyError(f"ngspice printed no {name}")
+        values[name] = float(match.group(1))
+    return values
+
+
+def run(deck, folder, names):
+    os.makedirs(folder, exist_ok=True)
+    init = os.path.join(kit(), "libs.tech", "ngspice", ".spiceinit")
+    shutil.copy(init, os.path.join(folder, ".spiceinit"))
+    with open(os.path.join(folder, "deck.sp"), "w") as handle:
+        handle.write(deck)
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True)
+    with open(os.path.join(folder, "run.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise StudyError(f"ngspice failed in {folder} (exit {result.returncode})")
+    return parse(result.stdout, names)
+
+
+def fit(xs, ys):
+    n = len(xs)
+    if n < 2 or len(set(xs)) < 2:
+        raise StudyError("a line needs two distinct points")
+    mx, my = sum(xs) / n, sum(ys) / n
+    b = sum((x - mx) * (y - my) for x, y in zip(xs, ys)) / sum((x - mx) ** 2 for x in xs)
+    return my - b * mx, b
+
+
+def measure(netlist, folder):
+    if not os.path.isfile(netlist):
+        raise StudyError(f"no extracted netlist {netlist}; run make extract")
+    charge = run(cin_deck(netlist), os.path.join(folder, "cin"), ("q_rise", "q_fall"))
+    cin_ff = (abs(charge["q_rise"]) + abs(charge["q_fall"])) / 2 / VDD * 1e15
+    delays = []
+    for k in LOADS:
+        t = run(delay_deck(netlist, k * cin_ff), os.path.join(folder, f"load{k}"), ("t_rise", "t_fall"))
+        if t["t_rise"] <= 0 or t["t_fall"] <= 0:
+            raise StudyError(f"load {k}: a delay is not positive")
+        delays.append((t["t_rise"] + t["t_fall"]) / 2 * 1e12)
+    a, b = fit(list(LOADS), delays)
+    return {"cin_ff": cin_ff, "gamma": a / b, "tau_ps": b, "delays_ps": delays}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--netlist", default="build/extracted/bilt_unit_inv.spice")
+    parser.add_argument("--run", default="build/study/unit")
+    args = parser.parse_args(argv)
+    result = measure(args.netlist, args.run)
+    print(f"cin_ff = {result['cin_ff']:.3f}")
+    print(f"gamma = {result['gamma']:.3f}")
+    print(f"tau_ps = {result['tau_ps']:.3f}")
+    print("delays_ps = " + " ".join(f"{d:.2f}" for d in result["delays_ps"]))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
