@@ -23,7 +23,7 @@ extract: cells
 	$(SIGNOFF) extract signoff/slices.toml
 
 study:
-	@echo "study: the unit inverter measurement is not written yet (signoff/pending)"
+	$(PYTHON) -m bilt.study.unit --check
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -64,9 +64,11 @@ def build_cell(name, out):
     gds = os.path.join(out, "gds", f"{name}.gds")
     os.makedirs(os.path.dirname(gds), exist_ok=True)
     layout.write(gds)
-    write(os.path.join(out, "views", "cdl", f"{name}.cdl"), cdl)
-    write(os.path.join(out, "views", "verilog", f"{name}.v"), verilog)
-    write(os.path.join(out, "views", "lef", f"{name}.lef"), lef.abstract(layout, cell, inverters.PORTS, inverters.DIRECTIONS))
+    # views of the study's own cells stay apart from the product views that [[rebuilt]] compares
+    views = os.path.join(out, "views") if name in cells.PRODUCT else os.path.join(out, "sweep", "views")
+    write(os.path.join(views, "cdl", f"{name}.cdl"), cdl)
+    write(os.path.join(views, "verilog", f"{name}.v"), verilog)
+    write(os.path.join(views, "lef", f"{name}.lef"), lef.abstract(layout, cell, inverters.PORTS, inverters.DIRECTIONS))
     return width
 
 

@@ -18,7 +18,7 @@ import sys
 VDD = 1.2
 LOADS = (1, 2, 3, 4, 5, 6)
 PORTS = "IN LINE LINE_P LINE_N VDD VSS VCC VBIAS"
-TIMEOUT_COUNT = 200000  # most time points an ngspice run may take
+DRIFT_LIMIT = 0.02
 
 
 class StudyError(RuntimeError):
@@ -125,13 +125,33 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--netlist", default="build/extracted/bilt_unit_inv.spice")
     parser.add_argument("--run", default="build/study/unit")
+    parser.add_argument("--check", action="store_true", help="fail on a drift above 2 %% from the constants in bilt.sizing")
     args = parser.parse_args(argv)
     result = measure(args.netlist, args.run)
     print(f"cin_ff = {result['cin_ff']:.3f}")
     print(f"gamma = {result['gamma']:.3f}")
     print(f"tau_ps = {result['tau_ps']:.3f}")
     print("delays_ps = " + " ".join(f"{d:.2f}" for d in result["delays_ps"]))
+    if args.check:
+        failed = drift(result)
+        for line in failed:
+            print(line)
+        return 1 if failed else 0
     return 0
+
+
+def drift(result, limit=DRIFT_LIMIT):
+    """Lines naming each constant of bilt.sizing that the measurement left by more than limit."""
+    from bilt import sizing
+    failed = []
+    for name, constant, measured in (
+        ("UNIT_CIN_FF", sizing.UNIT_CIN_FF, result["cin_ff"]),
+        ("UNIT_GAMMA", sizing.UNIT_GAMMA, result["gamma"]),
+    ):
+        change = abs(measured - constant) / constant
+        if not change <= limit:
+            failed.append(f"drift: {name} is {constant}, measured {measured:.3f} ({change:.1%})")
+    return failed
 
 
 if __name__ == "__main__":
