@@ -11,6 +11,7 @@ cells:
 
 # the committed views of the product cells, copied from the build
 views: cells
+	$(PYTHON) -m bilt.template_doc > doc/template.rst
 	mkdir -p views/cdl views/lef views/verilog
 	for cell in bilt_taper3 bilt_taper4 bilt_taper4_stack; do \
 	  cp build/views/cdl/$$cell.cdl views/cdl/; \
