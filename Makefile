@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 
 .PHONY: all cells views extract study test check clean
 
-all: cells views study
+all: cells views extract study
 
 cells:
 	$(PYTHON) -m bilt.build --out build

@@ -15,7 +15,6 @@ def stack_layout(layout, name, child, count):
     """count copies of child, one above the other, with their IN pins joined on Metal2."""
     cell = layout.create_cell(name)
     canvas = t.Canvas(layout, cell)
-    box = child.dbbox()
     width = round(child.dbbox_per_layer(layout.layer(*t.layers.PR_BOUNDARY)).right, 3)
     for index in range(count):
         canvas.place(child, 0, index * t.HEIGHT)
@@ -25,8 +24,6 @@ def stack_layout(layout, name, child, count):
     canvas.pin("Metal2", "IN", x0, y0, x1, (count - 1) * t.HEIGHT + y1)
     for track in t.TRACKS:
         canvas.pin(track.layer, track.name, track.x0, 0, track.x1, count * t.HEIGHT)
-    canvas.pin("Metal2", "LINE", t.track("LINE").x0, 0, t.track("LINE").x1, count * t.HEIGHT)
-    del box
     return cell, width
 
 

@@ -219,11 +219,3 @@ def in_pin_box(cell, layout):
                     box = polygon.bbox().to_dtype(layout.dbu)
                     return box.left, box.bottom, box.right, box.top
     raise ValueError(f"{cell.name} has no IN pin on Metal2")
-
-
-def build(name, stages, gds_path=None):
-    layout = devices.new_layout()
-    cell, width = layout_cell(layout, name, stages)
-    if gds_path:
-        layout.write(gds_path)
-    return layout, cell, width
