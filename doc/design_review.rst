@@ -3,7 +3,9 @@ Design review
 
 The project's table of the plan's design review, one row for each finding, and after it the
 cases of the second review. Each cover names a test or run that exists, or the step of the
-plan that brings it.
+plan that brings it. The figures in the failing cases are those that the plan's review reported
+from its own scratch decks, and those of the second review, which simulated nothing; the
+project has not run them again.
 
 ==  ==============================================================  ========  ==========================================================  ==========================================
 #   Failing case                                                    Severity  Fix or reason for none                                      Cover
