@@ -33,8 +33,8 @@ project has not run them again.
     4.1 mA for a taper and 8 mA for a CML column.                              a stack on every source; sized from column currents.        strap current check comes with the columns
 11  Metal2 line tracks left no room for a Via2 landing from the     high      VCC and VBIAS on horizontal Metal3 tracks; 0.62 um of       kit DRC of bilt_taper4_stack in signoff run
     Metal3 tracks.                                                             free Metal2 wherever a stack passes.
-12  CI did not fit two cores.                                       medium    Budget in CPU minutes, stage times printed, faults name     doc/ci.rst once both timed runs exist;
-                                                                               their item.                                                 pending
+12  CI did not fit two cores.                                       medium    Budget in CPU minutes, stage times printed, faults name     doc/ci.rst: eight-core and two-core runs
+                                                                               their item.                                                 of 2026-12-22
 13  An npn13G2 input pair with CMOS-level bases puts 2.5 V across   high      IN_P and IN_N are collector levels; no thin-oxide device    CML stress bench with the input slice;
     its devices.                                                               in the input slice sees over 1.32 V.                        pending
 ==  ==============================================================  ========  ==========================================================  ==========================================
