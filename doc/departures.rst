@@ -1,0 +1,40 @@
+Departures from the plan
+========================
+
+Supply buses and source stacks
+------------------------------
+
+The plan's template gives each slice Metal1 rails 0.44 um wide for VSS (on y = 0 and
+y = 7.56) and VDD (on y = 3.78), drawn like the rails of kit cells so that slices abut, and it
+requires every rail, bus and stack to be sized from current. A Metal1 rail of 0.44 um carries
+0.44 mA at 1 mA/um, while one bilt_taper4 driving 2 pF at 4 GHz draws 9.6 mA from VDD for the
+load alone. The rails cannot be both 0.44 um wide and sized from current, so the template
+keeps their width and carries the device current on upper metal instead.
+
+Every slice draws two VSS buses and one VDD bus on Metal4 and Metal5, with the same outline on
+both layers and joined by Via4 arrays where they meet a strap.
+
+===========  ===============  =============  ==========================  =================
+Bus          Layers           y (um)         x (um)                      Design current
+===========  ===============  =============  ==========================  =================
+VSS, lower   Metal4, Metal5   0.00 to 1.56   VSS strap edge to outline   6 mA
+VSS, upper   Metal4, Metal5   6.00 to 7.56   VSS strap edge to outline   6 mA
+VDD          Metal4, Metal5   2.04 to 5.52   VDD strap edge to outline   12 mA
+===========  ===============  =============  ==========================  =================
+
+Every source diffusion column of every MOS device carries its own stack from Metal1 to Metal5
+over its full contact pad, so that a source reaches its bus without running along Metal1.
+Drains are joined on Metal1 and Metal2 only. The buses reach the TopMetal1 straps in the
+channel through Via4 and TopVia1 arrays over the strap. The Metal1 rails carry the taps alone
+and are tied to their buses by one Metal1 to Metal5 stack each, at x = 15.60 to 16.80.
+
+The VSS buses meet the outline at y = 0 and y = 7.56, so a bus of one slice abuts the bus of
+its neighbour, as the rails do. The VDD bus lies inside the slice.
+
+Consequences for later slices:
+
+- Metal4 and Metal5 are taken by the buses over most of a CMOS section, so signal routing in
+  a slice uses Metal1 to Metal3.
+- A drain can pass under a bus on Metal1 or Metal2 only.
+- The source stacks add capacitance from each source to the drain strips beside it, which the
+  extracted netlists of the tapers contain.
