@@ -17,6 +17,11 @@ from dataclasses import dataclass
 EPSILON_0 = 8.854e-12
 EPSILON_SIO2 = 3.9
 
+# thin gate oxide targets of the SG13G2 Process Specification, section 2.16: TGOXPW over
+# pwell (nmos) and TGOXNW over nwell (pmos), both electrical thicknesses from Cox
+TOX_NMOS_ANGSTROM = 26.5
+TOX_PMOS_ANGSTROM = 24.5
+
 # sg13g2 slice template
 WN_UNIT = 0.80
 WP_UNIT = 1.20

@@ -39,6 +39,39 @@ project has not run them again.
     its devices.                                                               in the input slice sees over 1.32 V.                        pending
 ==  ==============================================================  ========  ==========================================================  ==========================================
 
+Review of the first landing
+---------------------------
+
+Findings 14 to 23 were shown on the cells of the first landing and changed the plan. The
+project's figures below come from its own files, as named.
+
+==  ==============================================================  ========  ==========================================================  ==========================================
+#   Failing case                                                    Severity  Fix or reason for none                                      Cover
+==  ==============================================================  ========  ==========================================================  ==========================================
+14  Metal3 VCC and VBIAS tracks drawn across a mixed slice would    high      HBT sections next to the channel, CMOS sections beyond;     kit DRC of the bias reference and of a
+    overlap or crowd the lower and upper NMOS source pads.                     the tracks cross the HBT sections only.                     stack with an HBT slice, with the bias
+                                                                                                                                           reference step; pending
+15  A 1.44 um Metal3 VCC track carries 2.88 mA, less than one CML   high      A Metal4 and Metal5 VCC bus over each HBT section where     the template table with each slice's VCC
+    buffer draws.                                                              the current needs it.                                       current, with the bias reference step
+16  Each VSS bus reaches its strap through 3 TopVia1 cuts (4.2 mA)  medium    Enough TopVia1 cuts for the design current; not fixed yet,  pending row release:template:vss_topvia1;
+    against 6 mA.                                                              because the repair step moves the straps.                   the repair step
+17  The unit gamma of 3.05 comes from a fixed driver and ideal      high      Gamma from the output charge, checked by a fanout chain.    pending row release:study:gamma; the
+    capacitor loads; the output charge gives 1.1 to 1.3.                       The constant stays until the alpha sweep measures it.       alpha sweep step
+18  Doubling gamma or Cin inside the unit study passes every test.  high      Each figure has a test against a second method. A doubled   tests/test_unit_hand.py and the hand check
+                                                                               or halved Cin now fails the hand check of make study;       in make study; the alpha sweep step for
+                                                                               patched copies of the measurement come later.               gamma
+19  A toggle-rate check over fixed half-period windows fails a      high      Count full transitions in the last four periods.            toggle-rate measurement of the alpha
+    working driver near half a period of delay.                                                                                            sweep step; pending
+20  The stack's LEF is 85 kB with 2115 rectangles, some outside     medium    SIZE is the outline, rails are Metal1 pins with SHAPE       pending row release:views:compact_lef;
+    SIZE, and the rails are not pins.                                          ABUTMENT, VBIAS is USE ANALOG, OBS is merged.               the repair step
+21  The channel is 28 % of bilt_taper3, because the TopMetal1       medium    TopMetal1 straps over devices where every slice has their   pending row release:template:channel;
+    straps sit beside the devices.                                             net under them.                                             the repair step
+22  A VDD strap over a CML buffer's HBT section would land on VCC,  high      Straps over devices only where every slice type has their   kit DRC and LVS of a buffer under a
+    and Metal4 and Metal5 there leave no room for a landing.                   net under them; VDD crosses HBT sections on Metal3.         receiver, with the receiver step; pending
+23  A toggle count that needs both crossings inside the window      high      Seed the level from the last threshold crossed before the   test with the delay swept over one half
+    counts 7 of 8 when an edge spans the window's start.                       window and count level changes.                             period, with the alpha sweep step
+==  ==============================================================  ========  ==========================================================  ==========================================
+
 Cases of the second review
 --------------------------
 

@@ -3,7 +3,9 @@
 Cin is the charge that the input source delivers over one full edge, divided by VDD, with a
 second unit inverter as the load (fanout of one); the figure is the mean of both edges. Gamma
 comes from the delay of the unit inverter, driven by another unit inverter, into k Cin for
-k = 1 to 6: the mean of the rise and fall delay is a + b k, and gamma = a / b.
+k = 1 to 6: the mean of the rise and fall delay is a + b k, and gamma = a / b. The measured Cin
+is held against the gate capacitance that the unit's gate areas give under the thin-oxide
+thicknesses of the SG13G2 Process Specification (section 2.16).
 
     python -m bilt.study.unit [--netlist build/extracted/bilt_unit_inv.spice] [--run build/study/unit]
 """
@@ -15,10 +17,17 @@ import shutil
 import subprocess
 import sys
 
+from bilt import cells, sizing, template
+
 VDD = 1.2
 LOADS = (1, 2, 3, 4, 5, 6)
 PORTS = "IN LINE LINE_P LINE_N VDD VSS VCC VBIAS"
 DRIFT_LIMIT = 0.02
+
+# the oxide-only figure leaves out overlap, fringe and wiring and counts the whole gate charge
+# over the full swing, so it is held within a factor of 1.5 either way, which still fails a
+# cin that is doubled or halved
+HAND_FACTOR = 1.5
 
 
 class StudyError(RuntimeError):
@@ -132,17 +141,40 @@ def main(argv=None):
     print(f"gamma = {result['gamma']:.3f}")
     print(f"tau_ps = {result['tau_ps']:.3f}")
     print("delays_ps = " + " ".join(f"{d:.2f}" for d in result["delays_ps"]))
+    hand = unit_hand_cin_ff()
+    print(f"cin_hand_ff = {hand:.3f}")
+    print(f"cin_over_hand = {result['cin_ff'] / hand:.3f}")
     if args.check:
-        failed = drift(result)
+        failed = drift(result) + hand_check(result["cin_ff"], hand)
         for line in failed:
             print(line)
         return 1 if failed else 0
     return 0
 
 
+def hand_cin_ff(wn_um, wp_um, length_um, tox_nmos=None, tox_pmos=None):
+    """Gate capacitance of an inverter from its gate areas and the specified oxide thicknesses, in fF."""
+    tox_nmos = sizing.TOX_NMOS_ANGSTROM if tox_nmos is None else tox_nmos
+    tox_pmos = sizing.TOX_PMOS_ANGSTROM if tox_pmos is None else tox_pmos
+    return (sizing.oxide_capacitance_ff(wn_um * length_um, tox_nmos)
+            + sizing.oxide_capacitance_ff(wp_um * length_um, tox_pmos))
+
+
+def unit_hand_cin_ff():
+    return hand_cin_ff(cells.UNIT.wn_total, cells.UNIT.wp_total, template.GATE_LENGTH)
+
+
+def hand_check(cin_ff, hand_ff, factor=HAND_FACTOR):
+    """Lines naming a measured cin that lies more than factor from the hand calculation."""
+    ratio = cin_ff / hand_ff if hand_ff > 0 else float("nan")
+    if 1.0 / factor <= ratio <= factor:
+        return []
+    return [f"hand: measured cin {cin_ff:.3f} fF is {ratio:.3f} times the oxide figure "
+            f"{hand_ff:.3f} fF, outside a factor of {factor}"]
+
+
 def drift(result, limit=DRIFT_LIMIT):
     """Lines naming each constant of bilt.sizing that the measurement left by more than limit."""
-    from bilt import sizing
     failed = []
     for name, constant, measured in (
         ("UNIT_CIN_FF", sizing.UNIT_CIN_FF, result["cin_ff"]),
