@@ -7,12 +7,15 @@ Supply buses and source stacks
 The plan's template gives each slice Metal1 rails 0.44 um wide for VSS (on y = 0 and
 y = 7.56) and VDD (on y = 3.78), drawn like the rails of kit cells so that slices abut, and it
 requires every rail, bus and stack to be sized from current. A Metal1 rail of 0.44 um carries
-0.44 mA at 1 mA/um, while one bilt_taper4 driving 2 pF at 4 GHz draws 9.6 mA from VDD for the
-load alone. The rails cannot be both 0.44 um wide and sized from current, so the template
-keeps their width and carries the device current on upper metal instead.
+0.44 mA at 1 mA/um, while one bilt_taper4 toggling 2 pF at 4 GHz draws 2 pF x 1.2 V x 4 GHz
+= 9.6 mA from VDD for the load alone. The rails cannot be both 0.44 um wide and sized from
+current, so the template keeps their width and carries the device current on upper metal
+instead.
 
 Every slice draws two VSS buses and one VDD bus on Metal4 and Metal5, with the same outline on
-both layers and joined by Via4 arrays where they meet a strap.
+both layers and joined by Via4 arrays where they meet a strap. The design currents are the
+values of ``SLICE_CURRENT`` in ``bilt/template.py``, one slice's estimate at its maximum toggle
+rate.
 
 ===========  ===============  =============  ==========================  =================
 Bus          Layers           y (um)         x (um)                      Design current
