@@ -42,6 +42,12 @@ VSS_BUSES = ((0.0, 1.56), (HEIGHT - 1.56, HEIGHT))
 VDD_BUS = (2.04, HEIGHT - 2.04)
 BUS_LAYERS = ("Metal4", "Metal5")
 
+# each vss bus widens under its strap to hold two rows of TopVia1; topmetal1 must enclose a cut
+# by 0.42 at the outline too, because a slice on its own ends its strap there
+VSS_LANDING_HEIGHT = 2.10
+VSS_LANDING_MARGIN = 0.42
+VDD_LANDING_MARGIN = 0.10
+
 # horizontal Metal3 tracks of the slices that use VCC or VBIAS
 VCC_TRACK = (0.60, 2.04)
 VBIAS_TRACK = (5.64, 6.24)
@@ -78,9 +84,11 @@ LINE_TRACKS = (
 )
 TRACKS = STRAPS + LINE_TRACKS
 
-# rail ties: one stack from each rail to its bus, at one fixed x in every slice
+# rail ties: one stack from each rail to its bus, at one fixed x in every slice; the vss ties
+# stand on the rails' inner halves, so nothing above Metal1 crosses the outline
 TIE_X = CHANNEL_WIDTH + 0.24
 TIE_WIDTH = 1.20
+VSS_TIE_HEIGHT = 0.96
 DEVICE_X = TIE_X + TIE_WIDTH + 0.72
 
 # tech lef dc current density, mA per um of width or mA per cut
@@ -132,6 +140,17 @@ def cut_positions(start, end, rule):
     return [snap(first + index * (size + space)) for index in range(count)]
 
 
+def array_positions(rule, x0, y0, x1, y1, margin_x=None, margin_y=None):
+    """Cut centres in x and in y of a full array over a box, inside the enclosure margins."""
+    _, _, lower, upper = CUT_RULES[rule]
+    margin = max(lower, upper)
+    margin_x = margin if margin_x is None else margin_x
+    margin_y = margin if margin_y is None else margin_y
+    xs = cut_positions(x0 + margin_x, x1 - margin_x, rule)
+    ys = cut_positions(y0 + margin_y, y1 - margin_y, rule)
+    return xs, ys
+
+
 def capacity(layer, width):
     return CURRENT_DENSITY[layer] * width
 
@@ -171,12 +190,7 @@ class Canvas:
 
     def via_array(self, rule, x0, y0, x1, y1, margin_x=None, margin_y=None):
         """Cuts of one layer filling a box that both metals cover, less the enclosure."""
-        _, _, lower, upper = CUT_RULES[rule]
-        margin = max(lower, upper)
-        margin_x = margin if margin_x is None else margin_x
-        margin_y = margin if margin_y is None else margin_y
-        xs = cut_positions(x0 + margin_x, x1 - margin_x, rule)
-        ys = cut_positions(y0 + margin_y, y1 - margin_y, rule)
+        xs, ys = array_positions(rule, x0, y0, x1, y1, margin_x, margin_y)
         self.cuts(rule, xs, ys)
         return len(xs) * len(ys)
 
@@ -214,25 +228,55 @@ def draw_frame(canvas, width, vdd_rail=True, nwell=True, buses=True):
             for y0, y1 in VSS_BUSES:
                 canvas.metal(name, vss_strap.x0, y0, width, y1)
             canvas.metal(name, vdd_strap.x0, VDD_BUS[0], width, VDD_BUS[1])
-        for y0, y1 in VSS_BUSES:
-            canvas.via_array("Via4", vss_strap.x0, y0, vss_strap.x1, y1)
-            # topmetal1 must enclose the cuts by 0.42 at the outline too, for a slice on its own
-            canvas.via_array("TopVia1", vss_strap.x0, y0, vss_strap.x1, y1, margin_y=0.42)
-        canvas.via_array("Via4", vdd_strap.x0, VDD_BUS[0], vdd_strap.x1, VDD_BUS[1])
-        canvas.via_array("TopVia1", vdd_strap.x0, VDD_BUS[0], vdd_strap.x1, VDD_BUS[1], margin_y=0.10)
+        for _, box, margin_y in landings():
+            for name in BUS_LAYERS:
+                canvas.metal(name, *box)
+            canvas.via_array("Via4", *box)
+            canvas.via_array("TopVia1", *box, margin_y=margin_y)
         draw_ties(canvas, vdd_rail)
 
     for track in TRACKS:
         canvas.pin(track.layer, track.name, track.x0, 0, track.x1, HEIGHT)
 
 
-def draw_ties(canvas, vdd_rail=True):
-    """One stack from each rail up to its bus, at TIE_X."""
+def landings():
+    """Boxes where the buses meet their straps, as (net, (x0, y0, x1, y1), TopVia1 margin in y)."""
+    vss = strap("VSS")
+    vdd = strap("VDD")
+    return [
+        ("VSS", (vss.x0, 0.0, vss.x1, VSS_LANDING_HEIGHT), VSS_LANDING_MARGIN),
+        ("VSS", (vss.x0, HEIGHT - VSS_LANDING_HEIGHT, vss.x1, HEIGHT), VSS_LANDING_MARGIN),
+        ("VDD", (vdd.x0, VDD_BUS[0], vdd.x1, VDD_BUS[1]), VDD_LANDING_MARGIN),
+    ]
+
+
+def landing_cuts():
+    """Cuts of each landing on Via4 and TopVia1, as (net, Via4 count, TopVia1 count)."""
+    counts = []
+    for net, box, margin_y in landings():
+        via4 = array_positions("Via4", *box)
+        top = array_positions("TopVia1", *box, margin_y=margin_y)
+        counts.append((net, len(via4[0]) * len(via4[1]), len(top[0]) * len(top[1])))
+    return counts
+
+
+def ties(vdd_rail=True):
+    """Rail tie boxes, as (net, (x0, y0, x1, y1))."""
     half = RAIL_WIDTH / 2
     x0, x1 = TIE_X, TIE_X + TIE_WIDTH
-    rails = list(VSS_RAILS) + ([VDD_RAIL] if vdd_rail else [])
-    for y in rails:
-        canvas.stack("Metal1", "Metal5", x0, y - half, x1, y + half)
+    boxes = [
+        ("VSS", (x0, 0.0, x1, VSS_TIE_HEIGHT)),
+        ("VSS", (x0, HEIGHT - VSS_TIE_HEIGHT, x1, HEIGHT)),
+    ]
+    if vdd_rail:
+        boxes.append(("VDD", (x0, VDD_RAIL - half, x1, VDD_RAIL + half)))
+    return boxes
+
+
+def draw_ties(canvas, vdd_rail=True):
+    """One stack from each rail up to its bus, at TIE_X."""
+    for _, box in ties(vdd_rail):
+        canvas.stack("Metal1", "Metal5", *box)
 
 
 def strap(name):
@@ -244,13 +288,12 @@ def track(name):
 
 
 def tie_cuts():
-    """Cuts of one rail tie on each via layer."""
-    half = RAIL_WIDTH / 2
-    counts = {}
-    for rule in ("Via1", "Via2", "Via3", "Via4"):
-        _, _, lower, upper = CUT_RULES[rule]
-        margin = max(lower, upper)
-        xs = cut_positions(TIE_X + margin, TIE_X + TIE_WIDTH - margin, rule)
-        ys = cut_positions(-half + margin, half - margin, rule)
-        counts[rule] = len(xs) * len(ys)
+    """Cuts on each via layer of every rail tie, as (net, {rule: count})."""
+    counts = []
+    for net, box in ties():
+        per_rule = {}
+        for rule in ("Via1", "Via2", "Via3", "Via4"):
+            xs, ys = array_positions(rule, *box)
+            per_rule[rule] = len(xs) * len(ys)
+        counts.append((net, per_rule))
     return counts

@@ -27,10 +27,17 @@ def rows():
     for track in t.LINE_TRACKS:
         yield (f"{track.name} track", track.layer, f"x {track.x0:.2f} to {track.x1:.2f}", f"{track.width:.2f}",
                f"{t.capacity(track.layer, track.width):.2f}", "signal")
-    cuts = t.tie_cuts()
-    for rule, count in cuts.items():
-        yield (f"rail tie {rule}", rule, f"x {t.TIE_X:.2f} to {t.TIE_X + t.TIE_WIDTH:.2f}", f"{count} cuts",
-               f"{count * t.CUT_CURRENT[rule]:.2f}", "taps only")
+    for (net, box, _), (_, via4, top) in zip(t.landings(), t.landing_cuts()):
+        x0, y0, x1, y1 = box
+        current = t.SLICE_CURRENT[net] / (2 if net == "VSS" else 1)
+        place = f"y {y0:.2f} to {y1:.2f}"
+        yield (f"{net} landing", "Via4", place, f"{via4} cuts", f"{via4 * t.CUT_CURRENT['Via4']:.2f}", f"{current:.1f}")
+        yield (f"{net} landing", "TopVia1", place, f"{top} cuts", f"{top * t.CUT_CURRENT['TopVia1']:.2f}", f"{current:.1f}")
+    for (net, box), (_, counts) in zip(t.ties(), t.tie_cuts()):
+        x0, y0, x1, y1 = box
+        for rule, count in counts.items():
+            yield (f"{net} rail tie", rule, f"y {y0:.2f} to {y1:.2f}", f"{count} cuts",
+                   f"{count * t.CUT_CURRENT[rule]:.2f}", "taps only")
 
 
 def main():
@@ -49,6 +56,8 @@ def main():
         "0.4 mA a cut for Via1 to Via4, 1.4 mA for TopVia1). Strap currents are the column design",
         "currents at the maximum toggle rate; bus currents are one slice's. The rails carry only the",
         "taps: every source of a slice reaches its bus through its own Metal1 to Metal5 stack.",
+        "Each bus meets its strap on a landing over the strap, and the rail ties stand at",
+        f"x {t.TIE_X:.2f} to {t.TIE_X + t.TIE_WIDTH:.2f}. Cut counts are those that the template draws.",
         "",
         rule,
         "  ".join(h.ljust(w) for h, w in zip(header, widths)),

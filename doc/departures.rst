@@ -27,9 +27,13 @@ VDD          Metal4, Metal5   2.04 to 5.52   VDD strap edge to outline   12 mA
 
 Every source diffusion column of every MOS device carries its own stack from Metal1 to Metal5
 over its full contact pad, so that a source reaches its bus without running along Metal1.
-Drains are joined on Metal1 and Metal2 only. The buses reach the TopMetal1 straps in the
-channel through Via4 and TopVia1 arrays over the strap. The Metal1 rails carry the taps alone
-and are tied to their buses by one Metal1 to Metal5 stack each, at x = 15.60 to 16.80.
+Drains are joined on Metal1 and Metal2 only. Each bus meets its TopMetal1 strap in the channel
+on a landing over the strap, with Via4 and TopVia1 arrays. A VSS landing is 2.10 um tall, which
+holds two rows of TopVia1 (6 cuts, 8.4 mA) under the 0.42 um enclosure that TopMetal1 needs at
+the outline of a slice on its own. The Metal1 rails carry the taps alone and are tied to their
+buses by one Metal1 to Metal5 stack each, at x = 15.60 to 16.80. The VSS ties stand on the
+inner half of their rails (0.96 um tall, 4 cuts a layer), so that nothing above Metal1 crosses
+the outline. ``doc/template.rst`` lists every landing and tie with its cut count.
 
 The VSS buses meet the outline at y = 0 and y = 7.56, so a bus of one slice abuts the bus of
 its neighbour, as the rails do. The VDD bus lies inside the slice.
@@ -41,3 +45,10 @@ Consequences for later slices:
 - A drain can pass under a bus on Metal1 or Metal2 only.
 - The source stacks add capacitance from each source to the drain strips beside it, which the
   extracted netlists of the tapers contain.
+- The buses above are those of a CMOS section. An HBT section has no VDD bus, and its VCC bus
+  takes the middle band on Metal4 and Metal5. Its lower VSS bus must leave Metal4 free over
+  enough of the VCC track for the Via3 cuts that join track and bus, and the rail ties move to
+  the first CMOS section, where the VDD rail exists. The HBT section step sets both.
+- A slice whose devices draw from the Metal1 rails (the kit's sg13g2_buf_16 in the wrapper feeds
+  its sources from its own rails) adds rail-to-bus stacks along those rails, spaced so that no
+  rail segment carries more than 0.44 mA and no cut more than 0.4 mA.

@@ -53,8 +53,8 @@ project's figures below come from its own files, as named.
                                                                                                                                            reference step; pending
 15  A 1.44 um Metal3 VCC track carries 2.88 mA, less than one CML   high      A Metal4 and Metal5 VCC bus over each HBT section where     the template table with each slice's VCC
     buffer draws.                                                              the current needs it.                                       current, with the bias reference step
-16  Each VSS bus reaches its strap through 3 TopVia1 cuts (4.2 mA)  medium    Enough TopVia1 cuts for the design current; not fixed yet,  pending row release:template:vss_topvia1;
-    against 6 mA.                                                              because the repair step moves the straps.                   the repair step
+16  Each VSS bus reaches its strap through 3 TopVia1 cuts (4.2 mA)  medium    VSS landings over the strap hold two rows of TopVia1        tests/test_template.py counts the drawn
+    against 6 mA.                                                              (6 cuts, 8.4 mA a bus); see D1 below.                       cuts; doc/template.rst
 17  The unit gamma of 3.05 comes from a fixed driver and ideal      high      Gamma from the output charge, checked by a fanout chain.    pending row release:study:gamma; the
     capacitor loads; the output charge gives 1.1 to 1.3.                       The constant stays until the alpha sweep measures it.       alpha sweep step
 18  Doubling gamma or Cin inside the unit study passes every test.  high      Each figure has a test against a second method. A doubled   tests/test_unit_hand.py and the hand check
@@ -83,9 +83,36 @@ Case  Failing case                                                Handling
 2     Every row at -40 C is an upper limit, so a stuck CML        not built yet: the CML steps add rows for the bias drop, the swing
       circuit passes cold.                                        and OUT toggling at every stress point; on the pending list
 3     0.44 um Metal1 rails cannot carry a slice's current.        already handled: Metal4 and Metal5 buses inside every slice and a
-                                                                  Metal1 to Metal5 stack on every source; rails carry taps only
+                                                                  Metal1 to Metal5 stack on every source; rails carry taps only. In
+                                                                  the departure review's run at tt and 3.224 GHz the rail ties of
+                                                                  bilt_taper4 averaged about 0 mA (0.245 mA RMS)
 4     The strap check reads 500 MHz currents, not the maximum     already handled in the template: straps and buses are sized from
-      toggle rate.                                                column currents at the maximum toggle rate; the strap check of the
-                                                                  column step must use the largest of that, the 500 MHz and the
-                                                                  static currents
+      toggle rate.                                                column currents at the maximum toggle rate. In the departure
+                                                                  review's runs bilt_taper4 drew 1.94 mA from VSS at 500 MHz and
+                                                                  10.56 mA at its highest passing rate of 3.765 GHz (tt). The strap
+                                                                  check of the column step must use the largest of that, the
+                                                                  500 MHz and the static currents; on the pending list
 ====  ==========================================================  ===================================================================
+
+Review of the template departure
+--------------------------------
+
+The supply buses and source stacks described in the departures document were reviewed once,
+against the plan and the issue only, on the built cells of this commit's parent. The figures
+are the reviewer's own scratch runs of 2026-12-22 (extracted bilt_taper4 with 2 pF and a
+bilt_unit_inv receiver, kit models), which are not kept.
+
+==  ==============================================================  ========  ==========================================================  ==========================================
+#   Failing case                                                    Severity  Fix or reason for none                                      Cover
+==  ==============================================================  ========  ==========================================================  ==========================================
+D1  Each VSS bus met its strap through 3 TopVia1 cuts (4.2 mA a     high      VSS landings 2.10 um tall over the strap hold two rows      tests/test_template.py counts the drawn
+    bus); bilt_taper4 into 2 pF at tt drew 10.81 mA from VSS at                (6 cuts, 8.4 mA a bus).                                     cuts; doc/template.rst; kit DRC and LVS
+    3.224 GHz, about 5.4 mA a bus.                                                                                                         in signoff run
+D2  The kit's sg13g2_buf_16 feeds its sources from its Metal1       medium    Rule in the departure: such a slice adds rail-to-bus        comes with the wrapper step; pending row
+    rails, 1.19 mA at 500 MHz into 2 pF, beyond a 0.44 mA rail                 stacks along its rails.                                     release:bilt_buf16_wrapper
+    and the 0.8 mA tie.
+D3  Buses drawn in every slice leave no room for a VCC bus over     medium    Rule in the departure: the buses are those of a CMOS        comes with the HBT section step; pending
+    an HBT section, and the lower VSS bus covers the VCC track.                section; the HBT section step sets its own.                 row release:bilt_bias_reference
+D4  The VSS rail ties put Metal2 to Metal5 0.22 um outside the      low       The VSS ties stand on the inner half of their rails.        tests/test_template.py (nothing above
+    outline.                                                                                                                               Metal1 outside the outline)
+==  ==============================================================  ========  ==========================================================  ==========================================

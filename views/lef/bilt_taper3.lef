@@ -75,6 +75,8 @@ MACRO bilt_taper3
       RECT 0.000 -0.220 54.240 0.220 ;
       RECT 0.000 3.560 54.240 4.000 ;
       RECT 0.000 7.340 54.240 7.780 ;
+      RECT 15.600 0.220 16.800 0.960 ;
+      RECT 15.600 6.600 16.800 7.340 ;
       RECT 18.040 0.480 18.300 1.280 ;
       RECT 18.040 2.060 18.300 3.260 ;
       RECT 18.040 4.300 18.300 5.500 ;
@@ -340,9 +342,9 @@ MACRO bilt_taper3
     LAYER Metal2 ;
       RECT 14.560 1.490 43.030 1.840 ;
       RECT 14.560 5.720 43.030 6.070 ;
-      RECT 15.600 -0.220 16.800 0.220 ;
+      RECT 15.600 0.000 16.800 0.960 ;
       RECT 15.600 3.560 16.800 4.000 ;
-      RECT 15.600 7.340 16.800 7.780 ;
+      RECT 15.600 6.600 16.800 7.560 ;
       RECT 18.040 0.480 18.300 1.280 ;
       RECT 18.040 2.060 18.300 3.260 ;
       RECT 18.040 4.300 18.300 5.500 ;
@@ -567,9 +569,9 @@ MACRO bilt_taper3
       RECT 52.630 4.300 52.890 5.500 ;
       RECT 52.630 6.280 52.890 7.080 ;
     LAYER Metal3 ;
-      RECT 15.600 -0.220 16.800 0.220 ;
+      RECT 15.600 0.000 16.800 0.960 ;
       RECT 15.600 3.560 16.800 4.000 ;
-      RECT 15.600 7.340 16.800 7.780 ;
+      RECT 15.600 6.600 16.800 7.560 ;
       RECT 18.040 0.480 18.300 1.280 ;
       RECT 18.040 2.060 18.300 3.260 ;
       RECT 18.040 4.300 18.300 5.500 ;
@@ -703,17 +705,17 @@ MACRO bilt_taper3
       RECT 52.630 4.300 52.890 5.500 ;
       RECT 52.630 6.280 52.890 7.080 ;
     LAYER Metal4 ;
-      RECT 6.360 0.000 54.240 1.560 ;
-      RECT 6.360 6.000 54.240 7.560 ;
+      RECT 6.360 0.000 9.640 2.100 ;
+      RECT 6.360 5.460 9.640 7.560 ;
+      RECT 9.640 0.000 54.240 1.560 ;
+      RECT 9.640 6.000 54.240 7.560 ;
       RECT 11.280 2.040 54.240 5.520 ;
-      RECT 15.600 -0.220 16.800 0.000 ;
-      RECT 15.600 7.560 16.800 7.780 ;
     LAYER Metal5 ;
-      RECT 6.360 0.000 54.240 1.560 ;
-      RECT 6.360 6.000 54.240 7.560 ;
+      RECT 6.360 0.000 9.640 2.100 ;
+      RECT 6.360 5.460 9.640 7.560 ;
+      RECT 9.640 0.000 54.240 1.560 ;
+      RECT 9.640 6.000 54.240 7.560 ;
       RECT 11.280 2.040 54.240 5.520 ;
-      RECT 15.600 -0.220 16.800 0.000 ;
-      RECT 15.600 7.560 16.800 7.780 ;
   END
 END bilt_taper3
 END LIBRARY
