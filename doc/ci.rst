@@ -1,21 +1,23 @@
 CI timing
 =========
 
-Two whole runs of ``.ci/run``, each in a fresh clone of main with an empty HOME, on 2026-12-22.
-The first had all eight cores of this machine (``nproc`` printed 8). The second was restricted
-to two cores with ``taskset -c 0,1``. The figures are the stage lines that ``.ci/run`` printed.
-Both runs ended in SIGNOFF OPEN, with the CML and clamp spec rows open, and exited 0.
+Two whole runs of ``.ci/run``, each in a fresh clone of main with an empty HOME and a copy of
+the shared folder beside it, on 2026-12-22. The first ran commit 0f7f2f7 on all eight cores of
+this machine (``nproc`` printed 8). The second ran commit eba7364, which changes only the
+pending list, restricted to two cores with ``taskset -c 0,1``. The figures are the stage lines
+that ``.ci/run`` printed. Both runs ended in SIGNOFF OPEN, with the CML and clamp spec rows
+open, and exited 0.
 
 =======  ===============  ==============  ===============  ==============
 stage    8 cores, wall    8 cores, CPU    2 cores, wall    2 cores, CPU
 =======  ===============  ==============  ===============  ==============
-venv     0.13 min         0.12 min        0.14 min         0.13 min
+venv     0.11 min         0.11 min        0.08 min         0.07 min
 cells    0.02 min         0.02 min        0.02 min         0.02 min
-extract  0.13 min         0.22 min        0.16 min         0.20 min
-study    0.13 min         0.13 min        0.14 min         0.14 min
-check    3.27 min         11.44 min       5.25 min         10.13 min
+extract  0.10 min         0.18 min        0.13 min         0.17 min
+study    0.15 min         0.15 min        0.10 min         0.10 min
+check    2.27 min         7.15 min        3.22 min         6.25 min
 =======  ===============  ==============  ===============  ==============
 
-Nearly all of the check stage is signoff's logic item (194 s on eight cores). In both runs the
-lock check had nothing to compare and was printed as not applicable. These runs cover only the
-tapers and the stack. Each later slice, bench and fault adds to the check stage.
+Nearly all of the check stage is signoff's logic item (135 s on eight cores). The lock check
+passed in both runs. These runs cover only the tapers and the stack. Each later slice, bench
+and fault adds to the check stage.
