@@ -97,10 +97,10 @@ Case  Failing case                                                Handling
 Review of the template departure
 --------------------------------
 
-The supply buses and source stacks described in the departures document were reviewed once,
-against the plan and the issue only, on the built cells of this commit's parent. The figures
-are the reviewer's own scratch runs of 2026-12-22 (extracted bilt_taper4 with 2 pF and a
-bilt_unit_inv receiver, kit models), which are not kept.
+One reviewer, given only the plan, the issue and the departures document, worked cases on the
+cells built from commit 13af95b. It simulated the extracted bilt_taper4 with 2 pF and a
+bilt_unit_inv receiver at tt and ss in scratch runs of 2026-12-22, which are not kept, and
+gave the figures below. It did not run bilt_taper3, a column or a per-bus current split.
 
 ==  ==============================================================  ========  ==========================================================  ==========================================
 #   Failing case                                                    Severity  Fix or reason for none                                      Cover
