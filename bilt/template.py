@@ -239,6 +239,11 @@ def draw_frame(canvas, width, vdd_rail=True, nwell=True, buses=True):
         canvas.pin(track.layer, track.name, track.x0, 0, track.x1, HEIGHT)
 
 
+def bus_current(net):
+    """Design current of one bus of net, mA; a slice's VSS current splits over its two buses."""
+    return SLICE_CURRENT[net] / (2 if net == "VSS" else 1)
+
+
 def landings():
     """Boxes where the buses meet their straps, as (net, (x0, y0, x1, y1), TopVia1 margin in y)."""
     vss = strap("VSS")

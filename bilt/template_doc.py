@@ -14,11 +14,11 @@ def rows():
     for y0, y1 in t.VSS_BUSES:
         capacity = sum(t.capacity(name, y1 - y0) for name in t.BUS_LAYERS)
         yield ("VSS bus", pair, f"y {y0:.2f} to {y1:.2f}", f"{y1 - y0:.2f}", f"{capacity:.2f}",
-               f"{t.SLICE_CURRENT['VSS'] / 2:.1f}")
+               f"{t.bus_current('VSS'):.1f}")
     width = t.VDD_BUS[1] - t.VDD_BUS[0]
     capacity = sum(t.capacity(name, width) for name in t.BUS_LAYERS)
     yield ("VDD bus", pair, f"y {t.VDD_BUS[0]:.2f} to {t.VDD_BUS[1]:.2f}", f"{width:.2f}", f"{capacity:.2f}",
-           f"{t.SLICE_CURRENT['VDD']:.1f}")
+           f"{t.bus_current('VDD'):.1f}")
     for name, (y0, y1) in (("VCC track", t.VCC_TRACK), ("VBIAS track", t.VBIAS_TRACK)):
         yield (name, "Metal3", f"y {y0:.2f} to {y1:.2f}", f"{y1 - y0:.2f}", f"{t.capacity('Metal3', y1 - y0):.2f}", "")
     for track in t.STRAPS:
@@ -28,13 +28,13 @@ def rows():
         yield (f"{track.name} track", track.layer, f"x {track.x0:.2f} to {track.x1:.2f}", f"{track.width:.2f}",
                f"{t.capacity(track.layer, track.width):.2f}", "signal")
     for (net, box, _), (_, via4, top) in zip(t.landings(), t.landing_cuts()):
-        x0, y0, x1, y1 = box
-        current = t.SLICE_CURRENT[net] / (2 if net == "VSS" else 1)
+        _, y0, _, y1 = box
+        current = t.bus_current(net)
         place = f"y {y0:.2f} to {y1:.2f}"
         yield (f"{net} landing", "Via4", place, f"{via4} cuts", f"{via4 * t.CUT_CURRENT['Via4']:.2f}", f"{current:.1f}")
         yield (f"{net} landing", "TopVia1", place, f"{top} cuts", f"{top * t.CUT_CURRENT['TopVia1']:.2f}", f"{current:.1f}")
     for (net, box), (_, counts) in zip(t.ties(), t.tie_cuts()):
-        x0, y0, x1, y1 = box
+        _, y0, _, y1 = box
         for rule, count in counts.items():
             yield (f"{net} rail tie", rule, f"y {y0:.2f} to {y1:.2f}", f"{count} cuts",
                    f"{count * t.CUT_CURRENT[rule]:.2f}", "taps only")

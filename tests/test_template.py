@@ -26,15 +26,15 @@ def test_landing_cuts_match_the_table(unit):
         assert count_in(layout, cell, layers.VIA4, box) == via4, net
 
 
-def test_vss_landings_carry_their_design_current():
-    for net, _, top in t.landing_cuts():
-        current = t.SLICE_CURRENT[net] / (2 if net == "VSS" else 1)
-        assert top * t.CUT_CURRENT["TopVia1"] >= current, net
+def test_landings_carry_their_design_current():
+    for net, via4, top in t.landing_cuts():
+        assert top * t.CUT_CURRENT["TopVia1"] >= t.bus_current(net), net
+        assert via4 * t.CUT_CURRENT["Via4"] >= t.bus_current(net), net
 
 
 def test_nothing_above_metal1_crosses_the_outline(unit):
     layout, cell, width = unit
     outline = db.Region(db.DBox(0, 0, width, t.HEIGHT).to_itype(layout.dbu))
-    for name in t.layers.STACK[1:]:
+    for name in layers.STACK[1:]:
         shapes = db.Region(cell.begin_shapes_rec(layout.layer(*layers.ROUTING[name][0])))
         assert (shapes - outline).is_empty(), name

@@ -134,7 +134,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--netlist", default="build/extracted/bilt_unit_inv.spice")
     parser.add_argument("--run", default="build/study/unit")
-    parser.add_argument("--check", action="store_true", help="fail on a drift above 2 %% from the constants in bilt.sizing")
+    parser.add_argument("--check", action="store_true", help="fail on a drift above 2 %% from the constants in bilt.sizing, "
+                        f"or on a cin more than a factor of {HAND_FACTOR} from the oxide figure")
     args = parser.parse_args(argv)
     result = measure(args.netlist, args.run)
     print(f"cin_ff = {result['cin_ff']:.3f}")
