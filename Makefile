@@ -1,19 +1,29 @@
 # bilt line-driver slices for IHP SG13G2
-PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+INSTALLED := $(VENV)/installed
 SIGNOFF ?= signoff
 
-.PHONY: all cells views extract study test check clean
+.PHONY: all venv cells views extract study test check clean
 
 all: cells views extract study
 
-cells:
+# the project's own environment, made again when pyproject.toml changes
+$(INSTALLED): pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --editable ".[test]"
+	touch $@
+
+venv: $(INSTALLED)
+
+cells: $(INSTALLED)
 	$(PYTHON) -m bilt.build --out build
 
 # the committed views of the product cells, copied from the build
 views: cells
-	$(PYTHON) -m bilt.template_doc > doc/template.rst
+	$(PYTHON) -m bilt.template_doc build --before doc/template_widths_1c2553b.txt > doc/template.rst
 	mkdir -p views/cdl views/lef views/verilog
-	for cell in bilt_taper3 bilt_taper4 bilt_taper4_stack; do \
+	for cell in $$($(PYTHON) -m bilt.cells product); do \
 	  cp build/views/cdl/$$cell.cdl views/cdl/; \
 	  cp build/views/lef/$$cell.lef views/lef/; \
 	  cp build/views/verilog/$$cell.v views/verilog/; \
@@ -23,13 +33,13 @@ extract: cells
 	$(SIGNOFF) extract signoff/sweep.toml
 	$(SIGNOFF) extract signoff/slices.toml
 
-study:
+study: extract
 	$(PYTHON) -m bilt.study.unit --check
 
-test:
+test: $(INSTALLED)
 	$(PYTHON) -m pytest -q tests
 
-check: test
+check: test cells
 	$(SIGNOFF) run signoff/slices.toml
 
 clean:

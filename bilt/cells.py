@@ -1,24 +1,90 @@
-"""The library's cells and the parameters that both their circuit and their layout are drawn from."""
+"""The one list of the library's cells: python -m bilt.cells [product|sweep] prints their names."""
 
-from bilt import sizing
-from bilt.slices import inverters
+import sys
+import tomllib
+from dataclasses import dataclass
+from types import ModuleType
 
-UNIT = inverters.StageSize(1, sizing.WN_UNIT, sizing.WP_UNIT)
-
-
-def taper_stages(count):
-    return inverters.stages_from_sizing(sizing.size_taper(count))
-
-
-def chains():
-    """Inverter chains by cell name: (stages, inverting)."""
-    return {
-        "bilt_unit_inv": ([UNIT], True),
-        "bilt_taper3": (taper_stages(3), True),
-        "bilt_taper4": (taper_stages(4), False),
-    }
+from bilt.column import Column
+from bilt.slices import taper
 
 
-STACKS = {"bilt_taper4_stack": ("bilt_taper4", 2)}
-PRODUCT = ("bilt_taper3", "bilt_taper4", "bilt_taper4_stack")
-SWEEP = ("bilt_unit_inv",)
+@dataclass(frozen=True)
+class Slice:
+    name: str
+    kind: ModuleType
+    params: object
+
+
+# product cells are signed off in signoff/slices.toml and committed under views/; sweep cells
+# belong to the study and are signed off in signoff/sweep.toml
+PRODUCT = (
+    Slice("bilt_taper3", taper, taper.sized(3)),
+    Slice("bilt_taper4", taper, taper.sized(4)),
+    Column("bilt_taper4_stack", ("bilt_taper4", "bilt_taper4"), joined=("IN",)),
+)
+SWEEP = (
+    Slice("bilt_unit_inv", taper, taper.unit()),
+)
+GROUPS = {"product": PRODUCT, "sweep": SWEEP}
+
+
+def names(group=None):
+    chosen = GROUPS.values() if group is None else [GROUPS[group]]
+    return [cell.name for cells in chosen for cell in cells]
+
+
+def lookup(name):
+    for cells in GROUPS.values():
+        for cell in cells:
+            if cell.name == name:
+                return cell
+    raise KeyError(f"no cell named {name}")
+
+
+def group_of(name):
+    return next(group for group, cells in GROUPS.items() if name in [cell.name for cell in cells])
+
+
+# the signoff configuration that lists each group's cells
+CONFIGS = {"product": "signoff/slices.toml", "sweep": "signoff/sweep.toml"}
+
+
+class ConfigError(ValueError):
+    pass
+
+
+def config_cells(path):
+    try:
+        with open(path, "rb") as handle:
+            config = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ConfigError(f"{path}: {error}") from None
+    listed = config.get("library", {}).get("cells")
+    if not isinstance(listed, list) or not all(isinstance(name, str) for name in listed):
+        raise ConfigError(f"{path}: no [library] cells list of names")
+    listed += [entry.get("name") for entry in config.get("cell", [])]
+    return listed
+
+
+def config_mismatch(path, group):
+    """Lines naming every cell that the configuration at path and the group list differently."""
+    listed = config_cells(path)
+    expected = names(group)
+    lines = [f"{path}: {name} is not a {group} cell of bilt.cells" for name in listed if name not in expected]
+    lines += [f"{path}: {name} of bilt.cells is missing" for name in expected if name not in listed]
+    lines += [f"{path}: {name} is listed twice" for name in sorted(set(listed)) if listed.count(name) > 1]
+    return lines
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) > 1 or (argv and argv[0] not in GROUPS):
+        print(f"usage: python -m bilt.cells [{'|'.join(GROUPS)}]", file=sys.stderr)
+        return 2
+    print(" ".join(names(argv[0] if argv else None)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -22,7 +22,8 @@ EPSILON_SIO2 = 3.9
 TOX_NMOS_ANGSTROM = 26.5
 TOX_PMOS_ANGSTROM = 24.5
 
-# sg13g2 slice template
+# unit inverter: one finger of each type in each half row, which is also the largest finger
+# that the slice template's device bands hold
 WN_UNIT = 0.80
 WP_UNIT = 1.20
 FINGER_GRID_UM = 0.005
@@ -220,6 +221,10 @@ class Stage:
     @property
     def wp_total(self):
         return 2 * self.fingers * self.wp_finger
+
+
+def unit_stage():
+    return Stage(0, 1.0, 1, WN_UNIT, WP_UNIT)
 
 
 @dataclass(frozen=True)

@@ -10,7 +10,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from bilt import layers
+from bilt import devices, layers, sizing
 
 HEIGHT = 7.56
 ROW = 3.78
@@ -25,26 +25,27 @@ VDD_RAIL = ROW
 NWELL = (1.75, 5.81)
 NMOS_TOP = 1.28          # top edge of the lower NMOS active; the upper band is mirrored
 PMOS_BOTTOM = 2.06       # bottom edge of the lower PMOS active; the upper band is mirrored
-NMOS_FINGER_MAX = 0.80
-PMOS_FINGER_MAX = 1.20
+NMOS_FINGER_MAX = sizing.WN_UNIT
+PMOS_FINGER_MAX = sizing.WP_UNIT
 GATE_LENGTH = 0.13
 FINGER_PITCH = 0.51      # the kit PCell's contacted poly pitch at l = 0.13 um
 GATE_BAR = (1.50, 1.80)  # poly bar joining a stage's lower gates
 GATE_STRIP = (1.52, 1.78)
 OUTPUT_BAR = (1.49, 1.84)
 
-# taps from the kit's PCells, centred on the rails
+# taps from the kit's PCells, centred on the rails, with at most TAP_PITCH between the centres of
+# neighbours of one kind and half of it from the ends of the span they serve
 TAP_WIDTH = 1.0
 TAP_LENGTH = 0.3
+TAP_PITCH = 6.0
 
 # upper-metal supply buses on Metal4 and Metal5, inside the outline
 VSS_BUSES = ((0.0, 1.56), (HEIGHT - 1.56, HEIGHT))
 VDD_BUS = (2.04, HEIGHT - 2.04)
 BUS_LAYERS = ("Metal4", "Metal5")
 
-# each vss bus widens under its strap to hold two rows of TopVia1; topmetal1 must enclose a cut
-# by 0.42 at the outline too, because a slice on its own ends its strap there
-VSS_LANDING_HEIGHT = 2.10
+# topmetal1 must enclose a TopVia1 cut by 0.42 at the outline too, because a slice on its own
+# ends its straps there
 VSS_LANDING_MARGIN = 0.42
 VDD_LANDING_MARGIN = 0.10
 
@@ -69,18 +70,19 @@ class Track:
         return round((self.x0 + self.x1) / 2, 3)
 
 
-# the channel, from x = 0 to CHANNEL_WIDTH, kept free of devices
-CHANNEL_WIDTH = 15.36
+# the channel, from x = 0 to CHANNEL_WIDTH, kept free of devices; the vss strap runs over the
+# devices at the same x in every slice, because every section has the vss buses under it
+CHANNEL_WIDTH = 10.56
 STRAPS = (
     Track("VBIAS", "Metal5", 0.48, 1.08),
     Track("VCC", "TopMetal1", 1.44, 4.72),
-    Track("VSS", "TopMetal1", 6.36, 9.64),
-    Track("VDD", "TopMetal1", 11.28, 14.56),
+    Track("VDD", "TopMetal1", 6.48, 9.76),
+    Track("VSS", "TopMetal1", 11.52, 17.04),
 )
 LINE_TRACKS = (
-    Track("LINE_P", "Metal2", 11.52, 12.12),
-    Track("LINE_N", "Metal2", 12.48, 13.08),
-    Track("LINE", "Metal2", 13.56, 14.56),
+    Track("LINE_P", "Metal2", 6.72, 7.32),
+    Track("LINE_N", "Metal2", 7.68, 8.28),
+    Track("LINE", "Metal2", 8.76, 9.76),
 )
 TRACKS = STRAPS + LINE_TRACKS
 
@@ -122,8 +124,9 @@ def snap(value, grid=0.005):
 
 
 def slice_width(device_extent):
-    """Outline width for a slice whose devices end at device_extent."""
-    return round(math.ceil((device_extent - 1e-6) / X_GRID) * X_GRID, 2)
+    """Outline width for a slice whose devices end at device_extent; every slice holds the vss strap."""
+    extent = max(device_extent, strap("VSS").x1)
+    return round(math.ceil((extent - 1e-6) / X_GRID) * X_GRID, 2)
 
 
 def cut_count(span, rule="Via1"):
@@ -215,23 +218,24 @@ def draw_frame(canvas, width, vdd_rail=True, nwell=True, buses=True):
 
     half = RAIL_WIDTH / 2
     for y in VSS_RAILS:
-        canvas.metal("Metal1", 0, y - half, width, y + half)
+        inside = y + half / 2 if y == 0 else y - half / 2
+        canvas.pin("Metal1", "VSS", 0, y - half, width, y + half, label_at=(width / 2, inside))
     if vdd_rail:
-        canvas.metal("Metal1", 0, VDD_RAIL - half, width, VDD_RAIL + half)
+        canvas.pin("Metal1", "VDD", 0, VDD_RAIL - half, width, VDD_RAIL + half)
     if nwell:
         canvas.box(layers.NWELL, TIE_X, NWELL[0], width, NWELL[1])
 
-    vss_strap = strap("VSS")
     vdd_strap = strap("VDD")
     if buses:
         for name in BUS_LAYERS:
             for y0, y1 in VSS_BUSES:
-                canvas.metal(name, vss_strap.x0, y0, width, y1)
+                canvas.metal(name, TIE_X, y0, width, y1)
             canvas.metal(name, vdd_strap.x0, VDD_BUS[0], width, VDD_BUS[1])
-        for _, box, margin_y in landings():
+        for _, box, margin_y, via4 in landings():
             for name in BUS_LAYERS:
                 canvas.metal(name, *box)
-            canvas.via_array("Via4", *box)
+            if via4:
+                canvas.via_array("Via4", *box)
             canvas.via_array("TopVia1", *box, margin_y=margin_y)
         draw_ties(canvas, vdd_rail)
 
@@ -245,24 +249,18 @@ def bus_current(net):
 
 
 def landings():
-    """Boxes where the buses meet their straps, as (net, (x0, y0, x1, y1), TopVia1 margin in y)."""
+    """Boxes where the buses meet their straps, as (net, (x0, y0, x1, y1), TopVia1 margin in y, Via4).
+
+    A landing over devices draws no Via4 of its own, because the source stacks under it have
+    theirs; the bus's two layers are joined there by the stacks' cuts.
+    """
     vss = strap("VSS")
     vdd = strap("VDD")
     return [
-        ("VSS", (vss.x0, 0.0, vss.x1, VSS_LANDING_HEIGHT), VSS_LANDING_MARGIN),
-        ("VSS", (vss.x0, HEIGHT - VSS_LANDING_HEIGHT, vss.x1, HEIGHT), VSS_LANDING_MARGIN),
-        ("VDD", (vdd.x0, VDD_BUS[0], vdd.x1, VDD_BUS[1]), VDD_LANDING_MARGIN),
+        ("VSS", (vss.x0, VSS_BUSES[0][0], vss.x1, VSS_BUSES[0][1]), VSS_LANDING_MARGIN, False),
+        ("VSS", (vss.x0, VSS_BUSES[1][0], vss.x1, VSS_BUSES[1][1]), VSS_LANDING_MARGIN, False),
+        ("VDD", (vdd.x0, VDD_BUS[0], vdd.x1, VDD_BUS[1]), VDD_LANDING_MARGIN, True),
     ]
-
-
-def landing_cuts():
-    """Cuts of each landing on Via4 and TopVia1, as (net, Via4 count, TopVia1 count)."""
-    counts = []
-    for net, box, margin_y in landings():
-        via4 = array_positions("Via4", *box)
-        top = array_positions("TopVia1", *box, margin_y=margin_y)
-        counts.append((net, len(via4[0]) * len(via4[1]), len(top[0]) * len(top[1])))
-    return counts
 
 
 def ties(vdd_rail=True):
@@ -292,13 +290,15 @@ def track(name):
     return next(item for item in TRACKS if item.name == name)
 
 
-def tie_cuts():
-    """Cuts on each via layer of every rail tie, as (net, {rule: count})."""
-    counts = []
-    for net, box in ties():
-        per_rule = {}
-        for rule in ("Via1", "Via2", "Via3", "Via4"):
-            xs, ys = array_positions(rule, *box)
-            per_rule[rule] = len(xs) * len(ys)
-        counts.append((net, per_rule))
-    return counts
+def draw_taps(canvas, layout, x0, x1, vdd_rail=True):
+    """A ptap1 on the lower VSS rail and an ntap1 on the VDD rail, at most TAP_PITCH apart from x0 to x1."""
+    ntap = devices.ntap(layout, TAP_WIDTH, TAP_LENGTH)
+    ptap = devices.ptap(layout, TAP_WIDTH, TAP_LENGTH)
+    span = x1 - x0 - TAP_WIDTH
+    count = max(1, math.ceil(span / TAP_PITCH - 1e-9) + 1)
+    step = span / (count - 1) if count > 1 else 0
+    for index in range(count):
+        x = snap(x0 + index * step)
+        canvas.place(ptap, x, -TAP_LENGTH / 2)
+        if vdd_rail:
+            canvas.place(ntap, x, VDD_RAIL - TAP_LENGTH / 2)

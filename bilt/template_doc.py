@@ -1,72 +1,257 @@
-"""Writes doc/template.rst from bilt.template: python -m bilt.template_doc > doc/template.rst."""
+"""Writes doc/template.rst from the built GDS: python -m bilt.template_doc BUILD [--before FILE].
 
-from bilt import template as t
+Every position, width and cut count in the tables is measured in the GDS under BUILD/gds; only
+the current densities and the design currents come from bilt.template. With --widths it prints
+the outline of every cell found under BUILD/gds instead, in the form that --before reads.
+"""
 
+import argparse
+import glob
+import os
+import sys
 
-def rows():
-    yield ("outline height", "", f"0 to {t.HEIGHT:.2f}", "", "", "")
-    for y in t.VSS_RAILS:
-        yield ("VSS rail", "Metal1", f"y {y - t.RAIL_WIDTH / 2:.2f} to {y + t.RAIL_WIDTH / 2:.2f}", f"{t.RAIL_WIDTH:.2f}",
-               f"{t.capacity('Metal1', t.RAIL_WIDTH):.2f}", "taps only")
-    yield ("VDD rail", "Metal1", f"y {t.VDD_RAIL - t.RAIL_WIDTH / 2:.2f} to {t.VDD_RAIL + t.RAIL_WIDTH / 2:.2f}",
-           f"{t.RAIL_WIDTH:.2f}", f"{t.capacity('Metal1', t.RAIL_WIDTH):.2f}", "taps only")
-    pair = " + ".join(t.BUS_LAYERS)
-    for y0, y1 in t.VSS_BUSES:
-        capacity = sum(t.capacity(name, y1 - y0) for name in t.BUS_LAYERS)
-        yield ("VSS bus", pair, f"y {y0:.2f} to {y1:.2f}", f"{y1 - y0:.2f}", f"{capacity:.2f}",
-               f"{t.bus_current('VSS'):.1f}")
-    width = t.VDD_BUS[1] - t.VDD_BUS[0]
-    capacity = sum(t.capacity(name, width) for name in t.BUS_LAYERS)
-    yield ("VDD bus", pair, f"y {t.VDD_BUS[0]:.2f} to {t.VDD_BUS[1]:.2f}", f"{width:.2f}", f"{capacity:.2f}",
-           f"{t.bus_current('VDD'):.1f}")
-    for name, (y0, y1) in (("VCC track", t.VCC_TRACK), ("VBIAS track", t.VBIAS_TRACK)):
-        yield (name, "Metal3", f"y {y0:.2f} to {y1:.2f}", f"{y1 - y0:.2f}", f"{t.capacity('Metal3', y1 - y0):.2f}", "")
-    for track in t.STRAPS:
-        yield (f"{track.name} strap", track.layer, f"x {track.x0:.2f} to {track.x1:.2f}", f"{track.width:.2f}",
-               f"{t.capacity(track.layer, track.width):.2f}", f"{t.COLUMN_CURRENT[track.name]:.1f}")
-    for track in t.LINE_TRACKS:
-        yield (f"{track.name} track", track.layer, f"x {track.x0:.2f} to {track.x1:.2f}", f"{track.width:.2f}",
-               f"{t.capacity(track.layer, track.width):.2f}", "signal")
-    for (net, box, _), (_, via4, top) in zip(t.landings(), t.landing_cuts()):
-        _, y0, _, y1 = box
-        current = t.bus_current(net)
-        place = f"y {y0:.2f} to {y1:.2f}"
-        yield (f"{net} landing", "Via4", place, f"{via4} cuts", f"{via4 * t.CUT_CURRENT['Via4']:.2f}", f"{current:.1f}")
-        yield (f"{net} landing", "TopVia1", place, f"{top} cuts", f"{top * t.CUT_CURRENT['TopVia1']:.2f}", f"{current:.1f}")
-    for (net, box), (_, counts) in zip(t.ties(), t.tie_cuts()):
-        _, y0, _, y1 = box
-        for rule, count in counts.items():
-            yield (f"{net} rail tie", rule, f"y {y0:.2f} to {y1:.2f}", f"{count} cuts",
-                   f"{count * t.CUT_CURRENT[rule]:.2f}", "taps only")
+import klayout.db as db
+
+from bilt import cells, layers, measure, template as t
+from bilt.views import lef
 
 
-def main():
-    header = ("feature", "layer", "position (um)", "width (um)", "capacity (mA)", "design current (mA)")
-    table = [header] + list(rows())
-    widths = [max(len(row[i]) for row in table) for i in range(len(header))]
+class DocError(RuntimeError):
+    pass
+
+
+def gds(build, name):
+    path = os.path.join(build, "gds", f"{name}.gds")
+    if not os.path.isfile(path):
+        raise DocError(f"no GDS for {name} under {build}")
+    return path
+
+
+def label_pins(layout, cell):
+    """Pin polygons in um by (net, layer), as merged boxes."""
+    found = {}
+    for (net, layer), shapes in lef.pin_regions(layout, cell).items():
+        found[(net, layer)] = [polygon.bbox().to_dtype(layout.dbu) for polygon in shapes.merged().each()]
+    return found
+
+
+def fmt(value):
+    return f"{value:.2f}"
+
+
+def reference_rows(layout, cell):
+    bounds = measure.outline(layout, cell)
+    nets = measure.Nets(layout, cell)
+    pins = label_pins(layout, cell)
+    rows = []
+
+    # rails
+    for (net, layer), boxes in sorted(pins.items()):
+        if layer != "Metal1":
+            continue
+        for box in sorted(boxes, key=lambda b: b.bottom):
+            if box.width() < bounds.width():
+                continue
+            rows.append((f"{net} rail", layer, f"y {fmt(box.bottom)} to {fmt(box.top)}", fmt(box.height()),
+                         fmt(t.capacity(layer, box.height())), "taps only"))
+
+    # buses, cut just left of the devices
+    start, _ = measure.device_span(layout, cell)
+    probe = start - 0.2
+    spans = {}
+    for name in ("Metal4", "Metal5"):
+        for y0, y1 in measure.intervals_along(layout, cell, layers.ROUTING[name][0], x=probe):
+            spans.setdefault((y0, y1), []).append(name)
+    buses = []
+    for (y0, y1), names in sorted(spans.items()):
+        net = nets.at(names[0], probe, (y0 + y1) / 2)
+        capacity = sum(t.capacity(name, y1 - y0) for name in names)
+        buses.append((net, y0, y1))
+        rows.append((f"{net} bus", " + ".join(names), f"y {fmt(y0)} to {fmt(y1)}", fmt(y1 - y0), fmt(capacity),
+                     f"{t.bus_current(net):.1f}"))
+
+    # straps and tracks, full height
+    full = []
+    for (net, layer), boxes in pins.items():
+        for box in boxes:
+            if abs(box.height() - bounds.height()) < 1e-6 and layer != "Metal1":
+                full.append((box.left, net, layer, box))
+    for _, net, layer, box in sorted(full):
+        kind = "track" if layer == "Metal2" else "strap"
+        current = f"{t.COLUMN_CURRENT[net]:.1f}" if kind == "strap" else "signal"
+        rows.append((f"{net} {kind}", layer, f"x {fmt(box.left)} to {fmt(box.right)}", fmt(box.width()),
+                     fmt(t.capacity(layer, box.width())), current))
+
+    # landings: topvia1 cuts by net and bus
+    straps = {net: box for _, net, layer, box in full if layer == "TopMetal1"}
+    for net, y0, y1 in buses:
+        strap = straps.get(net)
+        if strap is None:
+            continue
+        box = (strap.left, y0, strap.right, y1)
+        top = measure.cuts(layout, cell, "TopVia1", box)
+        wrong = [cut for cut in top if nets.at("TopMetal1", cut.center().x, cut.center().y) != net]
+        if wrong:
+            raise DocError(f"{cell.name}: TopVia1 cuts in the {net} landing lie on another net")
+        place = f"y {fmt(y0)} to {fmt(y1)}"
+        current = f"{t.bus_current(net):.1f}"
+        if strap.right <= start:
+            via4 = measure.cuts(layout, cell, "Via4", box)
+            rows.append((f"{net} landing", "Via4", place, f"{len(via4)} cuts",
+                         fmt(len(via4) * t.CUT_CURRENT["Via4"]), current))
+        rows.append((f"{net} landing", "TopVia1", place, f"{len(top)} cuts",
+                     fmt(len(top) * t.CUT_CURRENT["TopVia1"]), current))
+
+    # rail ties: metal2 on a rail's net that overlaps its rail
+    metal2 = measure.region(layout, cell, layers.METAL2)
+    rails = [(net, box) for (net, layer), boxes in pins.items() if layer == "Metal1" for box in boxes]
+    ties = []
+    for polygon in metal2.each():
+        box = polygon.bbox().to_dtype(layout.dbu)
+        for net, rail in rails:
+            inside = box & rail
+            if inside.empty() or inside.height() <= 0:
+                continue
+            if nets.at("Metal2", box.center().x, box.center().y) == net and box.height() < bounds.height() / 2:
+                ties.append((box.bottom, net, box))
+    for _, net, box in sorted(ties, key=lambda item: item[0]):
+        clipped = box & bounds
+        for rule in ("Via1", "Via2", "Via3", "Via4"):
+            count = len(measure.cuts(layout, cell, rule, (box.left, box.bottom, box.right, box.top)))
+            rows.append((f"{net} rail tie", rule, f"x {fmt(box.left)} to {fmt(box.right)}, "
+                         f"y {fmt(clipped.bottom)} to {fmt(clipped.top)}", f"{count} cuts",
+                         fmt(count * t.CUT_CURRENT[rule]), "taps only"))
+    return rows
+
+
+def read_widths(path):
+    """Cell outlines of an earlier build, and the comment on the file's first line that names it."""
+    widths = {}
+    note = None
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            if number == 1 and line.startswith("#"):
+                note = line.lstrip("#").strip()
+                continue
+            if not line.strip() or line.startswith("#"):
+                continue
+            parts = line.split()
+            if len(parts) != 3:
+                raise DocError(f"{path}:{number}: expected a cell, a width and a height")
+            try:
+                widths[parts[0]] = (float(parts[1]), float(parts[2]))
+            except ValueError:
+                raise DocError(f"{path}:{number}: {line.strip()!r} holds no numbers") from None
+    if note is None:
+        raise DocError(f"{path}: the first line does not say which build the widths come from")
+    if not widths:
+        raise DocError(f"{path}: no widths")
+    return note, widths
+
+
+def cell_rows(build, before):
+    rows = []
+    for name in cells.names():
+        layout, cell = measure.read(gds(build, name))
+        bounds = measure.outline(layout, cell)
+        old = before.get(name)
+        old_width = fmt(old[0]) if old else "new"
+        if isinstance(cells.lookup(name), cells.Slice):
+            start, end = measure.device_span(layout, cell)
+            gaps = []
+            for kind, centres in measure.tap_centres(layout, cell).items():
+                between, ends = measure.tap_gaps(centres, start, end)
+                gaps.append(f"{kind} {fmt(between)} / {fmt(ends)}")
+            taps = ", ".join(gaps)
+        else:
+            taps = "as its slices"
+        rows.append((name, old_width, fmt(bounds.width()), fmt(bounds.height()), taps))
+    return rows
+
+
+def table(header, rows):
+    grid = [header] + [tuple(row) for row in rows]
+    widths = [max(len(row[i]) for row in grid) for i in range(len(header))]
     rule = "  ".join("=" * w for w in widths)
+    lines = [rule, "  ".join(h.ljust(w) for h, w in zip(header, widths)).rstrip(), rule]
+    lines += ["  ".join(c.ljust(w) for c, w in zip(row, widths)).rstrip() for row in grid[1:]]
+    lines.append(rule)
+    return lines
+
+
+def document(build, before_path=None):
+    note, before = read_widths(before_path) if before_path else (None, {})
+    reference = cells.names("product")[0]
+    layout, cell = measure.read(gds(build, reference))
+    bounds = measure.outline(layout, cell)
+    start, _ = measure.device_span(layout, cell)
     lines = [
         "Slice template",
         "==============",
         "",
-        "Generated by ``python -m bilt.template_doc`` from the slice template (``make views`` writes it again).",
+        "Generated by ``python -m bilt.template_doc`` from the GDS of a build (``make views`` writes it",
+        "again). Every position, width and cut count below is measured in the GDS.",
         "",
-        "Positions are in um from the lower left corner of the slice outline. Capacities follow the",
-        "current-density rule of the plan (Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um,",
-        "0.4 mA a cut for Via1 to Via4, 1.4 mA for TopVia1). Strap currents are the column design",
-        "currents at the maximum toggle rate; bus currents are one slice's. The rails carry only the",
-        "taps: every source of a slice reaches its bus through its own Metal1 to Metal5 stack.",
-        "Each bus meets its strap on a landing over the strap, and the rail ties stand at",
-        f"x {t.TIE_X:.2f} to {t.TIE_X + t.TIE_WIDTH:.2f}. Cut counts are those that the template draws.",
+        "Slices are 7.56 um tall and stack unrotated into columns. Positions are in um from the lower",
+        "left corner of the slice outline. The channel, from x = 0, holds the Metal2 line tracks under",
+        "the VDD strap, the VBIAS strap and the VCC strap. The VSS strap runs over the devices at the",
+        "same x in every slice, because the VSS buses pass under it in every section. The rails carry",
+        "only the taps: every source reaches its bus through its own Metal1 to Metal5 stack, and each",
+        "rail joins its bus through a rail tie.",
         "",
-        rule,
-        "  ".join(h.ljust(w) for h, w in zip(header, widths)),
-        rule,
+        "Capacities follow the current-density rule of the plan (Metal1 1 mA/um, Metal2 to Metal5",
+        "2 mA/um, TopMetal1 15 mA/um, 0.4 mA a cut for Via1 to Via4, 1.4 mA for TopVia1). Strap currents",
+        "are the column design currents at the maximum toggle rate, and bus currents are one slice's.",
+        "",
+        "Features",
+        "--------",
+        "",
+        f"Measured in the GDS of {reference} ({fmt(bounds.width())} um wide, devices from x = {fmt(start)}).",
+        "",
     ]
-    lines += ["  ".join(c.ljust(w) for c, w in zip(row, widths)).rstrip() for row in table[1:]]
-    lines += [rule, ""]
-    print("\n".join(lines))
+    header = ("feature", "layer", "position (um)", "width (um)", "capacity (mA)", "design current (mA)")
+    lines += table(header, reference_rows(layout, cell))
+    lines += [
+        "",
+        "Cells",
+        "-----",
+        "",
+        f"Outlines of every cell. The taps column gives, for each kind, the largest distance between",
+        f"neighbouring tap centres and the largest distance from an end of the device span to the",
+        f"nearest tap, both in um, against the template's tap pitch of {fmt(t.TAP_PITCH)} um and half of it.",
+    ]
+    if before:
+        lines.append(f"The widths before are {note}.")
+    lines.append("")
+    header = ("cell", "width before", "width", "height", "taps: largest gap / end reach")
+    lines += table(header, cell_rows(build, before))
+    lines.append("")
+    return "\n".join(lines)
+
+
+def widths(build):
+    lines = []
+    for path in sorted(glob.glob(os.path.join(build, "gds", "*.gds"))):
+        layout, cell = measure.read(path)
+        bounds = measure.outline(layout, cell)
+        lines.append(f"{cell.name} {fmt(bounds.width())} {fmt(bounds.height())}")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("build")
+    parser.add_argument("--before")
+    parser.add_argument("--widths", action="store_true")
+    args = parser.parse_args(argv)
+    try:
+        text = widths(args.build) if args.widths else document(args.build, args.before)
+    except (DocError, measure.MeasureError) as error:
+        print(f"template_doc: {error}", file=sys.stderr)
+        return 1
+    sys.stdout.write(text)
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -13,27 +13,29 @@ current, so the template keeps their width and carries the device current on upp
 instead.
 
 Every slice draws two VSS buses and one VDD bus on Metal4 and Metal5, with the same outline on
-both layers and joined by Via4 arrays where they meet a strap. The design currents are the
-values of ``SLICE_CURRENT`` in ``bilt/template.py``, one slice's estimate at its maximum toggle
-rate.
+both layers. The design currents are the values of ``SLICE_CURRENT`` in ``bilt/template.py``,
+one slice's estimate at its maximum toggle rate.
 
-===========  ===============  =============  ==========================  =================
-Bus          Layers           y (um)         x (um)                      Design current
-===========  ===============  =============  ==========================  =================
-VSS, lower   Metal4, Metal5   0.00 to 1.56   VSS strap edge to outline   6 mA
-VSS, upper   Metal4, Metal5   6.00 to 7.56   VSS strap edge to outline   6 mA
-VDD          Metal4, Metal5   2.04 to 5.52   VDD strap edge to outline   12 mA
-===========  ===============  =============  ==========================  =================
+===========  ===============  =============  ===========================  =================
+Bus          Layers           y (um)         x (um)                       Design current
+===========  ===============  =============  ===========================  =================
+VSS, lower   Metal4, Metal5   0.00 to 1.56   rail tie to outline          6 mA
+VSS, upper   Metal4, Metal5   6.00 to 7.56   rail tie to outline          6 mA
+VDD          Metal4, Metal5   2.04 to 5.52   VDD strap edge to outline    12 mA
+===========  ===============  =============  ===========================  =================
 
 Every source diffusion column of every MOS device carries its own stack from Metal1 to Metal5
 over its full contact pad, so that a source reaches its bus without running along Metal1.
-Drains are joined on Metal1 and Metal2 only. Each bus meets its TopMetal1 strap in the channel
-on a landing over the strap, with Via4 and TopVia1 arrays. A VSS landing is 2.10 um tall, which
-holds two rows of TopVia1 (6 cuts, 8.4 mA) under the 0.42 um enclosure that TopMetal1 needs at
-the outline of a slice on its own. The Metal1 rails carry the taps alone and are tied to their
-buses by one Metal1 to Metal5 stack each, at x = 15.60 to 16.80. The VSS ties stand on the
-inner half of their rails (0.96 um tall, 4 cuts a layer), so that nothing above Metal1 crosses
-the outline. ``doc/template.rst`` lists every landing and tie with its cut count.
+Drains are joined on Metal1 and Metal2 only. The VDD bus meets its TopMetal1 strap in the
+channel on a landing with Via4 and TopVia1 arrays. The VSS strap runs over the devices, 5.52 um
+wide, and each VSS bus meets it through one row of six TopVia1 cuts (8.4 mA), kept 0.42 um from
+the outline because TopMetal1 must enclose a cut by that much where a slice on its own ends its
+strap. The VSS landings draw no Via4 of their own, since the source stacks under them join the
+bus's two layers. The Metal1 rails carry the taps alone and are tied to their buses by one
+Metal1 to Metal5 stack each, just beyond the channel. The VSS ties stand on the inner half of
+their rails (0.96 um tall, 4 cuts a layer), so that nothing above Metal1 crosses the outline.
+The Slice template document lists every landing and tie with its cut count, measured in the
+GDS.
 
 The VSS buses meet the outline at y = 0 and y = 7.56, so a bus of one slice abuts the bus of
 its neighbour, as the rails do. The VDD bus lies inside the slice.

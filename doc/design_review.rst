@@ -29,12 +29,13 @@ project has not run them again.
     tapers about 30 % fast.
 9   Only the tapers are held to 17 fF at IN; a clamped driver       medium    Every driver group is held to 17 fF at IN, measured.        tapers: sizing from the measured unit Cin;
     needs about 57 fF.                                                                                                                     the measurement per group comes later
-10  Minimum rails, stacks and straps carry 0.44 to 2.4 mA against   high      Straps on TopMetal1 and Metal5, Metal4 and Metal5 buses,    doc/template.rst (generated table); the
-    4.1 mA for a taper and 8 mA for a CML column.                              a stack on every source; sized from column currents.        strap current check comes with the columns
+10  Minimum rails, stacks and straps carry 0.44 to 2.4 mA against   high      Straps on TopMetal1 and Metal5, Metal4 and Metal5 buses,    the Slice template document (measured in
+    4.1 mA for a taper and 8 mA for a CML column.                              a stack on every source; sized from column currents.        the GDS); the strap current check comes
+                                                                                                                                           with the columns
 11  Metal2 line tracks left no room for a Via2 landing from the     high      VCC and VBIAS on horizontal Metal3 tracks; 0.62 um of       kit DRC of bilt_taper4_stack in signoff run
     Metal3 tracks.                                                             free Metal2 wherever a stack passes.
-12  CI did not fit two cores.                                       medium    Budget in CPU minutes, stage times printed, faults name     doc/ci.rst: eight-core and two-core runs
-                                                                               their item.                                                 of 2026-12-22
+12  CI did not fit two cores.                                       medium    Budget in CPU minutes, stage times printed, faults name     the CI timing document: eight-core and
+                                                                               their item.                                                 two-core runs of 2026-12-22
 13  An npn13G2 input pair with CMOS-level bases puts 2.5 V across   high      IN_P and IN_N are collector levels; no thin-oxide device    CML stress bench with the input slice;
     its devices.                                                               in the input slice sees over 1.32 V.                        pending
 ==  ==============================================================  ========  ==========================================================  ==========================================
@@ -53,8 +54,9 @@ project's figures below come from its own files, as named.
                                                                                                                                            reference step; pending
 15  A 1.44 um Metal3 VCC track carries 2.88 mA, less than one CML   high      A Metal4 and Metal5 VCC bus over each HBT section where     the template table with each slice's VCC
     buffer draws.                                                              the current needs it.                                       current, with the bias reference step
-16  Each VSS bus reaches its strap through 3 TopVia1 cuts (4.2 mA)  medium    VSS landings over the strap hold two rows of TopVia1        tests/test_template.py counts the drawn
-    against 6 mA.                                                              (6 cuts, 8.4 mA a bus); see D1 below.                       cuts; doc/template.rst
+16  Each VSS bus reaches its strap through 3 TopVia1 cuts (4.2 mA)  medium    The VSS strap runs over the devices, 5.52 um wide, and      tests/test_template.py and
+    against 6 mA.                                                              meets each bus through 6 TopVia1 cuts (8.4 mA).             tests/test_template_doc.py count the cuts
+                                                                                                                                           in the layout; the Slice template document
 17  The unit gamma of 3.05 comes from a fixed driver and ideal      high      Gamma from the output charge, checked by a fanout chain.    pending row release:study:gamma; the
     capacitor loads; the output charge gives 1.1 to 1.3.                       The constant stays until the alpha sweep measures it.       alpha sweep step
 18  Doubling gamma or Cin inside the unit study passes every test.  high      Each figure has a test against a second method. A doubled   tests/test_unit_hand.py and the hand check
@@ -62,15 +64,25 @@ project's figures below come from its own files, as named.
                                                                                patched copies of the measurement come later.               gamma
 19  A toggle-rate check over fixed half-period windows fails a      high      Count full transitions in the last four periods.            toggle-rate measurement of the alpha
     working driver near half a period of delay.                                                                                            sweep step; pending
-20  The stack's LEF is 85 kB with 2115 rectangles, some outside     medium    SIZE is the outline, rails are Metal1 pins with SHAPE       pending row release:views:compact_lef;
-    SIZE, and the rails are not pins.                                          ABUTMENT, VBIAS is USE ANALOG, OBS is merged.               the repair step
-21  The channel is 28 % of bilt_taper3, because the TopMetal1       medium    TopMetal1 straps over devices where every slice has their   pending row release:template:channel;
-    straps sit beside the devices.                                             net under them.                                             the repair step
+20  The stack's LEF is 85 kB with 2115 rectangles, some outside     medium    SIZE is the outline, rails are Metal1 pins with SHAPE       tests/test_views.py (size, rectangles
+    SIZE, and the rails are not pins.                                          ABUTMENT, VBIAS is USE ANALOG, OBS is merged.               inside SIZE, rail and VBIAS pins); the
+                                                                                                                                           lef item of signoff run
+21  The channel is 28 % of bilt_taper3, because the TopMetal1       medium    The VSS strap runs over the devices; the VDD and VCC        widths before and after in the Slice
+    straps sit beside the devices.                                             straps stay in the channel, the VDD strap over the line     template document (bilt_taper3 54.24 to
+                                                                               tracks. The channel is 10.56 um wide, not 15.36.            49.44 um); tests/test_template.py
 22  A VDD strap over a CML buffer's HBT section would land on VCC,  high      Straps over devices only where every slice type has their   kit DRC and LVS of a buffer under a
     and Metal4 and Metal5 there leave no room for a landing.                   net under them; VDD crosses HBT sections on Metal3.         receiver, with the receiver step; pending
 23  A toggle count that needs both crossings inside the window      high      Seed the level from the last threshold crossed before the   test with the delay swept over one half
     counts 7 of 8 when an edge spans the window's start.                       window and count level changes.                             period, with the alpha sweep step
 ==  ==============================================================  ========  ==========================================================  ==========================================
+
+A review that drew faults at random into copies of the tapers found one survivor: a ptap1
+dropped from bilt_taper3 passed every signoff item, because the gap that it left (13.77 um) is
+inside the kit's latch-up rule of 20 um and nothing held the template's own tap pitch. The
+template now places taps at most 6 um apart, centre to centre, and within 3 um of each end of
+the device span. tests/test_taps.py measures the taps of every slice in its layout, holds cases
+just inside and just past both limits, and drops one ptap1 from a copy of bilt_taper3, which
+must fail. The Slice template document gives each slice's largest gap.
 
 Cases of the second review
 --------------------------
@@ -105,9 +117,9 @@ gave the figures below. It did not run bilt_taper3, a column or a per-bus curren
 ==  ==============================================================  ========  ==========================================================  ==========================================
 #   Failing case                                                    Severity  Fix or reason for none                                      Cover
 ==  ==============================================================  ========  ==========================================================  ==========================================
-D1  Each VSS bus met its strap through 3 TopVia1 cuts (4.2 mA a     high      VSS landings 2.10 um tall over the strap hold two rows      tests/test_template.py counts the drawn
-    bus); bilt_taper4 into 2 pF at tt drew 10.81 mA from VSS at                (6 cuts, 8.4 mA a bus).                                     cuts; doc/template.rst; kit DRC and LVS
-    3.224 GHz, about 5.4 mA a bus.                                                                                                         in signoff run
+D1  Each VSS bus met its strap through 3 TopVia1 cuts (4.2 mA a     high      First two rows under a taller landing; since the channel    tests/test_template.py counts the drawn
+    bus); bilt_taper4 into 2 pF at tt drew 10.81 mA from VSS at                step one row of 6 cuts (8.4 mA a bus) under a VSS strap     cuts; the Slice template document; kit
+    3.224 GHz, about 5.4 mA a bus.                                             5.52 um wide over the devices.                              DRC and LVS in signoff run
 D2  The kit's sg13g2_buf_16 feeds its sources from its Metal1       medium    Rule in the departure: such a slice adds rail-to-bus        comes with the wrapper step; pending row
     rails, 1.19 mA at 500 MHz into 2 pF, beyond a 0.44 mA rail                 stacks along its rails.                                     release:bilt_buf16_wrapper
     and the 0.8 mA tie.

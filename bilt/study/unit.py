@@ -17,11 +17,11 @@ import shutil
 import subprocess
 import sys
 
-from bilt import cells, sizing, template
+from bilt import sizing, template
+from bilt.slices import taper
 
 VDD = 1.2
 LOADS = (1, 2, 3, 4, 5, 6)
-PORTS = "IN LINE LINE_P LINE_N VDD VSS VCC VBIAS"
 DRIFT_LIMIT = 0.02
 
 # the oxide-only figure leaves out overlap, fringe and wiring and counts the whole gate charge
@@ -41,6 +41,12 @@ def kit():
     return os.path.join(root, "ihp-sg13g2")
 
 
+def unit_inv(instance, net_in, net_out):
+    """An instance of bilt_unit_inv with its ports in declared order; the channel ports go to ground."""
+    nets = {"IN": net_in, "LINE": net_out, "VDD": "vdd"}
+    return f"{instance} {' '.join(nets.get(port.name, '0') for port in taper.PORTS)} bilt_unit_inv\n"
+
+
 def header(netlist):
     models = os.path.join(kit(), "libs.tech", "ngspice", "models", "cornerMOSlv.lib")
     return (
@@ -56,8 +62,7 @@ def cin_deck(netlist):
     return (
         "* unit inverter input capacitance\n" + header(netlist) +
         f"Vin in 0 PWL(0 0 1n 0 1.1n {VDD} 4n {VDD} 4.1n 0 7n 0)\n"
-        f"Xdut in out 0 0 vdd 0 0 0 bilt_unit_inv\n"
-        f"Xload out o2 0 0 vdd 0 0 0 bilt_unit_inv\n"
+        + unit_inv("Xdut", "in", "out") + unit_inv("Xload", "out", "o2") +
         ".tran 2p 7n\n"
         ".control\nset num_threads=1\nrun\n"
         "meas tran q_rise integ i(Vin) from=0.9n to=3.9n\n"
@@ -70,8 +75,7 @@ def delay_deck(netlist, load_ff):
     return (
         "* unit inverter delay into a capacitor\n" + header(netlist) +
         f"Vin in 0 PWL(0 0 1n 0 1.05n {VDD} 4n {VDD} 4.05n 0 8n 0)\n"
-        f"Xdrv in a 0 0 vdd 0 0 0 bilt_unit_inv\n"
-        f"Xdut a out 0 0 vdd 0 0 0 bilt_unit_inv\n"
+        + unit_inv("Xdrv", "in", "a") + unit_inv("Xdut", "a", "out") +
         f"Cload out 0 {load_ff}f\n"
         ".tran 1p 8n\n"
         ".control\nset num_threads=1\nrun\n"
@@ -162,7 +166,8 @@ def hand_cin_ff(wn_um, wp_um, length_um, tox_nmos=None, tox_pmos=None):
 
 
 def unit_hand_cin_ff():
-    return hand_cin_ff(cells.UNIT.wn_total, cells.UNIT.wp_total, template.GATE_LENGTH)
+    unit = sizing.unit_stage()
+    return hand_cin_ff(unit.wn_total, unit.wp_total, template.GATE_LENGTH)
 
 
 def hand_check(cin_ff, hand_ff, factor=HAND_FACTOR):

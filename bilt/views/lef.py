@@ -1,18 +1,26 @@
-"""LEF abstracts (CLASS BLOCK) written from a cell's layout: pins from the pin purpose, the rest as OBS."""
+"""LEF abstracts (CLASS BLOCK) from a cell's layout and its port declaration.
+
+Pins are the pin-purpose shapes under each port's labels, clipped to the outline. The rails'
+nets (VSS and VDD) take SHAPE ABUTMENT, with the Metal1 rails in one PORT and the straps in
+another. Each layer's other metal is covered by its bounding box in the outline less that
+layer's pins, which leaves a few rectangles a layer.
+"""
 
 import klayout.db as db
 
 from bilt import layers
+from bilt.slices import port_names
 
-POWER = {"VDD": "POWER", "VCC": "POWER", "VSS": "GROUND"}
-DIRECTION = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
+USE = {"signal": "SIGNAL", "power": "POWER", "ground": "GROUND", "analog": "ANALOG"}
+DIRECTION = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT"}
+RAIL_LAYER = "Metal1"
 
 
 class LefError(RuntimeError):
     pass
 
 
-def _rectangles(region):
+def rectangles(region):
     boxes = []
     for polygon in region.merged().each():
         for part in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
@@ -45,15 +53,28 @@ def pin_regions(layout, cell):
     return found
 
 
-def abstract(layout, cell, ports, directions):
+def outline(layout, cell):
     boundary = db.Region(cell.begin_shapes_rec(layout.layer(*layers.PR_BOUNDARY))).bbox()
     if boundary.empty():
         raise LefError(f"{cell.name} has no prBoundary")
     if boundary.left != 0 or boundary.bottom != 0:
         raise LefError(f"{cell.name}: the prBoundary does not start at the origin")
-    pins = pin_regions(layout, cell)
+    return boundary
+
+
+def _port(layout, name, region):
+    lines = ["    PORT", f"      LAYER {name} ;"]
+    lines += [f"        RECT {_fmt(layout, box)} ;" for box in rectangles(region)]
+    lines.append("    END")
+    return lines
+
+
+def abstract(layout, cell, ports):
+    boundary = outline(layout, cell)
+    inside = db.Region(boundary)
+    pins = {key: (region & inside) for key, region in pin_regions(layout, cell).items()}
     named = {net for net, _ in pins}
-    missing = [port for port in ports if port not in named]
+    missing = [name for name in port_names(ports) if name not in named]
     if missing:
         raise LefError(f"{cell.name}: no pin for {' '.join(missing)}")
     d = layout.dbu
@@ -63,23 +84,29 @@ def abstract(layout, cell, ports, directions):
         'DIVIDERCHAR "/" ;',
         f"MACRO {cell.name}",
         "  CLASS BLOCK ;",
-        f"  ORIGIN 0 0 ;",
+        "  ORIGIN 0 0 ;",
         f"  FOREIGN {cell.name} 0 0 ;",
         f"  SIZE {boundary.right * d:.3f} BY {boundary.top * d:.3f} ;",
     ]
     for port in ports:
-        lines.append(f"  PIN {port}")
-        lines.append(f"    DIRECTION {DIRECTION[directions.get(port, 'B')]} ;")
-        lines.append(f"    USE {POWER.get(port, 'SIGNAL')} ;")
-        lines.append("    PORT")
-        for name in layers.ROUTING:
-            region = pins.get((port, name))
-            if region is None:
-                continue
-            lines.append(f"      LAYER {name} ;")
-            lines += [f"        RECT {_fmt(layout, box)} ;" for box in _rectangles(region)]
-        lines.append("    END")
-        lines.append(f"  END {port}")
+        shapes = [(name, pins[(port.name, name)]) for name in layers.ROUTING if (port.name, name) in pins]
+        is_rail = port.use in ("power", "ground")
+        rails = [(name, region) for name, region in shapes if is_rail and name == RAIL_LAYER]
+        others = [(name, region) for name, region in shapes if not (is_rail and name == RAIL_LAYER)]
+        lines.append(f"  PIN {port.name}")
+        lines.append(f"    DIRECTION {DIRECTION[port.direction]} ;")
+        lines.append(f"    USE {USE[port.use]} ;")
+        if rails:
+            lines.append("    SHAPE ABUTMENT ;")
+        for name, region in rails:
+            lines += _port(layout, name, region)
+        if others:
+            lines.append("    PORT")
+            for name, region in others:
+                lines.append(f"      LAYER {name} ;")
+                lines += [f"        RECT {_fmt(layout, box)} ;" for box in rectangles(region)]
+            lines.append("    END")
+        lines.append(f"  END {port.name}")
     lines.append("  OBS")
     for name, (drawing, _, _) in layers.ROUTING.items():
         metal = db.Region(cell.begin_shapes_rec(layout.layer(*drawing)))
@@ -87,11 +114,12 @@ def abstract(layout, cell, ports, directions):
         for (_, layer), region in pins.items():
             if layer == name:
                 taken += region
-        rest = metal - taken
+        rest = (metal - taken) & inside
         if rest.is_empty():
             continue
+        cover = (db.Region(rest.bbox()) & inside) - taken
         lines.append(f"    LAYER {name} ;")
-        lines += [f"      RECT {_fmt(layout, box)} ;" for box in _rectangles(rest)]
+        lines += [f"      RECT {_fmt(layout, box)} ;" for box in rectangles(cover)]
     lines.append("  END")
     lines.append(f"END {cell.name}")
     lines.append("END LIBRARY")

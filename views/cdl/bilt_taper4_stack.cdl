@@ -18,6 +18,7 @@ MN3U LINE n3 VSS VSS sg13_lv_nmos w=58.035u l=0.13u ng=73
 MP3U LINE n3 VDD VDD sg13_lv_pmos w=87.235u l=0.13u ng=73
 .ENDS
 .SUBCKT bilt_taper4_stack IN LINE LINE_P LINE_N VDD VSS VCC VBIAS
+*.PININFO IN:I LINE:O LINE_P:B LINE_N:B VDD:B VSS:B VCC:B VBIAS:B
 X0 IN LINE LINE_P LINE_N VDD VSS VCC VBIAS bilt_taper4
 X1 IN LINE LINE_P LINE_N VDD VSS VCC VBIAS bilt_taper4
 .ENDS

@@ -5,13 +5,13 @@ MACRO bilt_taper4
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN bilt_taper4 0 0 ;
-  SIZE 77.760 BY 7.560 ;
+  SIZE 72.960 BY 7.560 ;
   PIN IN
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 76.930 1.490 77.230 6.070 ;
+        RECT 72.130 1.490 72.430 6.070 ;
     END
   END IN
   PIN LINE
@@ -19,7 +19,7 @@ MACRO bilt_taper4
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 13.560 0.000 14.560 7.560 ;
+        RECT 8.760 0.000 9.760 7.560 ;
     END
   END LINE
   PIN LINE_P
@@ -27,7 +27,7 @@ MACRO bilt_taper4
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 11.520 0.000 12.120 7.560 ;
+        RECT 6.720 0.000 7.320 7.560 ;
     END
   END LINE_P
   PIN LINE_N
@@ -35,23 +35,34 @@ MACRO bilt_taper4
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 12.480 0.000 13.080 7.560 ;
+        RECT 7.680 0.000 8.280 7.560 ;
     END
   END LINE_N
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 3.560 72.960 4.000 ;
+    END
     PORT
       LAYER TopMetal1 ;
-        RECT 11.280 0.000 14.560 7.560 ;
+        RECT 6.480 0.000 9.760 7.560 ;
     END
   END VDD
   PIN VSS
     DIRECTION INOUT ;
     USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 0.000 72.960 0.220 ;
+        RECT 0.000 7.340 72.960 7.560 ;
+    END
     PORT
       LAYER TopMetal1 ;
-        RECT 6.360 0.000 9.640 7.560 ;
+        RECT 11.520 0.000 17.040 7.560 ;
     END
   END VSS
   PIN VCC
@@ -64,7 +75,7 @@ MACRO bilt_taper4
   END VCC
   PIN VBIAS
     DIRECTION INOUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER Metal5 ;
         RECT 0.480 0.000 1.080 7.560 ;
@@ -72,1070 +83,16 @@ MACRO bilt_taper4
   END VBIAS
   OBS
     LAYER Metal1 ;
-      RECT 0.000 -0.220 77.760 0.220 ;
-      RECT 0.000 3.560 77.760 4.000 ;
-      RECT 0.000 7.340 77.760 7.780 ;
-      RECT 15.600 0.220 16.800 0.960 ;
-      RECT 15.600 6.600 16.800 7.340 ;
-      RECT 18.040 0.480 18.300 1.280 ;
-      RECT 18.040 2.060 18.300 3.260 ;
-      RECT 18.040 4.300 18.300 5.500 ;
-      RECT 18.040 6.280 18.300 7.080 ;
-      RECT 18.295 1.520 56.200 1.780 ;
-      RECT 18.295 5.780 56.200 6.040 ;
-      RECT 18.550 0.480 18.810 1.280 ;
-      RECT 18.550 2.060 18.810 3.260 ;
-      RECT 18.550 4.300 18.810 5.500 ;
-      RECT 18.550 6.280 18.810 7.080 ;
-      RECT 19.060 0.480 19.320 1.280 ;
-      RECT 19.060 2.060 19.320 3.260 ;
-      RECT 19.060 4.300 19.320 5.500 ;
-      RECT 19.060 6.280 19.320 7.080 ;
-      RECT 19.570 0.480 19.830 1.280 ;
-      RECT 19.570 2.060 19.830 3.260 ;
-      RECT 19.570 4.300 19.830 5.500 ;
-      RECT 19.570 6.280 19.830 7.080 ;
-      RECT 20.080 0.480 20.340 1.280 ;
-      RECT 20.080 2.060 20.340 3.260 ;
-      RECT 20.080 4.300 20.340 5.500 ;
-      RECT 20.080 6.280 20.340 7.080 ;
-      RECT 20.590 0.480 20.850 1.280 ;
-      RECT 20.590 2.060 20.850 3.260 ;
-      RECT 20.590 4.300 20.850 5.500 ;
-      RECT 20.590 6.280 20.850 7.080 ;
-      RECT 21.100 0.480 21.360 1.280 ;
-      RECT 21.100 2.060 21.360 3.260 ;
-      RECT 21.100 4.300 21.360 5.500 ;
-      RECT 21.100 6.280 21.360 7.080 ;
-      RECT 21.610 0.480 21.870 1.280 ;
-      RECT 21.610 2.060 21.870 3.260 ;
-      RECT 21.610 4.300 21.870 5.500 ;
-      RECT 21.610 6.280 21.870 7.080 ;
-      RECT 22.120 0.480 22.380 1.280 ;
-      RECT 22.120 2.060 22.380 3.260 ;
-      RECT 22.120 4.300 22.380 5.500 ;
-      RECT 22.120 6.280 22.380 7.080 ;
-      RECT 22.630 0.480 22.890 1.280 ;
-      RECT 22.630 2.060 22.890 3.260 ;
-      RECT 22.630 4.300 22.890 5.500 ;
-      RECT 22.630 6.280 22.890 7.080 ;
-      RECT 23.140 0.480 23.400 1.280 ;
-      RECT 23.140 2.060 23.400 3.260 ;
-      RECT 23.140 4.300 23.400 5.500 ;
-      RECT 23.140 6.280 23.400 7.080 ;
-      RECT 23.650 0.480 23.910 1.280 ;
-      RECT 23.650 2.060 23.910 3.260 ;
-      RECT 23.650 4.300 23.910 5.500 ;
-      RECT 23.650 6.280 23.910 7.080 ;
-      RECT 24.160 0.480 24.420 1.280 ;
-      RECT 24.160 2.060 24.420 3.260 ;
-      RECT 24.160 4.300 24.420 5.500 ;
-      RECT 24.160 6.280 24.420 7.080 ;
-      RECT 24.670 0.480 24.930 1.280 ;
-      RECT 24.670 2.060 24.930 3.260 ;
-      RECT 24.670 4.300 24.930 5.500 ;
-      RECT 24.670 6.280 24.930 7.080 ;
-      RECT 25.180 0.480 25.440 1.280 ;
-      RECT 25.180 2.060 25.440 3.260 ;
-      RECT 25.180 4.300 25.440 5.500 ;
-      RECT 25.180 6.280 25.440 7.080 ;
-      RECT 25.690 0.480 25.950 1.280 ;
-      RECT 25.690 2.060 25.950 3.260 ;
-      RECT 25.690 4.300 25.950 5.500 ;
-      RECT 25.690 6.280 25.950 7.080 ;
-      RECT 26.200 0.480 26.460 1.280 ;
-      RECT 26.200 2.060 26.460 3.260 ;
-      RECT 26.200 4.300 26.460 5.500 ;
-      RECT 26.200 6.280 26.460 7.080 ;
-      RECT 26.710 0.480 26.970 1.280 ;
-      RECT 26.710 2.060 26.970 3.260 ;
-      RECT 26.710 4.300 26.970 5.500 ;
-      RECT 26.710 6.280 26.970 7.080 ;
-      RECT 27.220 0.480 27.480 1.280 ;
-      RECT 27.220 2.060 27.480 3.260 ;
-      RECT 27.220 4.300 27.480 5.500 ;
-      RECT 27.220 6.280 27.480 7.080 ;
-      RECT 27.730 0.480 27.990 1.280 ;
-      RECT 27.730 2.060 27.990 3.260 ;
-      RECT 27.730 4.300 27.990 5.500 ;
-      RECT 27.730 6.280 27.990 7.080 ;
-      RECT 28.240 0.480 28.500 1.280 ;
-      RECT 28.240 2.060 28.500 3.260 ;
-      RECT 28.240 4.300 28.500 5.500 ;
-      RECT 28.240 6.280 28.500 7.080 ;
-      RECT 28.750 0.480 29.010 1.280 ;
-      RECT 28.750 2.060 29.010 3.260 ;
-      RECT 28.750 4.300 29.010 5.500 ;
-      RECT 28.750 6.280 29.010 7.080 ;
-      RECT 29.260 0.480 29.520 1.280 ;
-      RECT 29.260 2.060 29.520 3.260 ;
-      RECT 29.260 4.300 29.520 5.500 ;
-      RECT 29.260 6.280 29.520 7.080 ;
-      RECT 29.770 0.480 30.030 1.280 ;
-      RECT 29.770 2.060 30.030 3.260 ;
-      RECT 29.770 4.300 30.030 5.500 ;
-      RECT 29.770 6.280 30.030 7.080 ;
-      RECT 30.280 0.480 30.540 1.280 ;
-      RECT 30.280 2.060 30.540 3.260 ;
-      RECT 30.280 4.300 30.540 5.500 ;
-      RECT 30.280 6.280 30.540 7.080 ;
-      RECT 30.790 0.480 31.050 1.280 ;
-      RECT 30.790 2.060 31.050 3.260 ;
-      RECT 30.790 4.300 31.050 5.500 ;
-      RECT 30.790 6.280 31.050 7.080 ;
-      RECT 31.300 0.480 31.560 1.280 ;
-      RECT 31.300 2.060 31.560 3.260 ;
-      RECT 31.300 4.300 31.560 5.500 ;
-      RECT 31.300 6.280 31.560 7.080 ;
-      RECT 31.810 0.480 32.070 1.280 ;
-      RECT 31.810 2.060 32.070 3.260 ;
-      RECT 31.810 4.300 32.070 5.500 ;
-      RECT 31.810 6.280 32.070 7.080 ;
-      RECT 32.320 0.480 32.580 1.280 ;
-      RECT 32.320 2.060 32.580 3.260 ;
-      RECT 32.320 4.300 32.580 5.500 ;
-      RECT 32.320 6.280 32.580 7.080 ;
-      RECT 32.830 0.480 33.090 1.280 ;
-      RECT 32.830 2.060 33.090 3.260 ;
-      RECT 32.830 4.300 33.090 5.500 ;
-      RECT 32.830 6.280 33.090 7.080 ;
-      RECT 33.340 0.480 33.600 1.280 ;
-      RECT 33.340 2.060 33.600 3.260 ;
-      RECT 33.340 4.300 33.600 5.500 ;
-      RECT 33.340 6.280 33.600 7.080 ;
-      RECT 33.850 0.480 34.110 1.280 ;
-      RECT 33.850 2.060 34.110 3.260 ;
-      RECT 33.850 4.300 34.110 5.500 ;
-      RECT 33.850 6.280 34.110 7.080 ;
-      RECT 34.360 0.480 34.620 1.280 ;
-      RECT 34.360 2.060 34.620 3.260 ;
-      RECT 34.360 4.300 34.620 5.500 ;
-      RECT 34.360 6.280 34.620 7.080 ;
-      RECT 34.870 0.480 35.130 1.280 ;
-      RECT 34.870 2.060 35.130 3.260 ;
-      RECT 34.870 4.300 35.130 5.500 ;
-      RECT 34.870 6.280 35.130 7.080 ;
-      RECT 35.380 0.480 35.640 1.280 ;
-      RECT 35.380 2.060 35.640 3.260 ;
-      RECT 35.380 4.300 35.640 5.500 ;
-      RECT 35.380 6.280 35.640 7.080 ;
-      RECT 35.890 0.480 36.150 1.280 ;
-      RECT 35.890 2.060 36.150 3.260 ;
-      RECT 35.890 4.300 36.150 5.500 ;
-      RECT 35.890 6.280 36.150 7.080 ;
-      RECT 36.400 0.480 36.660 1.280 ;
-      RECT 36.400 2.060 36.660 3.260 ;
-      RECT 36.400 4.300 36.660 5.500 ;
-      RECT 36.400 6.280 36.660 7.080 ;
-      RECT 36.910 0.480 37.170 1.280 ;
-      RECT 36.910 2.060 37.170 3.260 ;
-      RECT 36.910 4.300 37.170 5.500 ;
-      RECT 36.910 6.280 37.170 7.080 ;
-      RECT 37.420 0.480 37.680 1.280 ;
-      RECT 37.420 2.060 37.680 3.260 ;
-      RECT 37.420 4.300 37.680 5.500 ;
-      RECT 37.420 6.280 37.680 7.080 ;
-      RECT 37.930 0.480 38.190 1.280 ;
-      RECT 37.930 2.060 38.190 3.260 ;
-      RECT 37.930 4.300 38.190 5.500 ;
-      RECT 37.930 6.280 38.190 7.080 ;
-      RECT 38.440 0.480 38.700 1.280 ;
-      RECT 38.440 2.060 38.700 3.260 ;
-      RECT 38.440 4.300 38.700 5.500 ;
-      RECT 38.440 6.280 38.700 7.080 ;
-      RECT 38.950 0.480 39.210 1.280 ;
-      RECT 38.950 2.060 39.210 3.260 ;
-      RECT 38.950 4.300 39.210 5.500 ;
-      RECT 38.950 6.280 39.210 7.080 ;
-      RECT 39.460 0.480 39.720 1.280 ;
-      RECT 39.460 2.060 39.720 3.260 ;
-      RECT 39.460 4.300 39.720 5.500 ;
-      RECT 39.460 6.280 39.720 7.080 ;
-      RECT 39.970 0.480 40.230 1.280 ;
-      RECT 39.970 2.060 40.230 3.260 ;
-      RECT 39.970 4.300 40.230 5.500 ;
-      RECT 39.970 6.280 40.230 7.080 ;
-      RECT 40.480 0.480 40.740 1.280 ;
-      RECT 40.480 2.060 40.740 3.260 ;
-      RECT 40.480 4.300 40.740 5.500 ;
-      RECT 40.480 6.280 40.740 7.080 ;
-      RECT 40.990 0.480 41.250 1.280 ;
-      RECT 40.990 2.060 41.250 3.260 ;
-      RECT 40.990 4.300 41.250 5.500 ;
-      RECT 40.990 6.280 41.250 7.080 ;
-      RECT 41.500 0.480 41.760 1.280 ;
-      RECT 41.500 2.060 41.760 3.260 ;
-      RECT 41.500 4.300 41.760 5.500 ;
-      RECT 41.500 6.280 41.760 7.080 ;
-      RECT 42.010 0.480 42.270 1.280 ;
-      RECT 42.010 2.060 42.270 3.260 ;
-      RECT 42.010 4.300 42.270 5.500 ;
-      RECT 42.010 6.280 42.270 7.080 ;
-      RECT 42.520 0.480 42.780 1.280 ;
-      RECT 42.520 2.060 42.780 3.260 ;
-      RECT 42.520 4.300 42.780 5.500 ;
-      RECT 42.520 6.280 42.780 7.080 ;
-      RECT 43.030 0.480 43.290 1.280 ;
-      RECT 43.030 2.060 43.290 3.260 ;
-      RECT 43.030 4.300 43.290 5.500 ;
-      RECT 43.030 6.280 43.290 7.080 ;
-      RECT 43.540 0.480 43.800 1.280 ;
-      RECT 43.540 2.060 43.800 3.260 ;
-      RECT 43.540 4.300 43.800 5.500 ;
-      RECT 43.540 6.280 43.800 7.080 ;
-      RECT 44.050 0.480 44.310 1.280 ;
-      RECT 44.050 2.060 44.310 3.260 ;
-      RECT 44.050 4.300 44.310 5.500 ;
-      RECT 44.050 6.280 44.310 7.080 ;
-      RECT 44.560 0.480 44.820 1.280 ;
-      RECT 44.560 2.060 44.820 3.260 ;
-      RECT 44.560 4.300 44.820 5.500 ;
-      RECT 44.560 6.280 44.820 7.080 ;
-      RECT 45.070 0.480 45.330 1.280 ;
-      RECT 45.070 2.060 45.330 3.260 ;
-      RECT 45.070 4.300 45.330 5.500 ;
-      RECT 45.070 6.280 45.330 7.080 ;
-      RECT 45.580 0.480 45.840 1.280 ;
-      RECT 45.580 2.060 45.840 3.260 ;
-      RECT 45.580 4.300 45.840 5.500 ;
-      RECT 45.580 6.280 45.840 7.080 ;
-      RECT 46.090 0.480 46.350 1.280 ;
-      RECT 46.090 2.060 46.350 3.260 ;
-      RECT 46.090 4.300 46.350 5.500 ;
-      RECT 46.090 6.280 46.350 7.080 ;
-      RECT 46.600 0.480 46.860 1.280 ;
-      RECT 46.600 2.060 46.860 3.260 ;
-      RECT 46.600 4.300 46.860 5.500 ;
-      RECT 46.600 6.280 46.860 7.080 ;
-      RECT 47.110 0.480 47.370 1.280 ;
-      RECT 47.110 2.060 47.370 3.260 ;
-      RECT 47.110 4.300 47.370 5.500 ;
-      RECT 47.110 6.280 47.370 7.080 ;
-      RECT 47.620 0.480 47.880 1.280 ;
-      RECT 47.620 2.060 47.880 3.260 ;
-      RECT 47.620 4.300 47.880 5.500 ;
-      RECT 47.620 6.280 47.880 7.080 ;
-      RECT 48.130 0.480 48.390 1.280 ;
-      RECT 48.130 2.060 48.390 3.260 ;
-      RECT 48.130 4.300 48.390 5.500 ;
-      RECT 48.130 6.280 48.390 7.080 ;
-      RECT 48.640 0.480 48.900 1.280 ;
-      RECT 48.640 2.060 48.900 3.260 ;
-      RECT 48.640 4.300 48.900 5.500 ;
-      RECT 48.640 6.280 48.900 7.080 ;
-      RECT 49.150 0.480 49.410 1.280 ;
-      RECT 49.150 2.060 49.410 3.260 ;
-      RECT 49.150 4.300 49.410 5.500 ;
-      RECT 49.150 6.280 49.410 7.080 ;
-      RECT 49.660 0.480 49.920 1.280 ;
-      RECT 49.660 2.060 49.920 3.260 ;
-      RECT 49.660 4.300 49.920 5.500 ;
-      RECT 49.660 6.280 49.920 7.080 ;
-      RECT 50.170 0.480 50.430 1.280 ;
-      RECT 50.170 2.060 50.430 3.260 ;
-      RECT 50.170 4.300 50.430 5.500 ;
-      RECT 50.170 6.280 50.430 7.080 ;
-      RECT 50.680 0.480 50.940 1.280 ;
-      RECT 50.680 2.060 50.940 3.260 ;
-      RECT 50.680 4.300 50.940 5.500 ;
-      RECT 50.680 6.280 50.940 7.080 ;
-      RECT 51.190 0.480 51.450 1.280 ;
-      RECT 51.190 2.060 51.450 3.260 ;
-      RECT 51.190 4.300 51.450 5.500 ;
-      RECT 51.190 6.280 51.450 7.080 ;
-      RECT 51.700 0.480 51.960 1.280 ;
-      RECT 51.700 2.060 51.960 3.260 ;
-      RECT 51.700 4.300 51.960 5.500 ;
-      RECT 51.700 6.280 51.960 7.080 ;
-      RECT 52.210 0.480 52.470 1.280 ;
-      RECT 52.210 2.060 52.470 3.260 ;
-      RECT 52.210 4.300 52.470 5.500 ;
-      RECT 52.210 6.280 52.470 7.080 ;
-      RECT 52.720 0.480 52.980 1.280 ;
-      RECT 52.720 2.060 52.980 3.260 ;
-      RECT 52.720 4.300 52.980 5.500 ;
-      RECT 52.720 6.280 52.980 7.080 ;
-      RECT 53.230 0.480 53.490 1.280 ;
-      RECT 53.230 2.060 53.490 3.260 ;
-      RECT 53.230 4.300 53.490 5.500 ;
-      RECT 53.230 6.280 53.490 7.080 ;
-      RECT 53.740 0.480 54.000 1.280 ;
-      RECT 53.740 2.060 54.000 3.260 ;
-      RECT 53.740 4.300 54.000 5.500 ;
-      RECT 53.740 6.280 54.000 7.080 ;
-      RECT 54.250 0.480 54.510 1.280 ;
-      RECT 54.250 2.060 54.510 3.260 ;
-      RECT 54.250 4.300 54.510 5.500 ;
-      RECT 54.250 6.280 54.510 7.080 ;
-      RECT 54.760 0.480 55.020 1.280 ;
-      RECT 54.760 2.060 55.020 3.260 ;
-      RECT 54.760 4.300 55.020 5.500 ;
-      RECT 54.760 6.280 55.020 7.080 ;
-      RECT 55.270 0.480 55.530 1.280 ;
-      RECT 55.270 2.060 55.530 3.260 ;
-      RECT 55.270 4.300 55.530 5.500 ;
-      RECT 55.270 6.280 55.530 7.080 ;
-      RECT 57.010 0.480 57.270 1.280 ;
-      RECT 57.010 2.060 57.270 3.260 ;
-      RECT 57.010 4.300 57.270 5.500 ;
-      RECT 57.010 6.280 57.270 7.080 ;
-      RECT 57.265 1.520 69.160 1.780 ;
-      RECT 57.265 5.780 69.160 6.040 ;
-      RECT 57.520 0.480 57.780 1.280 ;
-      RECT 57.520 2.060 57.780 3.260 ;
-      RECT 57.520 4.300 57.780 5.500 ;
-      RECT 57.520 6.280 57.780 7.080 ;
-      RECT 58.030 0.480 58.290 1.280 ;
-      RECT 58.030 2.060 58.290 3.260 ;
-      RECT 58.030 4.300 58.290 5.500 ;
-      RECT 58.030 6.280 58.290 7.080 ;
-      RECT 58.540 0.480 58.800 1.280 ;
-      RECT 58.540 2.060 58.800 3.260 ;
-      RECT 58.540 4.300 58.800 5.500 ;
-      RECT 58.540 6.280 58.800 7.080 ;
-      RECT 59.050 0.480 59.310 1.280 ;
-      RECT 59.050 2.060 59.310 3.260 ;
-      RECT 59.050 4.300 59.310 5.500 ;
-      RECT 59.050 6.280 59.310 7.080 ;
-      RECT 59.560 0.480 59.820 1.280 ;
-      RECT 59.560 2.060 59.820 3.260 ;
-      RECT 59.560 4.300 59.820 5.500 ;
-      RECT 59.560 6.280 59.820 7.080 ;
-      RECT 60.070 0.480 60.330 1.280 ;
-      RECT 60.070 2.060 60.330 3.260 ;
-      RECT 60.070 4.300 60.330 5.500 ;
-      RECT 60.070 6.280 60.330 7.080 ;
-      RECT 60.580 0.480 60.840 1.280 ;
-      RECT 60.580 2.060 60.840 3.260 ;
-      RECT 60.580 4.300 60.840 5.500 ;
-      RECT 60.580 6.280 60.840 7.080 ;
-      RECT 61.090 0.480 61.350 1.280 ;
-      RECT 61.090 2.060 61.350 3.260 ;
-      RECT 61.090 4.300 61.350 5.500 ;
-      RECT 61.090 6.280 61.350 7.080 ;
-      RECT 61.600 0.480 61.860 1.280 ;
-      RECT 61.600 2.060 61.860 3.260 ;
-      RECT 61.600 4.300 61.860 5.500 ;
-      RECT 61.600 6.280 61.860 7.080 ;
-      RECT 62.110 0.480 62.370 1.280 ;
-      RECT 62.110 2.060 62.370 3.260 ;
-      RECT 62.110 4.300 62.370 5.500 ;
-      RECT 62.110 6.280 62.370 7.080 ;
-      RECT 62.620 0.480 62.880 1.280 ;
-      RECT 62.620 2.060 62.880 3.260 ;
-      RECT 62.620 4.300 62.880 5.500 ;
-      RECT 62.620 6.280 62.880 7.080 ;
-      RECT 63.130 0.480 63.390 1.280 ;
-      RECT 63.130 2.060 63.390 3.260 ;
-      RECT 63.130 4.300 63.390 5.500 ;
-      RECT 63.130 6.280 63.390 7.080 ;
-      RECT 63.640 0.480 63.900 1.280 ;
-      RECT 63.640 2.060 63.900 3.260 ;
-      RECT 63.640 4.300 63.900 5.500 ;
-      RECT 63.640 6.280 63.900 7.080 ;
-      RECT 64.150 0.480 64.410 1.280 ;
-      RECT 64.150 2.060 64.410 3.260 ;
-      RECT 64.150 4.300 64.410 5.500 ;
-      RECT 64.150 6.280 64.410 7.080 ;
-      RECT 64.660 0.480 64.920 1.280 ;
-      RECT 64.660 2.060 64.920 3.260 ;
-      RECT 64.660 4.300 64.920 5.500 ;
-      RECT 64.660 6.280 64.920 7.080 ;
-      RECT 65.170 0.480 65.430 1.280 ;
-      RECT 65.170 2.060 65.430 3.260 ;
-      RECT 65.170 4.300 65.430 5.500 ;
-      RECT 65.170 6.280 65.430 7.080 ;
-      RECT 65.680 0.480 65.940 1.280 ;
-      RECT 65.680 2.060 65.940 3.260 ;
-      RECT 65.680 4.300 65.940 5.500 ;
-      RECT 65.680 6.280 65.940 7.080 ;
-      RECT 66.190 0.480 66.450 1.280 ;
-      RECT 66.190 2.060 66.450 3.260 ;
-      RECT 66.190 4.300 66.450 5.500 ;
-      RECT 66.190 6.280 66.450 7.080 ;
-      RECT 66.700 0.480 66.960 1.280 ;
-      RECT 66.700 2.060 66.960 3.260 ;
-      RECT 66.700 4.300 66.960 5.500 ;
-      RECT 66.700 6.280 66.960 7.080 ;
-      RECT 67.210 0.480 67.470 1.280 ;
-      RECT 67.210 2.060 67.470 3.260 ;
-      RECT 67.210 4.300 67.470 5.500 ;
-      RECT 67.210 6.280 67.470 7.080 ;
-      RECT 67.720 0.480 67.980 1.280 ;
-      RECT 67.720 2.060 67.980 3.260 ;
-      RECT 67.720 4.300 67.980 5.500 ;
-      RECT 67.720 6.280 67.980 7.080 ;
-      RECT 68.230 0.480 68.490 1.280 ;
-      RECT 68.230 2.060 68.490 3.260 ;
-      RECT 68.230 4.300 68.490 5.500 ;
-      RECT 68.230 6.280 68.490 7.080 ;
-      RECT 69.970 0.480 70.230 1.280 ;
-      RECT 69.970 2.060 70.230 3.260 ;
-      RECT 69.970 4.300 70.230 5.500 ;
-      RECT 69.970 6.280 70.230 7.080 ;
-      RECT 70.225 1.520 74.470 1.780 ;
-      RECT 70.225 5.780 74.470 6.040 ;
-      RECT 70.480 0.480 70.740 1.280 ;
-      RECT 70.480 2.060 70.740 3.260 ;
-      RECT 70.480 4.300 70.740 5.500 ;
-      RECT 70.480 6.280 70.740 7.080 ;
-      RECT 70.990 0.480 71.250 1.280 ;
-      RECT 70.990 2.060 71.250 3.260 ;
-      RECT 70.990 4.300 71.250 5.500 ;
-      RECT 70.990 6.280 71.250 7.080 ;
-      RECT 71.500 0.480 71.760 1.280 ;
-      RECT 71.500 2.060 71.760 3.260 ;
-      RECT 71.500 4.300 71.760 5.500 ;
-      RECT 71.500 6.280 71.760 7.080 ;
-      RECT 72.010 0.480 72.270 1.280 ;
-      RECT 72.010 2.060 72.270 3.260 ;
-      RECT 72.010 4.300 72.270 5.500 ;
-      RECT 72.010 6.280 72.270 7.080 ;
-      RECT 72.520 0.480 72.780 1.280 ;
-      RECT 72.520 2.060 72.780 3.260 ;
-      RECT 72.520 4.300 72.780 5.500 ;
-      RECT 72.520 6.280 72.780 7.080 ;
-      RECT 73.030 0.480 73.290 1.280 ;
-      RECT 73.030 2.060 73.290 3.260 ;
-      RECT 73.030 4.300 73.290 5.500 ;
-      RECT 73.030 6.280 73.290 7.080 ;
-      RECT 73.540 0.480 73.800 1.280 ;
-      RECT 73.540 2.060 73.800 3.260 ;
-      RECT 73.540 4.300 73.800 5.500 ;
-      RECT 73.540 6.280 73.800 7.080 ;
-      RECT 75.280 0.480 75.540 1.280 ;
-      RECT 75.280 2.060 75.540 3.260 ;
-      RECT 75.280 4.300 75.540 5.500 ;
-      RECT 75.280 6.280 75.540 7.080 ;
-      RECT 75.535 1.520 77.230 1.780 ;
-      RECT 75.535 5.780 77.230 6.040 ;
-      RECT 75.790 0.480 76.050 1.280 ;
-      RECT 75.790 2.060 76.050 3.260 ;
-      RECT 75.790 4.300 76.050 5.500 ;
-      RECT 75.790 6.280 76.050 7.080 ;
-      RECT 76.300 0.480 76.560 1.280 ;
-      RECT 76.300 2.060 76.560 3.260 ;
-      RECT 76.300 4.300 76.560 5.500 ;
-      RECT 76.300 6.280 76.560 7.080 ;
+      RECT 10.800 0.220 72.430 3.560 ;
+      RECT 10.800 4.000 72.430 7.340 ;
     LAYER Metal2 ;
-      RECT 14.560 1.490 55.270 1.840 ;
-      RECT 14.560 5.720 55.270 6.070 ;
-      RECT 15.600 0.000 16.800 0.960 ;
-      RECT 15.600 3.560 16.800 4.000 ;
-      RECT 15.600 6.600 16.800 7.560 ;
-      RECT 18.040 0.480 18.300 1.280 ;
-      RECT 18.040 2.060 18.300 3.260 ;
-      RECT 18.040 4.300 18.300 5.500 ;
-      RECT 18.040 6.280 18.300 7.080 ;
-      RECT 18.550 0.480 18.810 1.490 ;
-      RECT 18.550 1.840 18.810 5.720 ;
-      RECT 18.550 6.070 18.810 7.080 ;
-      RECT 19.060 0.480 19.320 1.280 ;
-      RECT 19.060 2.060 19.320 3.260 ;
-      RECT 19.060 4.300 19.320 5.500 ;
-      RECT 19.060 6.280 19.320 7.080 ;
-      RECT 19.570 0.480 19.830 1.490 ;
-      RECT 19.570 1.840 19.830 5.720 ;
-      RECT 19.570 6.070 19.830 7.080 ;
-      RECT 20.080 0.480 20.340 1.280 ;
-      RECT 20.080 2.060 20.340 3.260 ;
-      RECT 20.080 4.300 20.340 5.500 ;
-      RECT 20.080 6.280 20.340 7.080 ;
-      RECT 20.590 0.480 20.850 1.490 ;
-      RECT 20.590 1.840 20.850 5.720 ;
-      RECT 20.590 6.070 20.850 7.080 ;
-      RECT 21.100 0.480 21.360 1.280 ;
-      RECT 21.100 2.060 21.360 3.260 ;
-      RECT 21.100 4.300 21.360 5.500 ;
-      RECT 21.100 6.280 21.360 7.080 ;
-      RECT 21.610 0.480 21.870 1.490 ;
-      RECT 21.610 1.840 21.870 5.720 ;
-      RECT 21.610 6.070 21.870 7.080 ;
-      RECT 22.120 0.480 22.380 1.280 ;
-      RECT 22.120 2.060 22.380 3.260 ;
-      RECT 22.120 4.300 22.380 5.500 ;
-      RECT 22.120 6.280 22.380 7.080 ;
-      RECT 22.630 0.480 22.890 1.490 ;
-      RECT 22.630 1.840 22.890 5.720 ;
-      RECT 22.630 6.070 22.890 7.080 ;
-      RECT 23.140 0.480 23.400 1.280 ;
-      RECT 23.140 2.060 23.400 3.260 ;
-      RECT 23.140 4.300 23.400 5.500 ;
-      RECT 23.140 6.280 23.400 7.080 ;
-      RECT 23.650 0.480 23.910 1.490 ;
-      RECT 23.650 1.840 23.910 5.720 ;
-      RECT 23.650 6.070 23.910 7.080 ;
-      RECT 24.160 0.480 24.420 1.280 ;
-      RECT 24.160 2.060 24.420 3.260 ;
-      RECT 24.160 4.300 24.420 5.500 ;
-      RECT 24.160 6.280 24.420 7.080 ;
-      RECT 24.670 0.480 24.930 1.490 ;
-      RECT 24.670 1.840 24.930 5.720 ;
-      RECT 24.670 6.070 24.930 7.080 ;
-      RECT 25.180 0.480 25.440 1.280 ;
-      RECT 25.180 2.060 25.440 3.260 ;
-      RECT 25.180 4.300 25.440 5.500 ;
-      RECT 25.180 6.280 25.440 7.080 ;
-      RECT 25.690 0.480 25.950 1.490 ;
-      RECT 25.690 1.840 25.950 5.720 ;
-      RECT 25.690 6.070 25.950 7.080 ;
-      RECT 26.200 0.480 26.460 1.280 ;
-      RECT 26.200 2.060 26.460 3.260 ;
-      RECT 26.200 4.300 26.460 5.500 ;
-      RECT 26.200 6.280 26.460 7.080 ;
-      RECT 26.710 0.480 26.970 1.490 ;
-      RECT 26.710 1.840 26.970 5.720 ;
-      RECT 26.710 6.070 26.970 7.080 ;
-      RECT 27.220 0.480 27.480 1.280 ;
-      RECT 27.220 2.060 27.480 3.260 ;
-      RECT 27.220 4.300 27.480 5.500 ;
-      RECT 27.220 6.280 27.480 7.080 ;
-      RECT 27.730 0.480 27.990 1.490 ;
-      RECT 27.730 1.840 27.990 5.720 ;
-      RECT 27.730 6.070 27.990 7.080 ;
-      RECT 28.240 0.480 28.500 1.280 ;
-      RECT 28.240 2.060 28.500 3.260 ;
-      RECT 28.240 4.300 28.500 5.500 ;
-      RECT 28.240 6.280 28.500 7.080 ;
-      RECT 28.750 0.480 29.010 1.490 ;
-      RECT 28.750 1.840 29.010 5.720 ;
-      RECT 28.750 6.070 29.010 7.080 ;
-      RECT 29.260 0.480 29.520 1.280 ;
-      RECT 29.260 2.060 29.520 3.260 ;
-      RECT 29.260 4.300 29.520 5.500 ;
-      RECT 29.260 6.280 29.520 7.080 ;
-      RECT 29.770 0.480 30.030 1.490 ;
-      RECT 29.770 1.840 30.030 5.720 ;
-      RECT 29.770 6.070 30.030 7.080 ;
-      RECT 30.280 0.480 30.540 1.280 ;
-      RECT 30.280 2.060 30.540 3.260 ;
-      RECT 30.280 4.300 30.540 5.500 ;
-      RECT 30.280 6.280 30.540 7.080 ;
-      RECT 30.790 0.480 31.050 1.490 ;
-      RECT 30.790 1.840 31.050 5.720 ;
-      RECT 30.790 6.070 31.050 7.080 ;
-      RECT 31.300 0.480 31.560 1.280 ;
-      RECT 31.300 2.060 31.560 3.260 ;
-      RECT 31.300 4.300 31.560 5.500 ;
-      RECT 31.300 6.280 31.560 7.080 ;
-      RECT 31.810 0.480 32.070 1.490 ;
-      RECT 31.810 1.840 32.070 5.720 ;
-      RECT 31.810 6.070 32.070 7.080 ;
-      RECT 32.320 0.480 32.580 1.280 ;
-      RECT 32.320 2.060 32.580 3.260 ;
-      RECT 32.320 4.300 32.580 5.500 ;
-      RECT 32.320 6.280 32.580 7.080 ;
-      RECT 32.830 0.480 33.090 1.490 ;
-      RECT 32.830 1.840 33.090 5.720 ;
-      RECT 32.830 6.070 33.090 7.080 ;
-      RECT 33.340 0.480 33.600 1.280 ;
-      RECT 33.340 2.060 33.600 3.260 ;
-      RECT 33.340 4.300 33.600 5.500 ;
-      RECT 33.340 6.280 33.600 7.080 ;
-      RECT 33.850 0.480 34.110 1.490 ;
-      RECT 33.850 1.840 34.110 5.720 ;
-      RECT 33.850 6.070 34.110 7.080 ;
-      RECT 34.360 0.480 34.620 1.280 ;
-      RECT 34.360 2.060 34.620 3.260 ;
-      RECT 34.360 4.300 34.620 5.500 ;
-      RECT 34.360 6.280 34.620 7.080 ;
-      RECT 34.870 0.480 35.130 1.490 ;
-      RECT 34.870 1.840 35.130 5.720 ;
-      RECT 34.870 6.070 35.130 7.080 ;
-      RECT 35.380 0.480 35.640 1.280 ;
-      RECT 35.380 2.060 35.640 3.260 ;
-      RECT 35.380 4.300 35.640 5.500 ;
-      RECT 35.380 6.280 35.640 7.080 ;
-      RECT 35.890 0.480 36.150 1.490 ;
-      RECT 35.890 1.840 36.150 5.720 ;
-      RECT 35.890 6.070 36.150 7.080 ;
-      RECT 36.400 0.480 36.660 1.280 ;
-      RECT 36.400 2.060 36.660 3.260 ;
-      RECT 36.400 4.300 36.660 5.500 ;
-      RECT 36.400 6.280 36.660 7.080 ;
-      RECT 36.910 0.480 37.170 1.490 ;
-      RECT 36.910 1.840 37.170 5.720 ;
-      RECT 36.910 6.070 37.170 7.080 ;
-      RECT 37.420 0.480 37.680 1.280 ;
-      RECT 37.420 2.060 37.680 3.260 ;
-      RECT 37.420 4.300 37.680 5.500 ;
-      RECT 37.420 6.280 37.680 7.080 ;
-      RECT 37.930 0.480 38.190 1.490 ;
-      RECT 37.930 1.840 38.190 5.720 ;
-      RECT 37.930 6.070 38.190 7.080 ;
-      RECT 38.440 0.480 38.700 1.280 ;
-      RECT 38.440 2.060 38.700 3.260 ;
-      RECT 38.440 4.300 38.700 5.500 ;
-      RECT 38.440 6.280 38.700 7.080 ;
-      RECT 38.950 0.480 39.210 1.490 ;
-      RECT 38.950 1.840 39.210 5.720 ;
-      RECT 38.950 6.070 39.210 7.080 ;
-      RECT 39.460 0.480 39.720 1.280 ;
-      RECT 39.460 2.060 39.720 3.260 ;
-      RECT 39.460 4.300 39.720 5.500 ;
-      RECT 39.460 6.280 39.720 7.080 ;
-      RECT 39.970 0.480 40.230 1.490 ;
-      RECT 39.970 1.840 40.230 5.720 ;
-      RECT 39.970 6.070 40.230 7.080 ;
-      RECT 40.480 0.480 40.740 1.280 ;
-      RECT 40.480 2.060 40.740 3.260 ;
-      RECT 40.480 4.300 40.740 5.500 ;
-      RECT 40.480 6.280 40.740 7.080 ;
-      RECT 40.990 0.480 41.250 1.490 ;
-      RECT 40.990 1.840 41.250 5.720 ;
-      RECT 40.990 6.070 41.250 7.080 ;
-      RECT 41.500 0.480 41.760 1.280 ;
-      RECT 41.500 2.060 41.760 3.260 ;
-      RECT 41.500 4.300 41.760 5.500 ;
-      RECT 41.500 6.280 41.760 7.080 ;
-      RECT 42.010 0.480 42.270 1.490 ;
-      RECT 42.010 1.840 42.270 5.720 ;
-      RECT 42.010 6.070 42.270 7.080 ;
-      RECT 42.520 0.480 42.780 1.280 ;
-      RECT 42.520 2.060 42.780 3.260 ;
-      RECT 42.520 4.300 42.780 5.500 ;
-      RECT 42.520 6.280 42.780 7.080 ;
-      RECT 43.030 0.480 43.290 1.490 ;
-      RECT 43.030 1.840 43.290 5.720 ;
-      RECT 43.030 6.070 43.290 7.080 ;
-      RECT 43.540 0.480 43.800 1.280 ;
-      RECT 43.540 2.060 43.800 3.260 ;
-      RECT 43.540 4.300 43.800 5.500 ;
-      RECT 43.540 6.280 43.800 7.080 ;
-      RECT 44.050 0.480 44.310 1.490 ;
-      RECT 44.050 1.840 44.310 5.720 ;
-      RECT 44.050 6.070 44.310 7.080 ;
-      RECT 44.560 0.480 44.820 1.280 ;
-      RECT 44.560 2.060 44.820 3.260 ;
-      RECT 44.560 4.300 44.820 5.500 ;
-      RECT 44.560 6.280 44.820 7.080 ;
-      RECT 45.070 0.480 45.330 1.490 ;
-      RECT 45.070 1.840 45.330 5.720 ;
-      RECT 45.070 6.070 45.330 7.080 ;
-      RECT 45.580 0.480 45.840 1.280 ;
-      RECT 45.580 2.060 45.840 3.260 ;
-      RECT 45.580 4.300 45.840 5.500 ;
-      RECT 45.580 6.280 45.840 7.080 ;
-      RECT 46.090 0.480 46.350 1.490 ;
-      RECT 46.090 1.840 46.350 5.720 ;
-      RECT 46.090 6.070 46.350 7.080 ;
-      RECT 46.600 0.480 46.860 1.280 ;
-      RECT 46.600 2.060 46.860 3.260 ;
-      RECT 46.600 4.300 46.860 5.500 ;
-      RECT 46.600 6.280 46.860 7.080 ;
-      RECT 47.110 0.480 47.370 1.490 ;
-      RECT 47.110 1.840 47.370 5.720 ;
-      RECT 47.110 6.070 47.370 7.080 ;
-      RECT 47.620 0.480 47.880 1.280 ;
-      RECT 47.620 2.060 47.880 3.260 ;
-      RECT 47.620 4.300 47.880 5.500 ;
-      RECT 47.620 6.280 47.880 7.080 ;
-      RECT 48.130 0.480 48.390 1.490 ;
-      RECT 48.130 1.840 48.390 5.720 ;
-      RECT 48.130 6.070 48.390 7.080 ;
-      RECT 48.640 0.480 48.900 1.280 ;
-      RECT 48.640 2.060 48.900 3.260 ;
-      RECT 48.640 4.300 48.900 5.500 ;
-      RECT 48.640 6.280 48.900 7.080 ;
-      RECT 49.150 0.480 49.410 1.490 ;
-      RECT 49.150 1.840 49.410 5.720 ;
-      RECT 49.150 6.070 49.410 7.080 ;
-      RECT 49.660 0.480 49.920 1.280 ;
-      RECT 49.660 2.060 49.920 3.260 ;
-      RECT 49.660 4.300 49.920 5.500 ;
-      RECT 49.660 6.280 49.920 7.080 ;
-      RECT 50.170 0.480 50.430 1.490 ;
-      RECT 50.170 1.840 50.430 5.720 ;
-      RECT 50.170 6.070 50.430 7.080 ;
-      RECT 50.680 0.480 50.940 1.280 ;
-      RECT 50.680 2.060 50.940 3.260 ;
-      RECT 50.680 4.300 50.940 5.500 ;
-      RECT 50.680 6.280 50.940 7.080 ;
-      RECT 51.190 0.480 51.450 1.490 ;
-      RECT 51.190 1.840 51.450 5.720 ;
-      RECT 51.190 6.070 51.450 7.080 ;
-      RECT 51.700 0.480 51.960 1.280 ;
-      RECT 51.700 2.060 51.960 3.260 ;
-      RECT 51.700 4.300 51.960 5.500 ;
-      RECT 51.700 6.280 51.960 7.080 ;
-      RECT 52.210 0.480 52.470 1.490 ;
-      RECT 52.210 1.840 52.470 5.720 ;
-      RECT 52.210 6.070 52.470 7.080 ;
-      RECT 52.720 0.480 52.980 1.280 ;
-      RECT 52.720 2.060 52.980 3.260 ;
-      RECT 52.720 4.300 52.980 5.500 ;
-      RECT 52.720 6.280 52.980 7.080 ;
-      RECT 53.230 0.480 53.490 1.490 ;
-      RECT 53.230 1.840 53.490 5.720 ;
-      RECT 53.230 6.070 53.490 7.080 ;
-      RECT 53.740 0.480 54.000 1.280 ;
-      RECT 53.740 2.060 54.000 3.260 ;
-      RECT 53.740 4.300 54.000 5.500 ;
-      RECT 53.740 6.280 54.000 7.080 ;
-      RECT 54.250 0.480 54.510 1.490 ;
-      RECT 54.250 1.840 54.510 5.720 ;
-      RECT 54.250 6.070 54.510 7.080 ;
-      RECT 54.760 0.480 55.020 1.280 ;
-      RECT 54.760 2.060 55.020 3.260 ;
-      RECT 54.760 4.300 55.020 5.500 ;
-      RECT 54.760 6.280 55.020 7.080 ;
-      RECT 55.270 0.480 55.530 7.080 ;
-      RECT 55.900 1.490 67.720 1.840 ;
-      RECT 55.900 5.720 67.720 6.070 ;
-      RECT 57.010 0.480 57.270 1.280 ;
-      RECT 57.010 2.060 57.270 3.260 ;
-      RECT 57.010 4.300 57.270 5.500 ;
-      RECT 57.010 6.280 57.270 7.080 ;
-      RECT 57.520 0.480 57.780 1.490 ;
-      RECT 57.520 1.840 57.780 5.720 ;
-      RECT 57.520 6.070 57.780 7.080 ;
-      RECT 58.030 0.480 58.290 1.280 ;
-      RECT 58.030 2.060 58.290 3.260 ;
-      RECT 58.030 4.300 58.290 5.500 ;
-      RECT 58.030 6.280 58.290 7.080 ;
-      RECT 58.540 0.480 58.800 1.490 ;
-      RECT 58.540 1.840 58.800 5.720 ;
-      RECT 58.540 6.070 58.800 7.080 ;
-      RECT 59.050 0.480 59.310 1.280 ;
-      RECT 59.050 2.060 59.310 3.260 ;
-      RECT 59.050 4.300 59.310 5.500 ;
-      RECT 59.050 6.280 59.310 7.080 ;
-      RECT 59.560 0.480 59.820 1.490 ;
-      RECT 59.560 1.840 59.820 5.720 ;
-      RECT 59.560 6.070 59.820 7.080 ;
-      RECT 60.070 0.480 60.330 1.280 ;
-      RECT 60.070 2.060 60.330 3.260 ;
-      RECT 60.070 4.300 60.330 5.500 ;
-      RECT 60.070 6.280 60.330 7.080 ;
-      RECT 60.580 0.480 60.840 1.490 ;
-      RECT 60.580 1.840 60.840 5.720 ;
-      RECT 60.580 6.070 60.840 7.080 ;
-      RECT 61.090 0.480 61.350 1.280 ;
-      RECT 61.090 2.060 61.350 3.260 ;
-      RECT 61.090 4.300 61.350 5.500 ;
-      RECT 61.090 6.280 61.350 7.080 ;
-      RECT 61.600 0.480 61.860 1.490 ;
-      RECT 61.600 1.840 61.860 5.720 ;
-      RECT 61.600 6.070 61.860 7.080 ;
-      RECT 62.110 0.480 62.370 1.280 ;
-      RECT 62.110 2.060 62.370 3.260 ;
-      RECT 62.110 4.300 62.370 5.500 ;
-      RECT 62.110 6.280 62.370 7.080 ;
-      RECT 62.620 0.480 62.880 1.490 ;
-      RECT 62.620 1.840 62.880 5.720 ;
-      RECT 62.620 6.070 62.880 7.080 ;
-      RECT 63.130 0.480 63.390 1.280 ;
-      RECT 63.130 2.060 63.390 3.260 ;
-      RECT 63.130 4.300 63.390 5.500 ;
-      RECT 63.130 6.280 63.390 7.080 ;
-      RECT 63.640 0.480 63.900 1.490 ;
-      RECT 63.640 1.840 63.900 5.720 ;
-      RECT 63.640 6.070 63.900 7.080 ;
-      RECT 64.150 0.480 64.410 1.280 ;
-      RECT 64.150 2.060 64.410 3.260 ;
-      RECT 64.150 4.300 64.410 5.500 ;
-      RECT 64.150 6.280 64.410 7.080 ;
-      RECT 64.660 0.480 64.920 1.490 ;
-      RECT 64.660 1.840 64.920 5.720 ;
-      RECT 64.660 6.070 64.920 7.080 ;
-      RECT 65.170 0.480 65.430 1.280 ;
-      RECT 65.170 2.060 65.430 3.260 ;
-      RECT 65.170 4.300 65.430 5.500 ;
-      RECT 65.170 6.280 65.430 7.080 ;
-      RECT 65.680 0.480 65.940 1.490 ;
-      RECT 65.680 1.840 65.940 5.720 ;
-      RECT 65.680 6.070 65.940 7.080 ;
-      RECT 66.190 0.480 66.450 1.280 ;
-      RECT 66.190 2.060 66.450 3.260 ;
-      RECT 66.190 4.300 66.450 5.500 ;
-      RECT 66.190 6.280 66.450 7.080 ;
-      RECT 66.700 0.480 66.960 1.490 ;
-      RECT 66.700 1.840 66.960 5.720 ;
-      RECT 66.700 6.070 66.960 7.080 ;
-      RECT 67.210 0.480 67.470 1.280 ;
-      RECT 67.210 2.060 67.470 3.260 ;
-      RECT 67.210 4.300 67.470 5.500 ;
-      RECT 67.210 6.280 67.470 7.080 ;
-      RECT 67.720 0.480 67.980 7.080 ;
-      RECT 68.230 0.480 68.490 1.280 ;
-      RECT 68.230 2.060 68.490 3.260 ;
-      RECT 68.230 4.300 68.490 5.500 ;
-      RECT 68.230 6.280 68.490 7.080 ;
-      RECT 68.860 1.490 73.540 1.840 ;
-      RECT 68.860 5.720 73.540 6.070 ;
-      RECT 69.970 0.480 70.230 1.280 ;
-      RECT 69.970 2.060 70.230 3.260 ;
-      RECT 69.970 4.300 70.230 5.500 ;
-      RECT 69.970 6.280 70.230 7.080 ;
-      RECT 70.480 0.480 70.740 1.490 ;
-      RECT 70.480 1.840 70.740 5.720 ;
-      RECT 70.480 6.070 70.740 7.080 ;
-      RECT 70.990 0.480 71.250 1.280 ;
-      RECT 70.990 2.060 71.250 3.260 ;
-      RECT 70.990 4.300 71.250 5.500 ;
-      RECT 70.990 6.280 71.250 7.080 ;
-      RECT 71.500 0.480 71.760 1.490 ;
-      RECT 71.500 1.840 71.760 5.720 ;
-      RECT 71.500 6.070 71.760 7.080 ;
-      RECT 72.010 0.480 72.270 1.280 ;
-      RECT 72.010 2.060 72.270 3.260 ;
-      RECT 72.010 4.300 72.270 5.500 ;
-      RECT 72.010 6.280 72.270 7.080 ;
-      RECT 72.520 0.480 72.780 1.490 ;
-      RECT 72.520 1.840 72.780 5.720 ;
-      RECT 72.520 6.070 72.780 7.080 ;
-      RECT 73.030 0.480 73.290 1.280 ;
-      RECT 73.030 2.060 73.290 3.260 ;
-      RECT 73.030 4.300 73.290 5.500 ;
-      RECT 73.030 6.280 73.290 7.080 ;
-      RECT 73.540 0.480 73.800 7.080 ;
-      RECT 74.170 1.490 75.790 1.840 ;
-      RECT 74.170 5.720 75.790 6.070 ;
-      RECT 75.280 0.480 75.540 1.280 ;
-      RECT 75.280 2.060 75.540 3.260 ;
-      RECT 75.280 4.300 75.540 5.500 ;
-      RECT 75.280 6.280 75.540 7.080 ;
-      RECT 75.790 0.480 76.050 7.080 ;
-      RECT 76.300 0.480 76.560 1.280 ;
-      RECT 76.300 2.060 76.560 3.260 ;
-      RECT 76.300 4.300 76.560 5.500 ;
-      RECT 76.300 6.280 76.560 7.080 ;
+      RECT 9.760 0.000 71.760 7.560 ;
     LAYER Metal3 ;
-      RECT 15.600 0.000 16.800 0.960 ;
-      RECT 15.600 3.560 16.800 4.000 ;
-      RECT 15.600 6.600 16.800 7.560 ;
-      RECT 18.040 0.480 18.300 1.280 ;
-      RECT 18.040 2.060 18.300 3.260 ;
-      RECT 18.040 4.300 18.300 5.500 ;
-      RECT 18.040 6.280 18.300 7.080 ;
-      RECT 19.060 0.480 19.320 1.280 ;
-      RECT 19.060 2.060 19.320 3.260 ;
-      RECT 19.060 4.300 19.320 5.500 ;
-      RECT 19.060 6.280 19.320 7.080 ;
-      RECT 20.080 0.480 20.340 1.280 ;
-      RECT 20.080 2.060 20.340 3.260 ;
-      RECT 20.080 4.300 20.340 5.500 ;
-      RECT 20.080 6.280 20.340 7.080 ;
-      RECT 21.100 0.480 21.360 1.280 ;
-      RECT 21.100 2.060 21.360 3.260 ;
-      RECT 21.100 4.300 21.360 5.500 ;
-      RECT 21.100 6.280 21.360 7.080 ;
-      RECT 22.120 0.480 22.380 1.280 ;
-      RECT 22.120 2.060 22.380 3.260 ;
-      RECT 22.120 4.300 22.380 5.500 ;
-      RECT 22.120 6.280 22.380 7.080 ;
-      RECT 23.140 0.480 23.400 1.280 ;
-      RECT 23.140 2.060 23.400 3.260 ;
-      RECT 23.140 4.300 23.400 5.500 ;
-      RECT 23.140 6.280 23.400 7.080 ;
-      RECT 24.160 0.480 24.420 1.280 ;
-      RECT 24.160 2.060 24.420 3.260 ;
-      RECT 24.160 4.300 24.420 5.500 ;
-      RECT 24.160 6.280 24.420 7.080 ;
-      RECT 25.180 0.480 25.440 1.280 ;
-      RECT 25.180 2.060 25.440 3.260 ;
-      RECT 25.180 4.300 25.440 5.500 ;
-      RECT 25.180 6.280 25.440 7.080 ;
-      RECT 26.200 0.480 26.460 1.280 ;
-      RECT 26.200 2.060 26.460 3.260 ;
-      RECT 26.200 4.300 26.460 5.500 ;
-      RECT 26.200 6.280 26.460 7.080 ;
-      RECT 27.220 0.480 27.480 1.280 ;
-      RECT 27.220 2.060 27.480 3.260 ;
-      RECT 27.220 4.300 27.480 5.500 ;
-      RECT 27.220 6.280 27.480 7.080 ;
-      RECT 28.240 0.480 28.500 1.280 ;
-      RECT 28.240 2.060 28.500 3.260 ;
-      RECT 28.240 4.300 28.500 5.500 ;
-      RECT 28.240 6.280 28.500 7.080 ;
-      RECT 29.260 0.480 29.520 1.280 ;
-      RECT 29.260 2.060 29.520 3.260 ;
-      RECT 29.260 4.300 29.520 5.500 ;
-      RECT 29.260 6.280 29.520 7.080 ;
-      RECT 30.280 0.480 30.540 1.280 ;
-      RECT 30.280 2.060 30.540 3.260 ;
-      RECT 30.280 4.300 30.540 5.500 ;
-      RECT 30.280 6.280 30.540 7.080 ;
-      RECT 31.300 0.480 31.560 1.280 ;
-      RECT 31.300 2.060 31.560 3.260 ;
-      RECT 31.300 4.300 31.560 5.500 ;
-      RECT 31.300 6.280 31.560 7.080 ;
-      RECT 32.320 0.480 32.580 1.280 ;
-      RECT 32.320 2.060 32.580 3.260 ;
-      RECT 32.320 4.300 32.580 5.500 ;
-      RECT 32.320 6.280 32.580 7.080 ;
-      RECT 33.340 0.480 33.600 1.280 ;
-      RECT 33.340 2.060 33.600 3.260 ;
-      RECT 33.340 4.300 33.600 5.500 ;
-      RECT 33.340 6.280 33.600 7.080 ;
-      RECT 34.360 0.480 34.620 1.280 ;
-      RECT 34.360 2.060 34.620 3.260 ;
-      RECT 34.360 4.300 34.620 5.500 ;
-      RECT 34.360 6.280 34.620 7.080 ;
-      RECT 35.380 0.480 35.640 1.280 ;
-      RECT 35.380 2.060 35.640 3.260 ;
-      RECT 35.380 4.300 35.640 5.500 ;
-      RECT 35.380 6.280 35.640 7.080 ;
-      RECT 36.400 0.480 36.660 1.280 ;
-      RECT 36.400 2.060 36.660 3.260 ;
-      RECT 36.400 4.300 36.660 5.500 ;
-      RECT 36.400 6.280 36.660 7.080 ;
-      RECT 37.420 0.480 37.680 1.280 ;
-      RECT 37.420 2.060 37.680 3.260 ;
-      RECT 37.420 4.300 37.680 5.500 ;
-      RECT 37.420 6.280 37.680 7.080 ;
-      RECT 38.440 0.480 38.700 1.280 ;
-      RECT 38.440 2.060 38.700 3.260 ;
-      RECT 38.440 4.300 38.700 5.500 ;
-      RECT 38.440 6.280 38.700 7.080 ;
-      RECT 39.460 0.480 39.720 1.280 ;
-      RECT 39.460 2.060 39.720 3.260 ;
-      RECT 39.460 4.300 39.720 5.500 ;
-      RECT 39.460 6.280 39.720 7.080 ;
-      RECT 40.480 0.480 40.740 1.280 ;
-      RECT 40.480 2.060 40.740 3.260 ;
-      RECT 40.480 4.300 40.740 5.500 ;
-      RECT 40.480 6.280 40.740 7.080 ;
-      RECT 41.500 0.480 41.760 1.280 ;
-      RECT 41.500 2.060 41.760 3.260 ;
-      RECT 41.500 4.300 41.760 5.500 ;
-      RECT 41.500 6.280 41.760 7.080 ;
-      RECT 42.520 0.480 42.780 1.280 ;
-      RECT 42.520 2.060 42.780 3.260 ;
-      RECT 42.520 4.300 42.780 5.500 ;
-      RECT 42.520 6.280 42.780 7.080 ;
-      RECT 43.540 0.480 43.800 1.280 ;
-      RECT 43.540 2.060 43.800 3.260 ;
-      RECT 43.540 4.300 43.800 5.500 ;
-      RECT 43.540 6.280 43.800 7.080 ;
-      RECT 44.560 0.480 44.820 1.280 ;
-      RECT 44.560 2.060 44.820 3.260 ;
-      RECT 44.560 4.300 44.820 5.500 ;
-      RECT 44.560 6.280 44.820 7.080 ;
-      RECT 45.580 0.480 45.840 1.280 ;
-      RECT 45.580 2.060 45.840 3.260 ;
-      RECT 45.580 4.300 45.840 5.500 ;
-      RECT 45.580 6.280 45.840 7.080 ;
-      RECT 46.600 0.480 46.860 1.280 ;
-      RECT 46.600 2.060 46.860 3.260 ;
-      RECT 46.600 4.300 46.860 5.500 ;
-      RECT 46.600 6.280 46.860 7.080 ;
-      RECT 47.620 0.480 47.880 1.280 ;
-      RECT 47.620 2.060 47.880 3.260 ;
-      RECT 47.620 4.300 47.880 5.500 ;
-      RECT 47.620 6.280 47.880 7.080 ;
-      RECT 48.640 0.480 48.900 1.280 ;
-      RECT 48.640 2.060 48.900 3.260 ;
-      RECT 48.640 4.300 48.900 5.500 ;
-      RECT 48.640 6.280 48.900 7.080 ;
-      RECT 49.660 0.480 49.920 1.280 ;
-      RECT 49.660 2.060 49.920 3.260 ;
-      RECT 49.660 4.300 49.920 5.500 ;
-      RECT 49.660 6.280 49.920 7.080 ;
-      RECT 50.680 0.480 50.940 1.280 ;
-      RECT 50.680 2.060 50.940 3.260 ;
-      RECT 50.680 4.300 50.940 5.500 ;
-      RECT 50.680 6.280 50.940 7.080 ;
-      RECT 51.700 0.480 51.960 1.280 ;
-      RECT 51.700 2.060 51.960 3.260 ;
-      RECT 51.700 4.300 51.960 5.500 ;
-      RECT 51.700 6.280 51.960 7.080 ;
-      RECT 52.720 0.480 52.980 1.280 ;
-      RECT 52.720 2.060 52.980 3.260 ;
-      RECT 52.720 4.300 52.980 5.500 ;
-      RECT 52.720 6.280 52.980 7.080 ;
-      RECT 53.740 0.480 54.000 1.280 ;
-      RECT 53.740 2.060 54.000 3.260 ;
-      RECT 53.740 4.300 54.000 5.500 ;
-      RECT 53.740 6.280 54.000 7.080 ;
-      RECT 54.760 0.480 55.020 1.280 ;
-      RECT 54.760 2.060 55.020 3.260 ;
-      RECT 54.760 4.300 55.020 5.500 ;
-      RECT 54.760 6.280 55.020 7.080 ;
-      RECT 57.010 0.480 57.270 1.280 ;
-      RECT 57.010 2.060 57.270 3.260 ;
-      RECT 57.010 4.300 57.270 5.500 ;
-      RECT 57.010 6.280 57.270 7.080 ;
-      RECT 58.030 0.480 58.290 1.280 ;
-      RECT 58.030 2.060 58.290 3.260 ;
-      RECT 58.030 4.300 58.290 5.500 ;
-      RECT 58.030 6.280 58.290 7.080 ;
-      RECT 59.050 0.480 59.310 1.280 ;
-      RECT 59.050 2.060 59.310 3.260 ;
-      RECT 59.050 4.300 59.310 5.500 ;
-      RECT 59.050 6.280 59.310 7.080 ;
-      RECT 60.070 0.480 60.330 1.280 ;
-      RECT 60.070 2.060 60.330 3.260 ;
-      RECT 60.070 4.300 60.330 5.500 ;
-      RECT 60.070 6.280 60.330 7.080 ;
-      RECT 61.090 0.480 61.350 1.280 ;
-      RECT 61.090 2.060 61.350 3.260 ;
-      RECT 61.090 4.300 61.350 5.500 ;
-      RECT 61.090 6.280 61.350 7.080 ;
-      RECT 62.110 0.480 62.370 1.280 ;
-      RECT 62.110 2.060 62.370 3.260 ;
-      RECT 62.110 4.300 62.370 5.500 ;
-      RECT 62.110 6.280 62.370 7.080 ;
-      RECT 63.130 0.480 63.390 1.280 ;
-      RECT 63.130 2.060 63.390 3.260 ;
-      RECT 63.130 4.300 63.390 5.500 ;
-      RECT 63.130 6.280 63.390 7.080 ;
-      RECT 64.150 0.480 64.410 1.280 ;
-      RECT 64.150 2.060 64.410 3.260 ;
-      RECT 64.150 4.300 64.410 5.500 ;
-      RECT 64.150 6.280 64.410 7.080 ;
-      RECT 65.170 0.480 65.430 1.280 ;
-      RECT 65.170 2.060 65.430 3.260 ;
-      RECT 65.170 4.300 65.430 5.500 ;
-      RECT 65.170 6.280 65.430 7.080 ;
-      RECT 66.190 0.480 66.450 1.280 ;
-      RECT 66.190 2.060 66.450 3.260 ;
-      RECT 66.190 4.300 66.450 5.500 ;
-      RECT 66.190 6.280 66.450 7.080 ;
-      RECT 67.210 0.480 67.470 1.280 ;
-      RECT 67.210 2.060 67.470 3.260 ;
-      RECT 67.210 4.300 67.470 5.500 ;
-      RECT 67.210 6.280 67.470 7.080 ;
-      RECT 68.230 0.480 68.490 1.280 ;
-      RECT 68.230 2.060 68.490 3.260 ;
-      RECT 68.230 4.300 68.490 5.500 ;
-      RECT 68.230 6.280 68.490 7.080 ;
-      RECT 69.970 0.480 70.230 1.280 ;
-      RECT 69.970 2.060 70.230 3.260 ;
-      RECT 69.970 4.300 70.230 5.500 ;
-      RECT 69.970 6.280 70.230 7.080 ;
-      RECT 70.990 0.480 71.250 1.280 ;
-      RECT 70.990 2.060 71.250 3.260 ;
-      RECT 70.990 4.300 71.250 5.500 ;
-      RECT 70.990 6.280 71.250 7.080 ;
-      RECT 72.010 0.480 72.270 1.280 ;
-      RECT 72.010 2.060 72.270 3.260 ;
-      RECT 72.010 4.300 72.270 5.500 ;
-      RECT 72.010 6.280 72.270 7.080 ;
-      RECT 73.030 0.480 73.290 1.280 ;
-      RECT 73.030 2.060 73.290 3.260 ;
-      RECT 73.030 4.300 73.290 5.500 ;
-      RECT 73.030 6.280 73.290 7.080 ;
-      RECT 75.280 0.480 75.540 1.280 ;
-      RECT 75.280 2.060 75.540 3.260 ;
-      RECT 75.280 4.300 75.540 5.500 ;
-      RECT 75.280 6.280 75.540 7.080 ;
-      RECT 76.300 0.480 76.560 1.280 ;
-      RECT 76.300 2.060 76.560 3.260 ;
-      RECT 76.300 4.300 76.560 5.500 ;
-      RECT 76.300 6.280 76.560 7.080 ;
+      RECT 10.800 0.000 71.760 7.560 ;
     LAYER Metal4 ;
-      RECT 6.360 0.000 9.640 2.100 ;
-      RECT 6.360 5.460 9.640 7.560 ;
-      RECT 9.640 0.000 77.760 1.560 ;
-      RECT 9.640 6.000 77.760 7.560 ;
-      RECT 11.280 2.040 77.760 5.520 ;
+      RECT 6.480 0.000 72.960 7.560 ;
     LAYER Metal5 ;
-      RECT 6.360 0.000 9.640 2.100 ;
-      RECT 6.360 5.460 9.640 7.560 ;
-      RECT 9.640 0.000 77.760 1.560 ;
-      RECT 9.640 6.000 77.760 7.560 ;
-      RECT 11.280 2.040 77.760 5.520 ;
+      RECT 6.480 0.000 72.960 7.560 ;
   END
 END bilt_taper4
 END LIBRARY

@@ -4,34 +4,45 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from bilt import devices, layers, template as t
+from bilt import devices, layers, sizing, template as t
+from bilt.slices import Port
 
-PORTS = ("IN", "LINE", "LINE_P", "LINE_N", "VDD", "VSS", "VCC", "VBIAS")
-DIRECTIONS = {"IN": "I", "LINE": "O"}
+PORTS = (
+    Port("IN", "input"),
+    Port("LINE", "output"),
+    Port("LINE_P"),
+    Port("LINE_N"),
+    Port("VDD", use="power"),
+    Port("VSS", use="ground"),
+    Port("VCC", use="power"),
+    Port("VBIAS", use="analog"),
+)
 
 STAGE_GAP = 1.44
 LANDING = 0.50
-TAP_PITCH = 6.0
-EDGE = 0.30 + 0.07  # active edge to first diffusion column, and back
 
 
 @dataclass(frozen=True)
-class StageSize:
-    fingers: int
-    wn_finger: float
-    wp_finger: float
+class Chain:
+    """An inverter chain: its stages from IN to LINE, each as sized by bilt.sizing."""
+
+    stages: tuple
+
+    def __post_init__(self):
+        if not self.stages:
+            raise ValueError("an inverter chain needs at least one stage")
 
     @property
-    def wn_total(self):
-        return round(2 * self.fingers * self.wn_finger, 4)
-
-    @property
-    def wp_total(self):
-        return round(2 * self.fingers * self.wp_finger, 4)
+    def inverting(self):
+        return len(self.stages) % 2 == 1
 
 
-def stages_from_sizing(taper):
-    return [StageSize(stage.fingers, stage.wn_finger, stage.wp_finger) for stage in taper.stages]
+def sized(count, **options):
+    return Chain(tuple(sizing.size_taper(count, **options).stages))
+
+
+def unit():
+    return Chain((sizing.unit_stage(),))
 
 
 def stage_nets(count):
@@ -42,32 +53,22 @@ def stage_nets(count):
 
 # circuit
 
-def netlist(name, stages):
-    if not stages:
-        raise ValueError(f"{name}: an inverter chain needs at least one stage")
-    pininfo = " ".join(f"{port}:{DIRECTIONS.get(port, 'B')}" for port in PORTS)
-    lines = [f".SUBCKT {name} {' '.join(PORTS)}", f"*.PININFO {pininfo}"]
+def circuit(chain):
+    """Device lines of the chain's CDL body."""
+    lines = []
     length = f"{t.GATE_LENGTH:.2f}u"
-    for index, (stage, (net_in, net_out)) in enumerate(zip(stages, stage_nets(len(stages)))):
+    for index, (stage, (net_in, net_out)) in enumerate(zip(chain.stages, stage_nets(len(chain.stages)))):
         wn = f"{stage.fingers * stage.wn_finger:.3f}u"
         wp = f"{stage.fingers * stage.wp_finger:.3f}u"
         for half in ("L", "U"):
             lines.append(f"MN{index}{half} {net_out} {net_in} VSS VSS sg13_lv_nmos w={wn} l={length} ng={stage.fingers}")
             lines.append(f"MP{index}{half} {net_out} {net_in} VDD VDD sg13_lv_pmos w={wp} l={length} ng={stage.fingers}")
-    lines.append(".ENDS")
-    return "\n".join(lines) + "\n"
+    return lines
 
 
-def verilog(name, inverting):
-    body = "~IN" if inverting else "IN"
-    return (
-        f"module {name} (IN, LINE, LINE_P, LINE_N, VDD, VSS, VCC, VBIAS);\n"
-        "  input IN;\n"
-        "  output LINE;\n"
-        "  inout LINE_P, LINE_N, VDD, VSS, VCC, VBIAS;\n"
-        f"  assign LINE = {body};\n"
-        "endmodule\n"
-    )
+def function(chain):
+    """Verilog expression of each output."""
+    return {"LINE": "~IN" if chain.inverting else "IN"}
 
 
 # layout
@@ -156,23 +157,11 @@ def landing(canvas, x):
         canvas.cuts("Via1", [x], [middle])
 
 
-def draw_taps(canvas, layout, x0, x1):
-    """Taps on the lower VSS rail and the VDD rail, every TAP_PITCH or closer."""
-    ntap = devices.ntap(layout, t.TAP_WIDTH, t.TAP_LENGTH)
-    ptap = devices.ptap(layout, t.TAP_WIDTH, t.TAP_LENGTH)
-    span = x1 - x0 - t.TAP_WIDTH
-    count = max(1, int(span // TAP_PITCH) + 1)
-    step = span / (count - 1) if count > 1 else 0
-    for index in range(count):
-        x = t.snap(x0 + index * step)
-        canvas.place(ptap, x, -t.TAP_LENGTH / 2)
-        canvas.place(ntap, x, t.VDD_RAIL - t.TAP_LENGTH / 2)
-
-
-def layout_cell(layout, name, stages):
+def draw(layout, name, chain):
     """Draws the chain right to left: the input at the right edge, the last stage next to the channel."""
     cell = layout.create_cell(name)
     canvas = t.Canvas(layout, cell)
+    stages = chain.stages
 
     origins = []
     x = t.DEVICE_X + 0.50
@@ -204,18 +193,5 @@ def layout_cell(layout, name, stages):
 
     canvas.pin("Metal2", "IN", in_x - 0.15, t.OUTPUT_BAR[0], in_x + 0.15, t.HEIGHT - t.OUTPUT_BAR[0])
     # the kit's deck grows nBuLay from the well 1.0 um short of its end; a tap's own nBuLay stays inside that
-    draw_taps(canvas, layout, t.DEVICE_X, width - 1.30)
-    return cell, width
-
-
-def in_pin_box(cell, layout):
-    """The IN pin of a chain, as (x0, y0, x1, y1) in um."""
-    pins = db.Region(cell.begin_shapes_rec(layout.layer(*layers.METAL2_PIN)))
-    for shape in cell.shapes(layout.layer(*layers.METAL2_TEXT)).each():
-        if shape.is_text() and shape.text.string == "IN":
-            point = db.Point(shape.text.x, shape.text.y)
-            for polygon in pins.merged().each():
-                if polygon.bbox().contains(point):
-                    box = polygon.bbox().to_dtype(layout.dbu)
-                    return box.left, box.bottom, box.right, box.top
-    raise ValueError(f"{cell.name} has no IN pin on Metal2")
+    t.draw_taps(canvas, layout, t.DEVICE_X, width - 1.30)
+    return cell

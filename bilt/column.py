@@ -1,0 +1,127 @@
+"""Stacks and columns of slices, joined through their pins.
+
+Slices are placed unrotated at a pitch of one slice height, bottom first. The channel tracks
+and straps of neighbours must meet edge to edge at the same x, and the rails overlap, so both
+join by abutment. A joined port is a pin that each slot has apart from the channel, such as IN
+of a stack of drivers, and is carried up the column on its own layer over the x range common
+to every slot's pin.
+"""
+
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from bilt import layers, template as t
+from bilt.slices import port_names
+from bilt.views import cdl, lef
+
+
+class ColumnError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Column:
+    name: str
+    slots: tuple
+    joined: tuple = ()
+
+
+def channel_names():
+    return {track.name for track in t.TRACKS} | {"VSS", "VDD"}
+
+
+def ports(column, slot_ports):
+    """Ports of the column in the first slot's order: the channel's and the joined ones."""
+    first = slot_ports[0]
+    keep = channel_names() | set(column.joined)
+    chosen = [port for port in first if port.name in keep]
+    for index, others in enumerate(slot_ports[1:], start=1):
+        names = set(port_names(others))
+        lost = [port.name for port in chosen if port.name not in names]
+        if lost:
+            raise ColumnError(f"{column.name}: slot {index} has no port {' '.join(lost)}")
+    return tuple(chosen)
+
+
+def _pin_box(layout, cell, net, layer):
+    region = lef.pin_regions(layout, cell).get((net, layer))
+    if region is None:
+        raise ColumnError(f"{cell.name} has no {net} pin on {layer}")
+    return region.bbox()
+
+
+def _check_track(layout, cell, track):
+    box = _pin_box(layout, cell, track.name, track.layer).to_dtype(layout.dbu)
+    expected = db.DBox(track.x0, 0, track.x1, t.HEIGHT)
+    if box != expected:
+        raise ColumnError(f"{cell.name}: the {track.name} pin on {track.layer} is {box}, not {expected}")
+
+
+def draw(layout, column, children):
+    """children: the drawn cell of every slot, bottom first."""
+    if len(children) != len(column.slots):
+        raise ColumnError(f"{column.name}: {len(column.slots)} slots but {len(children)} cells")
+    cell = layout.create_cell(column.name)
+    canvas = t.Canvas(layout, cell)
+    widths = {round(child.dbbox_per_layer(layout.layer(*layers.PR_BOUNDARY)).right, 3) for child in children}
+    if len(widths) != 1:
+        raise ColumnError(f"{column.name}: slots of unequal width {sorted(widths)}")
+    width = widths.pop()
+    height = len(children) * t.HEIGHT
+
+    for index, child in enumerate(children):
+        for track in t.TRACKS:
+            _check_track(layout, child, track)
+        canvas.place(child, 0, index * t.HEIGHT)
+    canvas.box(layers.PR_BOUNDARY, 0, 0, width, height)
+
+    # column pins: tracks and straps full height, the rails of every slot
+    for track in t.TRACKS:
+        canvas.pin(track.layer, track.name, track.x0, 0, track.x1, height)
+    half = t.RAIL_WIDTH / 2
+    for index in range(len(children) + 1):
+        y = index * t.HEIGHT
+        inside = y + half / 2 if index == 0 else y - half / 2
+        canvas.pin("Metal1", "VSS", 0, y - half, width, y + half, label_at=(width / 2, inside))
+    for index in range(len(children)):
+        y = index * t.HEIGHT + t.VDD_RAIL
+        canvas.pin("Metal1", "VDD", 0, y - half, width, y + half)
+
+    for net in column.joined:
+        layer = next((name for name in layers.ROUTING
+                      if all((net, name) in lef.pin_regions(layout, child) for child in children)), None)
+        if layer is None:
+            raise ColumnError(f"{column.name}: no layer holds a {net} pin in every slot")
+        boxes = [_pin_box(layout, child, net, layer).moved(0, round(index * t.HEIGHT / layout.dbu))
+                 for index, child in enumerate(children)]
+        x0 = max(box.left for box in boxes)
+        x1 = min(box.right for box in boxes)
+        if x1 <= x0:
+            raise ColumnError(f"{column.name}: the {net} pins of the slots share no x range")
+        d = layout.dbu
+        canvas.pin(layer, net, x0 * d, boxes[0].bottom * d, x1 * d, boxes[-1].top * d)
+    return cell
+
+
+def netlist(column, slot_ports, column_ports):
+    """The column's subcircuit, one instance a slot; a slot's own ports get the slot's index."""
+    names = port_names(column_ports)
+    body = []
+    for index, (child, ports_of_child) in enumerate(zip(column.slots, slot_ports)):
+        nets = [port.name if port.name in names else f"{port.name}_{index}" for port in ports_of_child]
+        body.append(f"X{index} {' '.join(nets)} {child}")
+    return cdl.subckt(column.name, column_ports, body)
+
+
+def function(column, slot_functions, column_ports):
+    """Output functions of the column, from the slots that drive its outputs."""
+    outputs = [port.name for port in column_ports if port.direction == "output"]
+    found = {}
+    for child, functions in zip(column.slots, slot_functions):
+        for output in outputs:
+            if output in functions:
+                if output in found and found[output] != functions[output]:
+                    raise ColumnError(f"{column.name}: slots drive {output} with different functions")
+                found[output] = functions[output]
+    return found
