@@ -185,6 +185,15 @@ def document(build, before_path=None):
     layout, cell = measure.read(gds(build, reference))
     bounds = measure.outline(layout, cell)
     start, _ = measure.device_span(layout, cell)
+    rails = db.Region()
+    for (net, layer), boxes in label_pins(layout, cell).items():
+        if layer == "Metal1":
+            for box in boxes:
+                rails.insert(box.to_itype(layout.dbu))
+    inner = measure.region(layout, cell, layers.METAL1) - rails
+    if inner.is_empty():
+        raise DocError(f"{reference} has no Metal1 besides its rails")
+    channel = inner.bbox().left * layout.dbu
     lines = [
         "Slice template",
         "==============",
@@ -206,7 +215,9 @@ def document(build, before_path=None):
         "Features",
         "--------",
         "",
-        f"Measured in the GDS of {reference} ({fmt(bounds.width())} um wide, devices from x = {fmt(start)}).",
+        f"Measured in the GDS of {reference}, which is {fmt(bounds.width())} um wide. The channel holds no Metal1",
+        f"besides the rails: the first other Metal1 (the rail ties) starts at x = {fmt(channel)}, and the first",
+        f"device at x = {fmt(start)}.",
         "",
     ]
     header = ("feature", "layer", "position (um)", "width (um)", "capacity (mA)", "design current (mA)")
