@@ -21,3 +21,22 @@ check    2.27 min         7.15 min        3.22 min         6.25 min
 Nearly all of the check stage is signoff's logic item (135 s on eight cores). The lock check
 passed in both runs. These runs cover only the tapers and the stack. Each later slice, bench
 and fault adds to the check stage.
+
+A third run, of commit 9b9a3c5 (slice modules, compact LEF and the narrower channel), used all
+eight cores in the same way. Its tests count 92 instead of 39, and the study stage now builds
+and extracts again before it measures, because ``make study`` depends on ``make extract``. It
+ended in SIGNOFF OPEN with the same open rows and exited 0; the logic item took 131 s.
+
+=======  ===============  ==============
+stage    8 cores, wall    8 cores, CPU
+=======  ===============  ==============
+venv     0.17 min         0.16 min
+cells    0.02 min         0.02 min
+extract  0.13 min         0.22 min
+study    0.28 min         0.36 min
+check    2.27 min         7.07 min
+=======  ===============  ==============
+
+``make check`` alone was also run on commit ea147d9 in a fresh clone with an empty HOME and no virtual environment: the Makefile made
+``.venv``, installed the project, passed 92 tests, built the cells and ended in SIGNOFF OPEN
+with exit 0.
