@@ -79,14 +79,8 @@ def draw(layout, column, children):
     # column pins: tracks and straps full height, the rails of every slot
     for track in t.TRACKS:
         canvas.pin(track.layer, track.name, track.x0, 0, track.x1, height)
-    half = t.RAIL_WIDTH / 2
-    for index in range(len(children) + 1):
-        y = index * t.HEIGHT
-        inside = y + half / 2 if index == 0 else y - half / 2
-        canvas.pin("Metal1", "VSS", 0, y - half, width, y + half, label_at=(width / 2, inside))
     for index in range(len(children)):
-        y = index * t.HEIGHT + t.VDD_RAIL
-        canvas.pin("Metal1", "VDD", 0, y - half, width, y + half)
+        t.draw_rails(canvas, width, y0=index * t.HEIGHT)
 
     for net in column.joined:
         layer = next((name for name in layers.ROUTING
@@ -118,7 +112,7 @@ def function(column, slot_functions, column_ports):
     """Output functions of the column, from the slots that drive its outputs."""
     outputs = [port.name for port in column_ports if port.direction == "output"]
     found = {}
-    for child, functions in zip(column.slots, slot_functions):
+    for functions in slot_functions:
         for output in outputs:
             if output in functions:
                 if output in found and found[output] != functions[output]:

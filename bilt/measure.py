@@ -3,9 +3,8 @@
 import klayout.db as db
 
 from bilt import layers
+from bilt.template import CUT_LAYERS
 
-CUT_LAYERS = {"Via1": layers.VIA1, "Via2": layers.VIA2, "Via3": layers.VIA3, "Via4": layers.VIA4,
-              "TopVia1": layers.TOPVIA1}
 TAPS = ("ptap1", "ntap1")
 DEVICES = ("nmos", "pmos", "npn13G2")
 

@@ -212,16 +212,21 @@ class Canvas:
         return counts
 
 
+def draw_rails(canvas, width, y0=0.0, vdd_rail=True):
+    """Rail pins of one slot whose outline starts at y0, each labelled inside that outline."""
+    half = RAIL_WIDTH / 2
+    for y in VSS_RAILS:
+        inside = y + half / 2 if y == 0 else y - half / 2
+        canvas.pin("Metal1", "VSS", 0, y0 + y - half, width, y0 + y + half, label_at=(width / 2, y0 + inside))
+    if vdd_rail:
+        canvas.pin("Metal1", "VDD", 0, y0 + VDD_RAIL - half, width, y0 + VDD_RAIL + half)
+
+
 def draw_frame(canvas, width, vdd_rail=True, nwell=True, buses=True):
     """Outline, rails, buses, channel tracks and straps, rail ties and the well."""
     canvas.box(layers.PR_BOUNDARY, 0, 0, width, HEIGHT)
 
-    half = RAIL_WIDTH / 2
-    for y in VSS_RAILS:
-        inside = y + half / 2 if y == 0 else y - half / 2
-        canvas.pin("Metal1", "VSS", 0, y - half, width, y + half, label_at=(width / 2, inside))
-    if vdd_rail:
-        canvas.pin("Metal1", "VDD", 0, VDD_RAIL - half, width, VDD_RAIL + half)
+    draw_rails(canvas, width, vdd_rail=vdd_rail)
     if nwell:
         canvas.box(layers.NWELL, TIE_X, NWELL[0], width, NWELL[1])
 

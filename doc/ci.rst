@@ -37,6 +37,6 @@ study    0.28 min         0.36 min
 check    2.27 min         7.07 min
 =======  ===============  ==============
 
-``make check`` alone was also run on commit ea147d9 in a fresh clone with an empty HOME and no virtual environment: the Makefile made
-``.venv``, installed the project, passed 92 tests, built the cells and ended in SIGNOFF OPEN
+``make check`` alone was also run on commit ea147d9 in a fresh clone with an empty HOME and no
+virtual environment. The Makefile made ``.venv``, installed the project, passed 92 tests, built the cells and ended in SIGNOFF OPEN
 with exit 0.
