@@ -77,20 +77,14 @@ def cuts(layout, cell, rule, box=None):
     return found
 
 
-def intervals_along(layout, cell, spec, x=None, y=None):
-    """Extents of the shapes of one layer cut by the vertical line at x or the horizontal one at y, in um."""
+def intervals_along(layout, cell, spec, x):
+    """y extents, in um, of the shapes of one layer that the vertical line at x cuts."""
     shapes = region(layout, cell, spec)
     bounds = outline(layout, cell)
-    if x is not None:
-        probe = db.DBox(x - 0.001, bounds.bottom - 1.0, x + 0.001, bounds.top + 1.0)
-    else:
-        probe = db.DBox(bounds.left - 1.0, y - 0.001, bounds.right + 1.0, y + 0.001)
+    probe = db.DBox(x - 0.001, bounds.bottom - 1.0, x + 0.001, bounds.top + 1.0)
     hits = (shapes & db.Region(probe.to_itype(layout.dbu))).merged()
-    result = []
-    for polygon in hits.each():
-        box = polygon.bbox().to_dtype(layout.dbu)
-        result.append((box.bottom, box.top) if x is not None else (box.left, box.right))
-    return sorted((round(a, 3), round(b, 3)) for a, b in result)
+    extents = [polygon.bbox().to_dtype(layout.dbu) for polygon in hits.each()]
+    return sorted((round(box.bottom, 3), round(box.top, 3)) for box in extents)
 
 
 def instances(layout, cell, basic_names):

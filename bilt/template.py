@@ -237,8 +237,6 @@ def draw_frame(canvas, width, vdd_rail=True, nwell=True, buses=True):
                 canvas.metal(name, TIE_X, y0, width, y1)
             canvas.metal(name, vdd_strap.x0, VDD_BUS[0], width, VDD_BUS[1])
         for _, box, margin_y, via4 in landings():
-            for name in BUS_LAYERS:
-                canvas.metal(name, *box)
             if via4:
                 canvas.via_array("Via4", *box)
             canvas.via_array("TopVia1", *box, margin_y=margin_y)

@@ -60,7 +60,7 @@ def reference_rows(layout, cell):
     probe = start - 0.2
     spans = {}
     for name in ("Metal4", "Metal5"):
-        for y0, y1 in measure.intervals_along(layout, cell, layers.ROUTING[name][0], x=probe):
+        for y0, y1 in measure.intervals_along(layout, cell, layers.ROUTING[name][0], probe):
             spans.setdefault((y0, y1), []).append(name)
     buses = []
     for (y0, y1), names in sorted(spans.items()):

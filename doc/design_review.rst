@@ -69,7 +69,8 @@ project's figures below come from its own files, as named.
                                                                                                                                            lef item of signoff run
 21  The channel is 28 % of bilt_taper3, because the TopMetal1       medium    The VSS strap runs over the devices; the VDD and VCC        widths before and after in the Slice
     straps sit beside the devices.                                             straps stay in the channel, the VDD strap over the line     template document (bilt_taper3 54.24 to
-                                                                               tracks. The channel is 10.56 um wide, not 15.36.            49.44 um); tests/test_template.py
+                                                                               tracks. The channel is 10.56 um wide, not 15.36.            49.44 um, builds of commits 1c2553b and
+                                                                                                                                           9b9a3c5); tests/test_template.py
 22  A VDD strap over a CML buffer's HBT section would land on VCC,  high      Straps over devices only where every slice type has their   kit DRC and LVS of a buffer under a
     and Metal4 and Metal5 there leave no room for a landing.                   net under them; VDD crosses HBT sections on Metal3.         receiver, with the receiver step; pending
 23  A toggle count that needs both crossings inside the window      high      Seed the level from the last threshold crossed before the   test with the delay swept over one half
