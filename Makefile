@@ -35,6 +35,7 @@ extract: cells
 
 study: extract
 	$(PYTHON) -m bilt.study.unit --check
+	$(PYTHON) -m bilt.study.bias_reference
 
 test: $(INSTALLED)
 	$(PYTHON) -m pytest -q tests

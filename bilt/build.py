@@ -37,7 +37,7 @@ def column_views(layout, entry):
     cell = column.draw(layout, entry, [drawn[name][0] for name in entry.slots])
     text = "".join(drawn[name][2] for name in drawn)
     text += column.netlist(entry, slot_ports, ports)
-    function = column.function(entry, [drawn[name][3] for name in entry.slots], ports)
+    function = column.function(entry, [drawn[name][3] for name in entry.slots], ports, slot_ports)
     return cell, ports, text, function
 
 

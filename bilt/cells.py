@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from types import ModuleType
 
 from bilt.column import Column
-from bilt.slices import taper
+from bilt.slices import bias_reference, taper
 
 
 @dataclass(frozen=True)
@@ -22,6 +22,9 @@ PRODUCT = (
     Slice("bilt_taper3", taper, taper.sized(3)),
     Slice("bilt_taper4", taper, taper.sized(4)),
     Column("bilt_taper4_stack", ("bilt_taper4", "bilt_taper4"), joined=("IN",)),
+    Slice("bilt_bias_reference", bias_reference, bias_reference.DESIGN),
+    # an hbt slice above a cmos slice, for the kit's drc and lvs of their abutment
+    Column("bilt_bias_over_taper4", ("bilt_taper4", "bilt_bias_reference")),
 )
 SWEEP = (
     Slice("bilt_unit_inv", taper, taper.unit()),
@@ -63,7 +66,10 @@ def config_cells(path):
     listed = config.get("library", {}).get("cells")
     if not isinstance(listed, list) or not all(isinstance(name, str) for name in listed):
         raise ConfigError(f"{path}: no [library] cells list of names")
-    listed += [entry.get("name") for entry in config.get("cell", [])]
+    # a [[cell]] of a listed cell only gives its own values; one named twice is listed twice
+    entries = [entry.get("name") for entry in config.get("cell", [])]
+    listed += [name for name in entries if name not in listed]
+    listed += [name for index, name in enumerate(entries) if name in entries[:index]]
     return listed
 
 

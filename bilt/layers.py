@@ -5,6 +5,7 @@ GATPOLY = (5, 0)
 CONT = (6, 0)
 NSD = (7, 0)
 PSD = (14, 0)
+EXTBLOCK = (111, 0)
 NWELL = (31, 0)
 NBULAY = (32, 0)
 

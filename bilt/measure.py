@@ -7,6 +7,8 @@ from bilt.template import CUT_LAYERS
 
 TAPS = ("ptap1", "ntap1")
 DEVICES = ("nmos", "pmos", "npn13G2")
+# the devices that each tap kind serves: ntap1 biases the nwell of the cmos sections only
+SERVED = {"ptap1": DEVICES, "ntap1": ("nmos", "pmos")}
 
 
 class MeasureError(RuntimeError):
@@ -104,10 +106,11 @@ def tap_centres(layout, cell):
             for name, boxes in instances(layout, cell, TAPS).items()}
 
 
-def device_span(layout, cell):
-    boxes = [box for group in instances(layout, cell, DEVICES).values() for box in group]
+def device_span(layout, cell, kinds=DEVICES):
+    """x extent of the instances of kinds, or None where the cell has none of them."""
+    boxes = [box for group in instances(layout, cell, kinds).values() for box in group]
     if not boxes:
-        raise MeasureError(f"{cell.name} has no nmos, pmos or npn13G2 instance")
+        return None
     return min(box.left for box in boxes), max(box.right for box in boxes)
 
 
@@ -122,13 +125,17 @@ def tap_gaps(centres, start, end):
 
 def tap_faults(layout, cell, pitch):
     """Lines naming every tap kind whose gap exceeds pitch, or whose end reach exceeds half of it."""
-    start, end = device_span(layout, cell)
+    if device_span(layout, cell) is None:
+        raise MeasureError(f"{cell.name} has no nmos, pmos or npn13G2 instance")
     faults = []
     for name, centres in tap_centres(layout, cell).items():
         if not centres:
             faults.append(f"{cell.name}: no {name}")
             continue
-        between, ends = tap_gaps(centres, start, end)
+        span = device_span(layout, cell, SERVED[name])
+        if span is None:
+            continue
+        between, ends = tap_gaps(centres, *span)
         if between > pitch + 1e-6:
             faults.append(f"{cell.name}: {name} centres {between:.3f} um apart, over the pitch of {pitch} um")
         if ends > pitch / 2 + 1e-6:

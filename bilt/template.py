@@ -49,9 +49,15 @@ BUS_LAYERS = ("Metal4", "Metal5")
 VSS_LANDING_MARGIN = 0.42
 VDD_LANDING_MARGIN = 0.10
 
-# horizontal Metal3 tracks of the slices that use VCC or VBIAS
+# hbt sections lie between the channel and the first cmos section, with no nwell and no vdd
+# rail; vcc and vbias run on metal3 tracks from the channel across them, and vdd crosses them on
+# metal3 between the two tracks to reach the cmos sections beyond
 VCC_TRACK = (0.60, 2.04)
 VBIAS_TRACK = (5.64, 6.24)
+VDD_CROSSING = (2.40, 5.28)
+NPN_ORIGIN_Y = 3.555
+NPN_HALF_WIDTH = 3.35
+TRACK_END_GAP = 0.24
 
 
 @dataclass(frozen=True)
@@ -117,6 +123,9 @@ CUT_BETWEEN = {
 # column design currents, mA, averaged over a period at the maximum toggle rate
 COLUMN_CURRENT = {"VSS": 48.0, "VCC": 44.0, "VDD": 16.0, "VBIAS": 1.0}
 SLICE_CURRENT = {"VSS": 12.0, "VDD": 12.0}
+# one hbt slice's currents on its metal3 tracks, within what a 1.44 um vcc track carries; a slice
+# that draws more vcc current needs a vcc bus over its hbt section
+HBT_SLICE_CURRENT = {"VCC": 2.88, "VBIAS": 0.1, "VDD": 2.0}
 
 
 def snap(value, grid=0.005):
@@ -305,3 +314,103 @@ def draw_taps(canvas, layout, x0, x1, vdd_rail=True):
         canvas.place(ptap, x, -TAP_LENGTH / 2)
         if vdd_rail:
             canvas.place(ntap, x, VDD_RAIL - TAP_LENGTH / 2)
+
+
+# hbt sections
+
+@dataclass(frozen=True)
+class Sections:
+    """x extents of a slice's sections: one hbt section from the channel, then one cmos section."""
+
+    hbt_end: float
+    width: float
+
+    def __post_init__(self):
+        if not CHANNEL_WIDTH < self.hbt_end < self.width:
+            raise ValueError(f"sections: the hbt section must end between {CHANNEL_WIDTH} and {self.width}")
+
+    @property
+    def cmos_start(self):
+        return self.hbt_end
+
+    @property
+    def tie_x(self):
+        return self.cmos_start + 0.24
+
+
+def metal3_tracks(sections):
+    """Metal3 tracks of an hbt slice, as (net, (x0, y0, x1, y1)); vcc and vbias start under their straps."""
+    end = sections.hbt_end - TRACK_END_GAP
+    vdd_end = sections.tie_x + TIE_WIDTH
+    return [
+        ("VCC", (strap("VCC").x0, VCC_TRACK[0], end, VCC_TRACK[1])),
+        ("VBIAS", (strap("VBIAS").x0, VBIAS_TRACK[0], end, VBIAS_TRACK[1])),
+        ("VDD", (strap("VDD").x0, VDD_CROSSING[0], vdd_end, VDD_CROSSING[1])),
+    ]
+
+
+def channel_stacks():
+    """Stacks in the channel from each strap of an hbt slice down to its metal3 track, as (net, box, top layer)."""
+    vcc, vbias, vdd = strap("VCC"), strap("VBIAS"), strap("VDD")
+    return [
+        ("VCC", (vcc.x0, VCC_TRACK[0], vcc.x1, VCC_TRACK[1]), vcc.layer),
+        ("VBIAS", (vbias.x0, VBIAS_TRACK[0], vbias.x1, VBIAS_TRACK[1]), vbias.layer),
+        ("VDD", (vdd.x0, VDD_CROSSING[0], vdd.x1, VDD_CROSSING[1]), vdd.layer),
+    ]
+
+
+def crossing_joins():
+    """y bands where the vdd crossing meets the vdd bus, clear of the vdd tie on the rail."""
+    half = RAIL_WIDTH / 2
+    return [(VDD_CROSSING[0], VDD_RAIL - half - 0.26), (VDD_RAIL + half + 0.26, VDD_CROSSING[1])]
+
+
+def hbt_landings(sections):
+    """Vss landings of an hbt slice; nothing under them joins the bus layers, so each draws its own Via4."""
+    vss = strap("VSS")
+    return [("VSS", (vss.x0, y0, vss.x1, y1), VSS_LANDING_MARGIN, True) for y0, y1 in VSS_BUSES]
+
+
+def hbt_ties(sections):
+    """Rail ties of an hbt slice, all in its cmos section, because the vcc track passes over the lower rail's tie height."""
+    x0, x1 = sections.tie_x, sections.tie_x + TIE_WIDTH
+    half = RAIL_WIDTH / 2
+    return [
+        ("VSS", (x0, 0.0, x1, VSS_TIE_HEIGHT)),
+        ("VSS", (x0, HEIGHT - VSS_TIE_HEIGHT, x1, HEIGHT)),
+        ("VDD", (x0, VDD_RAIL - half, x1, VDD_RAIL + half)),
+    ]
+
+
+def draw_hbt_frame(canvas, sections):
+    """Outline, rails, buses, tracks, straps and ties of a slice with an hbt section and a cmos section."""
+    width = sections.width
+    canvas.box(layers.PR_BOUNDARY, 0, 0, width, HEIGHT)
+
+    draw_rails(canvas, width, vdd_rail=False)
+    half = RAIL_WIDTH / 2
+    canvas.pin("Metal1", "VDD", sections.cmos_start, VDD_RAIL - half, width, VDD_RAIL + half)
+    canvas.box(layers.NWELL, sections.cmos_start, NWELL[0], width, NWELL[1])
+
+    # vss buses through every section, the vdd bus over the cmos section only
+    for name in BUS_LAYERS:
+        for y0, y1 in VSS_BUSES:
+            canvas.metal(name, TIE_X, y0, width, y1)
+        canvas.metal(name, sections.cmos_start, VDD_BUS[0], width, VDD_BUS[1])
+    for _, box, margin_y, _ in hbt_landings(sections):
+        canvas.via_array("Via4", *box)
+        canvas.via_array("TopVia1", *box, margin_y=margin_y)
+
+    for _, box in metal3_tracks(sections):
+        canvas.metal("Metal3", *box)
+    for _, box, top in channel_stacks():
+        canvas.stack("Metal3", top, *box)
+    # the crossing joins the vdd bus above and below the vdd tie, whose own cuts sit on the rail
+    for y0, y1 in crossing_joins():
+        canvas.via_array("Via3", sections.cmos_start, y0, sections.tie_x + TIE_WIDTH, y1)
+
+    for _, box in hbt_ties(sections):
+        canvas.stack("Metal1", "Metal5", *box)
+
+    for track in TRACKS:
+        canvas.pin(track.layer, track.name, track.x0, 0, track.x1, HEIGHT)

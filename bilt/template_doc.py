@@ -39,6 +39,10 @@ def fmt(value):
     return f"{value:.2f}"
 
 
+def count_text(count):
+    return f"{count} cut" if count == 1 else f"{count} cuts"
+
+
 def reference_rows(layout, cell):
     bounds = measure.outline(layout, cell)
     nets = measure.Nets(layout, cell)
@@ -97,12 +101,17 @@ def reference_rows(layout, cell):
         current = f"{t.bus_current(net):.1f}"
         if strap.right <= start:
             via4 = measure.cuts(layout, cell, "Via4", box)
-            rows.append((f"{net} landing", "Via4", place, f"{len(via4)} cuts",
+            rows.append((f"{net} landing", "Via4", place, count_text(len(via4)),
                          fmt(len(via4) * t.CUT_CURRENT["Via4"]), current))
-        rows.append((f"{net} landing", "TopVia1", place, f"{len(top)} cuts",
+        rows.append((f"{net} landing", "TopVia1", place, count_text(len(top)),
                      fmt(len(top) * t.CUT_CURRENT["TopVia1"]), current))
 
-    # rail ties: metal2 on a rail's net that overlaps its rail
+    rows += tie_rows(layout, cell, nets, pins, bounds)
+    return rows
+
+
+def tie_rows(layout, cell, nets, pins, bounds, purpose=lambda box: "taps only"):
+    """Rows of the rail ties: metal2 on a rail's net that overlaps its rail, with its cuts."""
     metal2 = measure.region(layout, cell, layers.METAL2)
     rails = [(net, box) for (net, layer), boxes in pins.items() if layer == "Metal1" for box in boxes]
     ties = []
@@ -113,14 +122,69 @@ def reference_rows(layout, cell):
             if inside.empty() or inside.height() <= 0:
                 continue
             if nets.at("Metal2", box.center().x, box.center().y) == net and box.height() < bounds.height() / 2:
-                ties.append((box.bottom, net, box))
-    for _, net, box in sorted(ties, key=lambda item: item[0]):
+                ties.append((box.left, box.bottom, net, box))
+    rows = []
+    for _, _, net, box in sorted(ties, key=lambda item: (item[1], item[0])):
         clipped = box & bounds
         for rule in ("Via1", "Via2", "Via3", "Via4"):
             count = len(measure.cuts(layout, cell, rule, (box.left, box.bottom, box.right, box.top)))
             rows.append((f"{net} rail tie", rule, f"x {fmt(box.left)} to {fmt(box.right)}, "
-                         f"y {fmt(clipped.bottom)} to {fmt(clipped.top)}", f"{count} cuts",
-                         fmt(count * t.CUT_CURRENT[rule]), "taps only"))
+                         f"y {fmt(clipped.bottom)} to {fmt(clipped.top)}", count_text(count),
+                         fmt(count * t.CUT_CURRENT[rule]), purpose(box)))
+    return rows
+
+
+def hbt_rows(layout, cell):
+    """Rows of the hbt section and its channel stacks, measured in a slice drawn on draw_hbt_frame."""
+    nets = measure.Nets(layout, cell)
+    npns = measure.instances(layout, cell, ("npn13G2",))["npn13G2"]
+    if not npns:
+        raise DocError(f"{cell.name} has no npn13G2")
+    probe = min(box.left for box in npns) + 0.5
+    rows = []
+
+    # metal3 tracks and the vdd crossing across the hbt section
+    for y0, y1 in measure.intervals_along(layout, cell, layers.METAL3, probe):
+        net = nets.at("Metal3", probe, (y0 + y1) / 2)
+        kind = "crossing" if net == "VDD" else "track"
+        rows.append((f"{net} {kind}", "Metal3", f"y {fmt(y0)} to {fmt(y1)}", fmt(y1 - y0),
+                     fmt(t.capacity("Metal3", y1 - y0)), f"{t.HBT_SLICE_CURRENT[net]:.2f}"))
+    for y0, y1 in measure.intervals_along(layout, cell, layers.METAL4, probe):
+        net = nets.at("Metal4", probe, (y0 + y1) / 2)
+        names = [name for name in ("Metal4", "Metal5")
+                 if (y0, y1) in measure.intervals_along(layout, cell, layers.ROUTING[name][0], probe)]
+        rows.append((f"{net} bus", " + ".join(names), f"y {fmt(y0)} to {fmt(y1)}", fmt(y1 - y0),
+                     fmt(sum(t.capacity(name, y1 - y0) for name in names)), f"{t.bus_current(net):.1f}"))
+
+    # vss landings, with their own via4 over the hbt section
+    for net, box, _, _ in t.hbt_landings(None):
+        for rule in ("Via4", "TopVia1"):
+            count = len(measure.cuts(layout, cell, rule, box))
+            rows.append((f"{net} landing", rule, f"y {fmt(box[1])} to {fmt(box[3])}", count_text(count),
+                         fmt(count * t.CUT_CURRENT[rule]), f"{t.bus_current(net):.1f}"))
+
+    # stacks from the straps down to the metal3 tracks, in the channel
+    for net, box, top in t.channel_stacks():
+        found = nets.at("Metal3", (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+        if found != net:
+            raise DocError(f"{cell.name}: the {net} stack in the channel lands on {found}")
+        order = layers.STACK
+        for lower, upper in zip(order[order.index("Metal3"):order.index(top)], order[order.index("Metal3") + 1:order.index(top) + 1]):
+            rule = next(rule for rule, pair in t.CUT_BETWEEN.items() if pair == (lower, upper))
+            count = len(measure.cuts(layout, cell, rule, box))
+            rows.append((f"{net} channel stack", rule, f"x {fmt(box[0])} to {fmt(box[2])}, y {fmt(box[1])} to {fmt(box[3])}",
+                         count_text(count), fmt(count * t.CUT_CURRENT[rule]), f"{t.HBT_SLICE_CURRENT[net]:.2f}"))
+
+    # the vdd crossing's join to the vdd bus, and the ties: those over the hbt section return emitters
+    pins = label_pins(layout, cell)
+    cmos_start = min(box.left for box in pins[("VDD", "Metal1")])
+    box = (cmos_start, t.VDD_CROSSING[0], cmos_start + 2.0, t.VDD_CROSSING[1])
+    count = len(measure.cuts(layout, cell, "Via3", box))
+    rows.append(("VDD crossing join", "Via3", f"x from {fmt(cmos_start)}", count_text(count),
+                 fmt(count * t.CUT_CURRENT["Via3"]), f"{t.HBT_SLICE_CURRENT['VDD']:.2f}"))
+    bounds = measure.outline(layout, cell)
+    rows += tie_rows(layout, cell, nets, pins, bounds,
+                     purpose=lambda box: "taps only" if box.left >= cmos_start else "emitter return")
     return rows
 
 
@@ -157,10 +221,13 @@ def cell_rows(build, before):
         old = before.get(name)
         old_width = fmt(old[0]) if old else "new"
         if isinstance(cells.lookup(name), cells.Slice):
-            start, end = measure.device_span(layout, cell)
             gaps = []
             for kind, centres in measure.tap_centres(layout, cell).items():
-                between, ends = measure.tap_gaps(centres, start, end)
+                span = measure.device_span(layout, cell, measure.SERVED[kind])
+                if span is None:
+                    gaps.append(f"{kind} {len(centres)} (no device of its kind)")
+                    continue
+                between, ends = measure.tap_gaps(centres, *span)
                 gaps.append(f"{kind} {fmt(between)} / {fmt(ends)}")
             taps = ", ".join(gaps)
         else:
@@ -222,6 +289,28 @@ def document(build, before_path=None):
     ]
     header = ("feature", "layer", "position (um)", "width (um)", "capacity (mA)", "design current (mA)")
     lines += table(header, reference_rows(layout, cell))
+    hbt = "bilt_bias_reference"
+    layout, cell = measure.read(gds(build, hbt))
+    lines += [
+        "",
+        "HBT sections",
+        "------------",
+        "",
+        "An HBT section lies between the channel and the first CMOS section. It has no NWell and no VDD",
+        "rail, and it holds npn13G2 devices (Nx = 1, le = 0.9 um) with their origin at y = 3.555, whose",
+        "substrate rings meet pSD drawn from the lower rail's ptap1. VCC and VBIAS run on Metal3 tracks",
+        "from stacks under their straps in the channel across the HBT section, and end before the first",
+        "CMOS section. VDD crosses on Metal3 between them, from a stack under the VDD strap to the VDD bus",
+        "of the CMOS section, because every slice needs VDD for its ntap1. The VSS buses run through every",
+        "section, so the VSS strap lands on them with its own Via4 there. The rail ties stand in the",
+        "CMOS section, because the VCC track passes over the lower rail's tie height.",
+        "",
+        f"Measured in the GDS of {hbt}, at x = {fmt(min(box.left for box in measure.instances(layout, cell, ('npn13G2',))['npn13G2']) + 0.5)}",
+        "(the first npn13G2). Track currents are one HBT slice's. A slice that draws more than its VCC",
+        "track carries needs a Metal4 and Metal5 VCC bus over its HBT section, which no slice draws yet.",
+        "",
+    ]
+    lines += table(header, hbt_rows(layout, cell))
     lines += [
         "",
         "Cells",

@@ -13,8 +13,12 @@ project has not run them again.
 1   Receiver pair on the follower line with loads on VCC sees       high      Loads below one shared drop of at least 0.5 V, tail         comes with the receiver step (cml_stress
     two Vbe collector to emitter (1.74 V at tt, BVCEO 1.4 V); its              biased inside the slice, CML level table.                   rows at every stress point); pending
     tail on the shared VBIAS starves at 2.25 V and -40 C.
-2   Tail source sees VCC - Vbe - V_Re, up to 1.59 V; a bias from    high      VBIAS referred to VSS, emitter drop near 0.55 V,            comes with the bias reference and
-    VCC moves the emitter drop 1.6 times over the supply range.                resistor pull-downs on the followers.                       buffer step; pending
+2   Tail source sees VCC - Vbe - V_Re, up to 1.59 V; a bias from    high      VBIAS referred to VSS, emitter drop near 0.55 V,            rows bias_drop, bias_current and
+    VCC moves the emitter drop 1.6 times over the supply range.                resistor pull-downs on the followers.                      bias_startup_time of the bias reference at
+                                                                                                                                          both corners and every stress point in
+                                                                                                                                          signoff run, and a test that fails a
+                                                                                                                                          starved reference; the buffer's tail comes
+                                                                                                                                          with the buffer step
 3   One Nx = 1 follower slewing 2 pF peaks at 2 to 2.5 times        high      Stress bench prints peak current over ICMAX; followers      locked rows cml_icmax and clamp_icmax,
     ICMAX, and nothing measures it.                                            are repeated Nx = 1 instances, never m=.                    pending until the benches exist
 4   VCC decap across thin oxide; no bench reads MOS voltages.       high      Thick-oxide or MIM decap; the stress bench prints the       locked rows cml_thin_oxide and
@@ -49,11 +53,15 @@ project's figures below come from its own files, as named.
 ==  ==============================================================  ========  ==========================================================  ==========================================
 #   Failing case                                                    Severity  Fix or reason for none                                      Cover
 ==  ==============================================================  ========  ==========================================================  ==========================================
-14  Metal3 VCC and VBIAS tracks drawn across a mixed slice would    high      HBT sections next to the channel, CMOS sections beyond;     kit DRC of the bias reference and of a
-    overlap or crowd the lower and upper NMOS source pads.                     the tracks cross the HBT sections only.                     stack with an HBT slice, with the bias
-                                                                                                                                           reference step; pending
-15  A 1.44 um Metal3 VCC track carries 2.88 mA, less than one CML   high      A Metal4 and Metal5 VCC bus over each HBT section where     the template table with each slice's VCC
-    buffer draws.                                                              the current needs it.                                       current, with the bias reference step
+14  Metal3 VCC and VBIAS tracks drawn across a mixed slice would    high      HBT sections next to the channel, CMOS sections beyond;     kit DRC and LVS of bilt_bias_reference and
+    overlap or crowd the lower and upper NMOS source pads.                     the tracks cross the HBT sections only.                    bilt_bias_over_taper4 in signoff run;
+                                                                                                                                          tests/test_template.py (tracks end before
+                                                                                                                                          the CMOS section)
+15  A 1.44 um Metal3 VCC track carries 2.88 mA, less than one CML   high      A Metal4 and Metal5 VCC bus over each HBT section where     the Slice template document (VCC track
+    buffer draws.                                                              the current needs it.                                      2.88 mA); the bias reference draws at most
+                                                                                                                                          about 0.5 mA (its datasheet); the VCC bus
+                                                                                                                                          comes with the buffer, pending row
+                                                                                                                                          release:template:vcc_bus
 16  Each VSS bus reaches its strap through 3 TopVia1 cuts (4.2 mA)  medium    The VSS strap runs over the devices, 5.52 um wide, and      tests/test_template.py and
     against 6 mA.                                                              meets each bus through 6 TopVia1 cuts (8.4 mA).             tests/test_template_doc.py count the cuts
                                                                                                                                            in the layout; the Slice template document
@@ -71,8 +79,11 @@ project's figures below come from its own files, as named.
     straps sit beside the devices.                                             straps stay in the channel, the VDD strap over the line     template document (bilt_taper3 54.24 to
                                                                                tracks. The channel is 10.56 um wide, not 15.36.            49.44 um, builds of commits 1c2553b and
                                                                                                                                            9b9a3c5); tests/test_template.py
-22  A VDD strap over a CML buffer's HBT section would land on VCC,  high      Straps over devices only where every slice type has their   kit DRC and LVS of a buffer under a
-    and Metal4 and Metal5 there leave no room for a landing.                   net under them; VDD crosses HBT sections on Metal3.         receiver, with the receiver step; pending
+22  A VDD strap over a CML buffer's HBT section would land on VCC,  high      Straps over devices only where every slice type has their   kit DRC and LVS of bilt_bias_over_taper4;
+    and Metal4 and Metal5 there leave no room for a landing.                   net under them; VDD crosses HBT sections on Metal3.        tests/test_template.py (every TopVia1 of
+                                                                                                                                          the bias reference lands on its strap's
+                                                                                                                                          net); the buffer under a receiver with the
+                                                                                                                                          receiver step, pending
 23  A toggle count that needs both crossings inside the window      high      Seed the level from the last threshold crossed before the   test with the delay swept over one half
     counts 7 of 8 when an edge spans the window's start.                       window and count level changes.                             period, with the alpha sweep step
 ==  ==============================================================  ========  ==========================================================  ==========================================
@@ -91,10 +102,16 @@ Cases of the second review
 ====  ==========================================================  ===================================================================
 Case  Failing case                                                Handling
 ====  ==========================================================  ===================================================================
-1     VCC on with VDD at 0 leaves the receiver's level shift      not built yet: the receiver's description requires stress runs with
-      without current, so a thin-oxide gate sees about 2.2 V.     VDD at 0 and both supply orders; on the pending list
-2     Every row at -40 C is an upper limit, so a stuck CML        not built yet: the CML steps add rows for the bias drop, the swing
-      circuit passes cold.                                        and OUT toggling at every stress point; on the pending list
+1     VCC on with VDD at 0 leaves the receiver's level shift      built for the bias reference: the stress bench (bilt.stress) runs
+      without current, so a thin-oxide gate sees about 2.2 V.     VCC on with VDD at 0 and ramps in both supply orders on every HBT
+                                                                  slice, as cml_stress in signoff run; the receiver, where the
+                                                                  thin-oxide stress arises, is not built yet and stays on the pending
+                                                                  list
+2     Every row at -40 C is an upper limit, so a stuck CML        partly built: the bias reference's rows bias_drop and bias_current
+      circuit passes cold.                                        have lower bounds and run at both corners and every stress point,
+                                                                  including -40 C and 2.25 V, and a test fails a starved copy; the
+                                                                  swing and OUT toggling rows come with the buffer and the receiver,
+                                                                  on the pending list
 3     0.44 um Metal1 rails cannot carry a slice's current.        already handled: Metal4 and Metal5 buses inside every slice and a
                                                                   Metal1 to Metal5 stack on every source; rails carry taps only. In
                                                                   the departure review's run at tt and 3.224 GHz the rail ties of
@@ -124,8 +141,13 @@ D1  Each VSS bus met its strap through 3 TopVia1 cuts (4.2 mA a     high      Fi
 D2  The kit's sg13g2_buf_16 feeds its sources from its Metal1       medium    Rule in the departure: such a slice adds rail-to-bus        comes with the wrapper step; pending row
     rails, 1.19 mA at 500 MHz into 2 pF, beyond a 0.44 mA rail                 stacks along its rails.                                     release:bilt_buf16_wrapper
     and the 0.8 mA tie.
-D3  Buses drawn in every slice leave no room for a VCC bus over     medium    Rule in the departure: the buses are those of a CMOS        comes with the HBT section step; pending
-    an HBT section, and the lower VSS bus covers the VCC track.                section; the HBT section step sets its own.                 row release:bilt_bias_reference
+D3  Buses drawn in every slice leave no room for a VCC bus over     medium    Rule in the departure: the buses are those of a CMOS        the bias reference: VSS buses through the
+    an HBT section, and the lower VSS bus covers the VCC track.                section; the HBT section step sets its own.                HBT section over the Metal3 VCC track,
+                                                                                                                                          Metal4 and Metal5 left free between them
+                                                                                                                                          for a VCC bus, rail ties in the CMOS
+                                                                                                                                          section and emitter ties under the VCC
+                                                                                                                                          track (Slice template document); VCC bus
+                                                                                                                                          pending
 D4  The VSS rail ties put Metal2 to Metal5 0.22 um outside the      low       The VSS ties stand on the inner half of their rails.        tests/test_template.py (nothing above
     outline.                                                                                                                               Metal1 outside the outline)
 ==  ==============================================================  ========  ==========================================================  ==========================================

@@ -29,6 +29,18 @@ def test_a_cell_listed_twice_fails(tmp_path):
     assert cells.config_mismatch(str(path), "sweep") == [f"{path}: bilt_unit_inv is listed twice"]
 
 
+def test_own_values_of_a_listed_cell_count_once(tmp_path):
+    path = tmp_path / "sweep.toml"
+    path.write_text('[library]\ncells = ["bilt_unit_inv"]\n[[cell]]\nname = "bilt_unit_inv"\nparasitics = "c"\n')
+    assert cells.config_mismatch(str(path), "sweep") == []
+
+
+def test_a_cell_given_twice_by_cell_tables_fails(tmp_path):
+    path = tmp_path / "sweep.toml"
+    path.write_text('[library]\ncells = []\n[[cell]]\nname = "bilt_unit_inv"\n[[cell]]\nname = "bilt_unit_inv"\n')
+    assert cells.config_mismatch(str(path), "sweep") == [f"{path}: bilt_unit_inv is listed twice"]
+
+
 @pytest.mark.parametrize("text", ["", "[library]\ncells = 3\n", "[library\ncells = []"])
 def test_a_garbled_configuration_fails(tmp_path, text):
     path = tmp_path / "slices.toml"
@@ -43,7 +55,8 @@ def test_a_missing_configuration_fails(tmp_path):
 
 
 def test_names_follow_the_groups():
-    assert cells.names("product") == ["bilt_taper3", "bilt_taper4", "bilt_taper4_stack"]
+    assert cells.names("product") == ["bilt_taper3", "bilt_taper4", "bilt_taper4_stack", "bilt_bias_reference",
+                                      "bilt_bias_over_taper4"]
     assert cells.names("sweep") == ["bilt_unit_inv"]
     with pytest.raises(KeyError):
         cells.lookup("nokit_cell")

@@ -1,4 +1,5 @@
-from bilt.study.unit import StudyError, drift, fit, parse
+from bilt.spice import SpiceError, parse
+from bilt.study.unit import StudyError, drift, fit
 from bilt import sizing
 import pytest
 
@@ -28,7 +29,7 @@ def test_fit_line():
 
 def test_parse_missing_and_garbled():
     assert parse("t_rise = 1.5e-11\n", ["t_rise"]) == {"t_rise": 1.5e-11}
-    with pytest.raises(StudyError):
-        parse("t_rise = failed\n", ["t_rise"])
-    with pytest.raises(StudyError):
-        parse("", ["t_fall"])
+    assert parse("t_rise              =  1.5e-11 targ=  2e-09 trig=  1.9e-09\n", ["t_rise"]) == {"t_rise": 1.5e-11}
+    for text in ("t_rise = failed\n", "t_rise = nan\n", ""):
+        with pytest.raises(SpiceError):
+            parse(text, ["t_rise"])

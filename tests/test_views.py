@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from bilt import build, cells, column, devices
+from bilt import build, cells, column, devices, layers
 from bilt.slices import Port, port_names, taper
 from bilt.views import cdl, lef, verilog
 
@@ -57,11 +57,18 @@ def test_rails_abut_and_vbias_is_analog(built, name):
     assert "USE ANALOG ;" in pins["VBIAS"]
 
 
+def declared_ports(name):
+    entry = cells.lookup(name)
+    if isinstance(entry, cells.Slice):
+        return entry.kind.PORTS
+    return column.ports(entry, [cells.lookup(slot).kind.PORTS for slot in entry.slots])
+
+
 @pytest.mark.parametrize("name", cells.names())
 def test_views_follow_the_port_declaration(built, name):
     netlist, text, model = views_of(built, name)
     header = re.search(rf"^\.SUBCKT {name} (.*)$", netlist, re.M).group(1).split()
-    assert header == port_names(taper.PORTS)
+    assert header == port_names(declared_ports(name))
     assert re.findall(r"  PIN (\w+)", text) == header
     assert re.search(rf"module {name} \((.*)\);", model).group(1).split(", ") == header
 
@@ -83,13 +90,17 @@ def test_lef_refuses_a_cell_without_a_declared_pin():
         lef.abstract(layout, cell, taper.PORTS + (Port("OUT", "output"),))
 
 
-def test_a_column_refuses_a_slot_of_another_width():
+def test_a_column_of_unequal_slots_takes_the_widest_outline_and_the_slots_own_rails():
     layout = devices.new_layout()
     three = cells.lookup("bilt_taper3")
     four = cells.lookup("bilt_taper4")
     children = [entry.kind.draw(layout, entry.name, entry.params) for entry in (three, four)]
-    with pytest.raises(column.ColumnError):
-        column.draw(layout, column.Column("mixed", ("bilt_taper3", "bilt_taper4")), children)
+    cell = column.draw(layout, column.Column("mixed", ("bilt_taper3", "bilt_taper4")), children)
+    widths = [child.dbbox_per_layer(layout.layer(*layers.PR_BOUNDARY)).right for child in children]
+    assert lef.outline(layout, cell).right * layout.dbu == pytest.approx(max(widths))
+    rails = lef.pin_regions(layout, cell)[("VDD", "Metal1")]
+    spans = sorted((box.left * layout.dbu, box.right * layout.dbu) for box in lef.rectangles(rails))
+    assert spans == [(0.0, pytest.approx(widths[0])), (0.0, pytest.approx(widths[1]))]
 
 
 def test_a_column_refuses_slots_that_drive_an_output_differently():

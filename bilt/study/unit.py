@@ -12,12 +12,9 @@ thicknesses of the SG13G2 Process Specification (section 2.16).
 
 import argparse
 import os
-import re
-import shutil
-import subprocess
 import sys
 
-from bilt import sizing, template
+from bilt import sizing, spice, template
 from bilt.slices import taper
 
 VDD = 1.2
@@ -34,13 +31,6 @@ class StudyError(RuntimeError):
     pass
 
 
-def kit():
-    root = os.environ.get("PDK_ROOT")
-    if not root or not os.path.isdir(os.path.join(root, "ihp-sg13g2")):
-        raise StudyError("no ihp-sg13g2 kit under PDK_ROOT")
-    return os.path.join(root, "ihp-sg13g2")
-
-
 def unit_inv(instance, net_in, net_out):
     """An instance of bilt_unit_inv with its ports in declared order; the channel ports go to ground."""
     nets = {"IN": net_in, "LINE": net_out, "VDD": "vdd"}
@@ -48,7 +38,7 @@ def unit_inv(instance, net_in, net_out):
 
 
 def header(netlist):
-    models = os.path.join(kit(), "libs.tech", "ngspice", "models", "cornerMOSlv.lib")
+    models = os.path.join(spice.kit(), "libs.tech", "ngspice", "models", "cornerMOSlv.lib")
     return (
         f".lib {models} mos_tt\n"
         f".include {os.path.abspath(netlist)}\n"
@@ -85,29 +75,11 @@ def delay_deck(netlist, load_ff):
     )
 
 
-def parse(text, names):
-    values = {}
-    for name in names:
-        match = re.search(rf"^\s*{name}\s*=\s*([-+0-9.eE]+)", text, re.MULTILINE)
-        if not match:
-            raise StudyError(f"ngspice printed no {name}")
-        values[name] = float(match.group(1))
-    return values
-
-
 def run(deck, folder, names):
-    os.makedirs(folder, exist_ok=True)
-    init = os.path.join(kit(), "libs.tech", "ngspice", ".spiceinit")
-    shutil.copy(init, os.path.join(folder, ".spiceinit"))
-    with open(os.path.join(folder, "deck.sp"), "w") as handle:
-        handle.write(deck)
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True)
-    with open(os.path.join(folder, "run.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise StudyError(f"ngspice failed in {folder} (exit {result.returncode})")
-    return parse(result.stdout, names)
+    try:
+        return spice.parse(spice.run(deck, folder), names)
+    except spice.SpiceError as error:
+        raise StudyError(str(error)) from None
 
 
 def fit(xs, ys):

@@ -1,0 +1,392 @@
+"""VBIAS reference of the CML family: a shunt bandgap of npn13G2 devices and rppd resistors on VCC.
+
+Q1 and Q2 form a Widlar pair whose Delta Vbe falls across R3. Q2's collector current through R2,
+and the divider R2 and R4 on Q3's base, set VBIAS = Vbe3 (1 + R2 / R4) + (R2 / R3) Delta Vbe, which
+puts a unit source's emitter drop near 0.55 V over temperature. Q3 shunts the current that RF
+brings from VCC. RC3A and RC3B keep Q3's collector to emitter voltage below BVCEO, and R1 feeds
+Q1 from their tap, so that Q1's current follows Q3's and VCC drops out of the Delta Vbe.
+"""
+
+import math
+from dataclasses import dataclass
+
+from bilt import devices, layers, template as t
+from bilt.slices import Port
+
+PORTS = (
+    Port("VBIAS", "output", "analog"),
+    Port("LINE"),
+    Port("LINE_P"),
+    Port("LINE_N"),
+    Port("VDD", use="power"),
+    Port("VSS", use="ground"),
+    Port("VCC", use="power"),
+)
+
+# rppd: the kit's sheet resistance and the width bias of its model; the head resistance of both
+# contacts follows from the PCell's default of 397 ohm at w = l = 0.5 um
+SHEET = 260.0
+WIDTH_BIAS = 0.0122
+HEADS = (397.0 - SHEET * 0.5 / (0.5 + WIDTH_BIAS)) * 0.5
+SEGMENT_MAX = 4.20
+SEGMENT_BOTTOM = 1.40
+SEGMENT_TOP = 5.60
+
+
+@dataclass(frozen=True)
+class Resistor:
+    name: str
+    a: str
+    b: str
+    ohms: float
+    width: float
+
+    @property
+    def segments(self):
+        return max(1, math.ceil(length_for(self.ohms, self.width) / SEGMENT_MAX - 1e-9))
+
+    @property
+    def segment_length(self):
+        """Length of each of the equal segments in series, on the 5 nm grid."""
+        return t.snap(length_for(self.ohms / self.segments, self.width), 0.01)
+
+    def nodes(self, count):
+        return [self.a] + [f"{self.name.lower()}_{index}" for index in range(1, count)] + [self.b]
+
+
+@dataclass(frozen=True)
+class Npn:
+    name: str
+    c: str
+    b: str
+    e: str
+
+
+@dataclass(frozen=True)
+class Design:
+    resistors: tuple
+    npns: tuple
+
+    def resistor(self, name):
+        return next(item for item in self.resistors if item.name == name)
+
+    def npn(self, name):
+        return next(item for item in self.npns if item.name == name)
+
+
+def length_for(ohms, width):
+    body = ohms - HEADS / width
+    if body <= 0:
+        raise ValueError(f"{ohms:.0f} ohm is less than the heads of an rppd {width} um wide")
+    return body * (width + WIDTH_BIAS) / SHEET
+
+
+DESIGN = Design(
+    resistors=(
+        Resistor("RF", "VCC", "VBIAS", 2768.0, 1.0),
+        Resistor("RC3A", "VBIAS", "c3t", 563.0, 2.0),
+        Resistor("RC3B", "c3t", "c3", 675.0, 1.0),
+        Resistor("R1", "c3t", "b1", 12718.0, 0.5),
+        Resistor("R2", "VBIAS", "b3", 11094.0, 0.5),
+        Resistor("R4", "b3", "VSS", 24133.0, 0.5),
+        Resistor("R3", "e2", "VSS", 867.0, 0.5),
+    ),
+    npns=(
+        Npn("Q1", "b1", "b1", "VSS"),
+        Npn("Q2", "b3", "b1", "e2"),
+        Npn("Q3", "c3", "b3", "VSS"),
+    ),
+)
+
+# the unit current source that VBIAS biases: one npn13G2 over an rppd emitter resistor, 1 mA at tt
+UNIT = Resistor("RU", "e", "VSS", 550.0, 2.0)
+UNIT_CURRENT_MA = 1.0
+
+
+def unit_sources(count, base, collector, ground="0"):
+    """SPICE lines of count unit sources, each with a 0 V source that reads its collector current."""
+    lines = []
+    for index in range(1, count + 1):
+        unit = f"unit{index}"
+        lines += [
+            f"V{unit} {collector} {unit}_c 0",
+            f"X{unit}q {unit}_c {base} {unit}_e {ground} npn13G2 Nx=1",
+            f"X{unit}r {unit}_e {ground} {ground} rppd w={UNIT.width:g}u l={UNIT.segment_length:g}u",
+        ]
+    return lines
+
+
+# the stress testbench loads VBIAS as a column does, with its collectors 1 V below VCC
+STRESS = {
+    "fixture": ["Bcollector unit_collector VSS V = max(v(VCC) - 1.0, 0)", "Cstrap VBIAS VSS 2p"]
+    + unit_sources(4, "VBIAS", "unit_collector", ground="VSS"),
+}
+
+
+# circuit
+
+def circuit(design):
+    lines = [f"x{npn.name.lower()} {npn.c} {npn.b} {npn.e} VSS npn13G2 Nx=1 le=0.9u" for npn in design.npns]
+    for resistor in design.resistors:
+        count, length = laid(resistor)
+        nodes = resistor.nodes(count)
+        for index in range(count):
+            lines.append(f"x{resistor.name.lower()}_{index} {nodes[index]} {nodes[index + 1]} VSS rppd "
+                         f"w={resistor.width:g}u l={length:g}u")
+    return lines
+
+
+def function(design):
+    # vbias is an analog level, which the functional model leaves undriven
+    return {"VBIAS": "1'bz"}
+
+
+# layout
+
+# each resistor's segments run up and down in series; start and end say where its first and last
+# terminals lie, which fixes whether its segment count is odd or even
+ENDS = {
+    "RF": ("bottom", "top"),
+    "RC3A": ("top", "bottom"),
+    "RC3B": ("bottom", "top"),
+    "R1": ("bottom", "bottom"),
+    "R2": ("top", "top"),
+    "R4": ("top", "top"),
+    "R3": ("top", "bottom"),
+}
+# resistors whose segments hang from SEGMENT_TOP, so that their top pads meet the vbias track
+TOP_ALIGNED = ("R2", "R4")
+
+# npn13G2 (Nx = 1, le = 0.9 um) terminals relative to its origin
+NPN_COLLECTOR = (-0.925, 1.01, 0.925, 1.25)
+NPN_BASE = (-0.975, -1.26, 0.975, -1.02)
+NPN_EMITTER = (-0.35, -0.785, 0.35, 0.77)
+NPN_PITCH_GAP = 0.60
+
+# metal2 lanes and the metal1 emitter escape, y extents
+LANE_B = (1.55, 1.85)
+LANE_BASE = (2.25, 2.55)
+LANE_C = (4.565, 4.835)
+LANE_D = (5.08, 5.38)
+ESCAPE = (3.30, 3.80)
+SIDE = (1.20, 1.70)
+LOOP = (-1.60, -1.20)
+PAD_GAP = 0.36
+# neighbours of unequal length keep their salicide blocks 0.2 um from each other's poly heads
+RESISTOR_GAP = 0.40
+BAR = 0.57
+VSS_TIE = (0.0, 0.36)
+
+
+def segment_count(resistor):
+    """Fewest segments, each at most SEGMENT_MAX long, whose parity puts both terminals where ENDS says."""
+    count = resistor.segments
+    start, end = ENDS[resistor.name]
+    if (count % 2 == 0) != (start == end):
+        count += 1
+    return count
+
+
+def laid(resistor):
+    """The resistor as drawn: the segment count that ENDS needs, with the same total resistance."""
+    count = segment_count(resistor)
+    return count, t.snap(length_for(resistor.ohms / count, resistor.width), 0.01)
+
+
+class Drawer:
+    def __init__(self, layout, cell, design):
+        self.layout = layout
+        self.canvas = t.Canvas(layout, cell)
+        self.design = design
+        self.pads = {}
+
+    def via1(self, x, y, count=1):
+        pitch = t.CUT_RULES["Via1"][0] + t.CUT_RULES["Via1"][1]
+        xs = [x + (index - (count - 1) / 2) * pitch for index in range(count)]
+        self.canvas.cuts("Via1", [t.snap(value) for value in xs], [t.snap(y)])
+
+    def metal2_stub(self, x, y_from, lane, half=0.15):
+        # at least 0.5 um long, for the metal2 minimum area
+        y0, y1 = min(y_from - 0.15, lane[0]), max(y_from + 0.15, lane[1])
+        if y1 - y0 < 0.5:
+            y0, y1 = (y0 + y1) / 2 - 0.25, (y0 + y1) / 2 + 0.25
+        self.canvas.metal("Metal2", x - half, y0, x + half, y1)
+
+    def resistor(self, resistor, x, bottom=None):
+        """Draws the segments from x rightwards and returns the x where the last one ends."""
+        count, length = laid(resistor)
+        if bottom is None:
+            bottom = t.snap(SEGMENT_TOP - length) if resistor.name in TOP_ALIGNED else SEGMENT_BOTTOM
+        cell = devices.pcell(self.layout, "rppd", w=resistor.width, l=length)
+        start, _ = ENDS[resistor.name]
+        pads = []
+        for index in range(count):
+            left = x + index * (resistor.width + PAD_GAP)
+            self.canvas.place(cell, left, bottom)
+            pads.append({"bottom": (left + 0.02, bottom - 0.43, left + resistor.width - 0.02, bottom - 0.13),
+                         "top": (left + 0.02, bottom + length + 0.13, left + resistor.width - 0.02, bottom + length + 0.43)})
+        # series bars, alternating top and bottom from the end after the first terminal
+        side = "bottom" if start == "top" else "top"
+        for index in range(count - 1):
+            a, b = pads[index][side], pads[index + 1][side]
+            if side == "top":
+                self.canvas.metal("Metal1", a[0], a[1], b[2], a[3] + BAR - 0.30)
+            else:
+                self.canvas.metal("Metal1", a[0], a[1] - BAR + 0.30, b[2], a[3])
+            side = "top" if side == "bottom" else "bottom"
+        first = pads[0][start]
+        last = pads[-1][ENDS[resistor.name][1]]
+        self.pads[resistor.name] = (first, last)
+        return x + count * (resistor.width + PAD_GAP) - PAD_GAP
+
+    def implant(self, x0, x1):
+        """One psd and one extraction-block box over a group of resistors, so that the steps
+        between neighbours of unequal length leave no notch."""
+        self.canvas.box(layers.PSD, x0 - 0.18, SEGMENT_BOTTOM - 0.61, x1 + 0.18, SEGMENT_TOP + 0.61)
+        self.canvas.box(layers.EXTBLOCK, x0 - 0.20, SEGMENT_BOTTOM - 0.61, x1 + 0.20, SEGMENT_TOP + 0.61)
+
+    def npn(self, x):
+        cell = devices.pcell(self.layout, "npn13G2", Nx=1, le=0.9)
+        self.canvas.place(cell, x, t.NPN_ORIGIN_Y)
+        # psd from the lower rail's ptap1 to the device's ring, so that the two merge
+        self.canvas.box(layers.PSD, x - t.NPN_HALF_WIDTH, -0.18, x + t.NPN_HALF_WIDTH, 0.40)
+
+    def strip(self, x, box, x0=None, x1=None):
+        """Metal1 over an npn terminal strip at x, widened to x0 or x1."""
+        y = t.NPN_ORIGIN_Y
+        left = x + box[0] if x0 is None else min(x + box[0], x0)
+        right = x + box[2] if x1 is None else max(x + box[2], x1)
+        self.canvas.metal("Metal1", left, y + box[1], right, y + box[3])
+        return (y + box[1] + y + box[3]) / 2
+
+    def emitter_escape(self, x, x_to):
+        """Metal1 from the emitter, between the base and collector strips, to x_to."""
+        y = t.NPN_ORIGIN_Y
+        self.canvas.metal("Metal1", x + NPN_EMITTER[0], ESCAPE[0], x_to, ESCAPE[1])
+        self.canvas.box(layers.METAL1, x + NPN_EMITTER[0], y + NPN_EMITTER[1], x + NPN_EMITTER[2], y + NPN_EMITTER[3])
+
+    def emitter_to_vss(self, x):
+        self.emitter_escape(x, x + SIDE[1])
+        self.canvas.metal("Metal1", x + SIDE[0], VSS_TIE[0], x + SIDE[1], ESCAPE[1])
+        self.canvas.stack("Metal1", "Metal5", x + SIDE[0], VSS_TIE[0], x + SIDE[0] + 1.20, VSS_TIE[1])
+
+
+def draw(layout, name, design):
+    cell = layout.create_cell(name)
+    drawer = Drawer(layout, cell, design)
+    canvas = drawer.canvas
+    res = design.resistor
+
+    # resistors near the channel, then Q3, R4, Q2, R3 and Q1
+    x = t.CHANNEL_WIDTH + 0.48
+    start = x
+    for key in ("RF", "RC3A", "RC3B", "R1", "R2"):
+        x = drawer.resistor(res(key), x) + RESISTOR_GAP
+    drawer.implant(start, x - RESISTOR_GAP)
+    q3 = t.snap(x - RESISTOR_GAP + NPN_PITCH_GAP + t.NPN_HALF_WIDTH)
+    r4_x = q3 + t.NPN_HALF_WIDTH + NPN_PITCH_GAP
+    r4_end = drawer.resistor(res("R4"), r4_x)
+    q2 = t.snap(r4_end + NPN_PITCH_GAP + t.NPN_HALF_WIDTH)
+    r3 = res("R3")
+    _, r3_length = laid(r3)
+    r3_x = q2 + t.NPN_HALF_WIDTH + NPN_PITCH_GAP
+    # r3's top pad lies on the emitter escape of Q2
+    r3_bottom = t.snap(ESCAPE[0] + 0.10 - 0.13 - r3_length)
+    r3_end = drawer.resistor(r3, r3_x, bottom=r3_bottom)
+    q1 = t.snap(r3_end + NPN_PITCH_GAP + t.NPN_HALF_WIDTH)
+    for position in (q3, q2, q1):
+        drawer.npn(position)
+
+    hbt_end = t.snap(q1 + t.NPN_HALF_WIDTH + 1.0)
+    width = round(math.ceil((hbt_end + 4.5) / t.X_GRID - 1e-9) * t.X_GRID, 2)
+    sections = t.Sections(hbt_end, width)
+    t.draw_hbt_frame(canvas, sections)
+
+    def centre(box):
+        return (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
+
+    # vcc: the first pad of RF on the vcc track
+    px, py = centre(drawer.pads["RF"][0])
+    drawer.via1(px, py, 2)
+    canvas.metal("Metal2", px - 0.40, py - 0.15, px + 0.40, py + 0.15)
+    canvas.cuts("Via2", [t.snap(px - 0.24), t.snap(px + 0.24)], [t.snap(py)])
+
+    # vbias: stubs from the top pads of RF, RC3A and R2 to the vbias track
+    track_y = sum(t.VBIAS_TRACK) / 2
+    for pad in (drawer.pads["RF"][1], drawer.pads["RC3A"][0], drawer.pads["R2"][0]):
+        px, py = centre(pad)
+        drawer.via1(px, py, 2 if pad[2] - pad[0] > 0.9 else 1)
+        drawer.metal2_stub(px, py, (track_y - 0.15, track_y + 0.15), half=0.40 if pad[2] - pad[0] > 0.9 else 0.15)
+        via_y = py if t.VBIAS_TRACK[0] + 0.145 <= py <= t.VBIAS_TRACK[1] - 0.145 else track_y
+        if pad[2] - pad[0] > 0.9:
+            canvas.cuts("Via2", [t.snap(px - 0.24), t.snap(px + 0.24)], [t.snap(via_y)])
+        else:
+            canvas.cuts("Via2", [t.snap(px)], [t.snap(via_y)])
+
+    # c3t: one bar under RC3A, RC3B and the first segment of R1
+    a = drawer.pads["RC3A"][1]
+    b = drawer.pads["R1"][0]
+    canvas.metal("Metal1", a[0], a[3] - BAR, b[2], a[3])
+
+    # c3: RC3B's top pad to Q3's collector on lane C
+    px, py = centre(drawer.pads["RC3B"][1])
+    drawer.via1(px, py, 2)
+    canvas.metal("Metal2", px - 0.40, py - 0.15, px + 0.40, py + 0.15)
+    drawer.metal2_stub(px, py, LANE_C)
+    canvas.metal("Metal2", px - 0.15, LANE_C[0], q3 + 0.10, LANE_C[1])
+    collector_y = drawer.strip(q3, NPN_COLLECTOR)
+    drawer.via1(q3 - 0.45, collector_y, 2)
+
+    # b1: R1's last pad on lane B, to the bases of Q2 and Q1; Q1's collector joins its base
+    px, py = centre(drawer.pads["R1"][1])
+    drawer.via1(px, py)
+    drawer.metal2_stub(px, py, LANE_B)
+    base_x = {q: q - 0.55 for q in (q2, q1)}
+    canvas.metal("Metal2", px - 0.15, LANE_B[0], base_x[q1] + 0.15, LANE_B[1])
+    for q in (q2, q1):
+        base_y = drawer.strip(q, NPN_BASE, x0=q + LOOP[0] if q == q1 else None)
+        canvas.metal("Metal2", base_x[q] - 0.15, LANE_B[0], base_x[q] + 0.15, LANE_BASE[1])
+        drawer.via1(base_x[q], base_y)
+    drawer.strip(q1, NPN_COLLECTOR, x0=q1 + LOOP[0])
+    canvas.metal("Metal1", q1 + LOOP[0], t.NPN_ORIGIN_Y + NPN_BASE[1], q1 + LOOP[1], t.NPN_ORIGIN_Y + NPN_COLLECTOR[3])
+
+    # b3: R2's last pad on lane D, to R4's first pad, Q3's base (down its left side) and Q2's collector
+    px, py = centre(drawer.pads["R2"][1])
+    drawer.via1(px, py)
+    drawer.metal2_stub(px, py, LANE_D)
+    lane_y = sum(LANE_D) / 2
+    canvas.metal("Metal2", px - 0.15, LANE_D[0], q2 + 0.15, LANE_D[1])
+    rx, ry = centre(drawer.pads["R4"][0])
+    drawer.via1(rx, ry)
+    drawer.metal2_stub(rx, ry, LANE_D)
+    loop_x = q3 + sum(LOOP) / 2
+    drawer.via1(loop_x, lane_y)
+    canvas.metal("Metal1", q3 + LOOP[0], t.NPN_ORIGIN_Y + NPN_BASE[1], q3 + LOOP[1], LANE_D[1])
+    drawer.strip(q3, NPN_BASE, x0=q3 + LOOP[0])
+    canvas.metal("Metal1", q2 - 0.15, t.NPN_ORIGIN_Y + NPN_COLLECTOR[1], q2 + 0.15, LANE_D[1])
+    drawer.via1(q2, lane_y)
+
+    # e2: Q2's emitter to R3's top pad
+    drawer.emitter_escape(q2, drawer.pads["R3"][0][2])
+
+    # vss: R4's and R3's last pads to the rails, the emitters of Q3 and Q1 to their ties
+    px0, _, px1, py1 = drawer.pads["R4"][1]
+    canvas.metal("Metal1", px0, py1 - 0.30, px1, t.HEIGHT)
+    px0, py0, px1, _ = drawer.pads["R3"][1]
+    canvas.metal("Metal1", px0, 0.0, px1, py0 + 0.30)
+    for q in (q3, q1):
+        drawer.emitter_to_vss(q)
+
+    # ptap1 on the lower rail from 2.5 um inside the first npn13G2 to as far inside the last, at
+    # most 5.5 um apart; the origin of a ptap1 is half its width left of its centre
+    ptap = devices.ptap(layout, t.TAP_WIDTH, t.TAP_LENGTH)
+    half = t.TAP_WIDTH / 2
+    first, last = q3 - t.NPN_HALF_WIDTH + 2.5 - half, q1 + t.NPN_HALF_WIDTH - 2.5 - half
+    count = math.ceil((last - first) / 5.5 - 1e-9) + 1
+    step = (last - first) / (count - 1)
+    for index in range(count):
+        canvas.place(ptap, t.snap(first + index * step), -t.TAP_LENGTH / 2)
+    ntap = devices.ntap(layout, t.TAP_WIDTH, t.TAP_LENGTH)
+    canvas.place(ptap, sections.tie_x + 1.5, -t.TAP_LENGTH / 2)
+    canvas.place(ntap, sections.tie_x + 1.5, t.VDD_RAIL - t.TAP_LENGTH / 2)
+    return cell

@@ -1,0 +1,596 @@
+"""Stress testbench of the HBT slices: python -m bilt.stress NAME, described in the CML stress
+testbench document. It prints vce_max, vcb_max, veb_reverse_max, ic_ratio_max and
+thin_oxide_vmax for the cell, each only where the cell has such devices."""
+
+import argparse
+import csv
+import importlib
+import importlib.util
+import itertools
+import math
+import os
+import re
+import sys
+from dataclasses import dataclass
+
+from bilt import spice
+from bilt.spice import CORNERS, SpiceError, header_text
+
+NPN = "npn13g2"
+THIN_OXIDE = ("sg13_lv_nmos", "sg13_lv_pmos")
+KIT_NAMES = {NPN: "npn13G2"}
+SUPPLIES = {"VCC": "vcc", "VDD": "vdd"}
+GROUND = "VSS"
+GROUND_NODES = ("0", "gnd")
+
+ICMAX_A = 3.5e-3
+ICMAX_LE_UM = 0.9
+
+RAMP_S = 1e-6
+HOLD_S = 4e-6
+RAMP_STEP_S = 10e-9
+PERIODS = 8
+FLOAT_OHM = "1g"
+
+FIGURES = (
+    ("vce", "vce_max", "V"),
+    ("vcb", "vcb_max", "V"),
+    ("veb_reverse", "veb_reverse_max", "V"),
+    ("ic_ratio", "ic_ratio_max", "x ICMAX"),
+    ("thin_oxide", "thin_oxide_vmax", "V"),
+)
+MOS_PAIRS = ("dg", "ds", "db", "gs", "gb", "sb")
+STRESS_KEYS = ("inputs", "fixture", "rate_ghz")
+
+class StressError(SpiceError):
+    pass
+
+
+# netlists
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", re.IGNORECASE)
+
+
+def number(text):
+    """Value of a SPICE number such as 0.9u or 2; ValueError for an expression."""
+    match = NUMBER.fullmatch(text.strip())
+    if not match:
+        raise ValueError(f"not a number: {text}")
+    return float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
+
+
+def logical_lines(text, path):
+    """Lines with their continuations joined and inline comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = re.sub(r"\s[$;].*", "", raw).rstrip()
+        if line.startswith("+"):
+            if not lines:
+                raise StressError(f"{path}: a continuation line opens the file")
+            lines[-1] += " " + line[1:].strip()
+        elif line.strip():
+            lines.append(line.strip())
+    return lines
+
+
+def tokens(line):
+    return [token for token in re.findall(r"(?:[^\s'{}]+|'[^']*'|\{[^}]*\})+", line) if token != "/"]
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    model: str
+    nodes: tuple
+    params: dict
+    line: int
+
+
+def device(line, index, path):
+    """The npn13G2 or thin-oxide MOS device of one line, or None for any other line."""
+    if line[0].lower() not in "xm":
+        return None
+    words = tokens(line)
+    if not any(word.lower() in (NPN, *THIN_OXIDE) for word in words[1:]):
+        return None
+    positional = list(itertools.takewhile(lambda word: "=" not in word, words))
+    rest = words[len(positional):]
+    model = positional[-1].lower()
+    if len(positional) != 6 or model not in (NPN, *THIN_OXIDE) or not all(re.fullmatch(r"[^=\s]+=\S+", word) for word in rest):
+        raise StressError(f"{path}: cannot read the device line '{line}'")
+    params = dict(word.lower().split("=", 1) for word in rest)
+    return Device(positional[0], model, tuple(positional[1:5]), params, index)
+
+
+def read_text(path):
+    try:
+        with open(path, encoding="utf-8") as handle:
+            return handle.read()
+    except FileNotFoundError:
+        raise StressError(f"no file {path}") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise StressError(f"{path} cannot be read as a netlist: {error}") from None
+
+
+class Netlist:
+    """One cell of a CDL or SPICE file: its ports, its npn13G2 and thin-oxide devices, and a copy for ngspice."""
+
+    def __init__(self, path, name):
+        self.path, self.name = path, name
+        self.lines = logical_lines(read_text(path), path)
+        self.start, self.end, self.ports = self.find(name)
+        self.devices = []
+        depth = 0
+        for index in range(self.start + 1, self.end):
+            head = self.lines[index].split()[0].lower()
+            depth += (head == ".subckt") - (head == ".ends")
+            if depth == 0 and (found := device(self.lines[index], index, path)):
+                self.devices.append(found)
+        names = [item.name.lower() for item in self.npns]
+        if len(set(names)) != len(names):
+            raise StressError(f"{path}: two npn13G2 devices of {name} have the same name")
+
+    def find(self, name):
+        found, depth, start, ports = None, 0, None, None
+        for index, line in enumerate(self.lines):
+            words = line.split()
+            head = words[0].lower()
+            if head == ".subckt":
+                if len(words) < 2:
+                    raise StressError(f"{self.path}: a .subckt line names no cell")
+                if depth == 0 and words[1].lower() == name.lower():
+                    if found is not None:
+                        raise StressError(f"{self.path}: {name} is defined twice")
+                    start = index
+                    ports = [word for word in words[2:] if "=" not in word and word.lower() != "params:"]
+                depth += 1
+            elif head == ".ends":
+                depth -= 1
+                if depth < 0:
+                    raise StressError(f"{self.path}: an .ends line closes no .subckt")
+                if depth == 0 and start is not None and found is None:
+                    found = (start, index, ports)
+        if start is None:
+            raise StressError(f"{self.path}: no .subckt {name}")
+        if found is None:
+            raise StressError(f"{self.path}: .subckt {name} has no .ends")
+        return found
+
+    @property
+    def npns(self):
+        return [item for item in self.devices if item.model == NPN]
+
+    @property
+    def thin(self):
+        return [item for item in self.devices if item.model in THIN_OXIDE]
+
+    def fingers(self):
+        """Thin-oxide gate fingers of each model, ng times m of every device line."""
+        counts = dict.fromkeys(THIN_OXIDE, 0)
+        for item in self.thin:
+            try:
+                counts[item.model] += round(number(item.params.get("ng", "1")) * number(item.params.get("m", "1")))
+            except ValueError:
+                raise StressError(f"{self.path}: cannot read ng or m of {item.name}") from None
+        return counts
+
+    def spice(self):
+        """The file for ngspice: kit MOS as subcircuit calls, and a 0 V source on every npn13G2 collector of the cell."""
+        senses = {item.line: index for index, item in enumerate(self.npns)}
+        text = []
+        for index, line in enumerate(self.lines):
+            words = line.split()
+            if line[0].lower() == "m" and len(words) > 5 and words[5].lower().startswith("sg13_"):
+                line = "X" + line
+            if index in senses:
+                sense = senses[index]
+                text.append(f"Vstress_ic{sense} {words[1]} stress_ic{sense} 0")
+                line = " ".join([words[0], f"stress_ic{sense}", *words[2:]])
+            text.append(line)
+        return "\n".join(text) + "\n"
+
+
+@dataclass(frozen=True)
+class Npn:
+    nx: float
+    le_um: float
+
+    @property
+    def icmax_a(self):
+        return ICMAX_A * self.nx * self.le_um / ICMAX_LE_UM
+
+
+def npn_sizes(cdl):
+    """Nx and le of every npn13G2 of the CDL, by lower-case name."""
+    sizes = {}
+    for item in cdl.npns:
+        try:
+            nx = number(item.params["nx"])
+            le_um = number(item.params["le"]) * 1e6
+        except (KeyError, ValueError):
+            raise StressError(f"{cdl.path}: cannot read Nx and le of {item.name}") from None
+        if not (nx > 0 and le_um > 0):
+            raise StressError(f"{cdl.path}: {item.name} has Nx {nx:g} and le {le_um:g} um, not both positive")
+        sizes[item.name.lower()] = Npn(nx, le_um)
+    return sizes
+
+
+def compare(cdl, simulated, sizes):
+    """Fails where the simulated netlist does not hold the CDL's npn13G2 devices and thin-oxide fingers."""
+    drawn = sorted(item.name.lower() for item in cdl.npns)
+    found = sorted(item.name.lower() for item in simulated.npns)
+    if drawn != found:
+        raise StressError(f"{simulated.path} has npn13G2 {' '.join(found) or 'none'}, the CDL {' '.join(drawn) or 'none'}")
+    for item in simulated.npns:
+        if "nx" in item.params:
+            try:
+                nx = number(item.params["nx"])
+            except ValueError:
+                raise StressError(f"{simulated.path}: cannot read Nx of {item.name}") from None
+            if nx != sizes[item.name.lower()].nx:
+                raise StressError(f"{simulated.path}: {item.name} has Nx {nx:g}, the CDL {sizes[item.name.lower()].nx:g}")
+    drawn, found = cdl.fingers(), simulated.fingers()
+    for model in THIN_OXIDE:
+        if drawn[model] != found[model]:
+            raise StressError(f"{simulated.path} has {found[model]} {model} fingers, the CDL {drawn[model]}")
+
+
+# slice description
+
+@dataclass(frozen=True)
+class Input:
+    ports: tuple
+    low: str
+    high: str
+
+    def label(self):
+        return "/".join(self.ports)
+
+
+LEVEL = re.compile(r"\s*(?:(\d+\.?\d*(?:e[-+]?\d+)?|\.\d+(?:e[-+]?\d+)?)|([a-z_]\w*)|([-+*/()]))", re.IGNORECASE)
+
+
+def level(text):
+    """A level of vcc, vdd and numbers as an expression of the supply nodes."""
+    text, parts, position = str(text), [], 0
+    while position < len(text.rstrip()):
+        match = LEVEL.match(text, position)
+        if not match or (match.group(2) and match.group(2).lower() not in SUPPLIES.values()):
+            raise StressError(f"input level '{text}' is not an expression of vcc, vdd and numbers")
+        parts.append(f"v({match.group(2).lower()})" if match.group(2) else match.group(1) or match.group(3))
+        position = match.end()
+    if not parts:
+        raise StressError("an input level is empty")
+    return "(" + " ".join(parts) + ")"
+
+
+def checked(ports, stress):
+    """Inputs, fixture lines and rate of a STRESS dict, checked against the ports."""
+    stress = stress or {}
+    unknown = sorted(set(stress) - set(STRESS_KEYS))
+    if unknown:
+        raise StressError(f"STRESS has unknown keys {', '.join(unknown)}")
+    names = [port.name for port in ports]
+    inputs, taken = [], set()
+    for key, levels in dict(stress.get("inputs", {})).items():
+        members = (key,) if isinstance(key, str) else tuple(key)
+        if len(members) not in (1, 2):
+            raise StressError(f"STRESS input {key} is neither a port nor a pair")
+        for member in members:
+            if member not in names or member in SUPPLIES or member == GROUND or member in taken:
+                raise StressError(f"STRESS input {member} is no free signal port of the cell")
+            taken.add(member)
+        if isinstance(levels, str) or len(levels) != 2:
+            raise StressError(f"STRESS input {key} needs a low and a high level")
+        inputs.append(Input(members, level(levels[0]), level(levels[1])))
+    fixture = stress.get("fixture", ())
+    fixture = fixture.splitlines() if isinstance(fixture, str) else list(fixture)
+    fixture = [line.strip() for line in fixture if line.strip()]
+    for line in fixture:
+        if line[0].lower() == "x" and re.search(r"\sm\s*=", line, re.IGNORECASE):
+            raise StressError(f"STRESS fixture line '{line}' puts m= on a subcircuit")
+    rate = stress.get("rate_ghz")
+    if rate is not None and not (isinstance(rate, (int, float)) and rate > 0):
+        raise StressError(f"STRESS rate_ghz {rate!r} is not a positive number")
+    for port in ports:
+        if port.use in ("power", "ground") and port.name not in (*SUPPLIES, GROUND):
+            raise StressError(f"supply port {port.name} is none of VCC, VDD and VSS")
+    return inputs, fixture, rate
+
+
+def floating(ports, inputs, fixture):
+    """Ports that no source of the testbench, input or fixture line reaches."""
+    driven = {*SUPPLIES, GROUND, *(member for item in inputs for member in item.ports)}
+    named = {word.lower() for line in fixture for word in re.split(r"[\s(),=]+", line)}
+    return [port.name for port in ports if port.name not in driven and port.name.lower() not in named]
+
+
+# states
+
+@dataclass(frozen=True)
+class State:
+    name: str
+    supplies: str
+    inputs: str
+    vcc: str
+    vdd: str
+    selectors: tuple
+    analysis: str
+
+
+def ramp(parameter, start):
+    held = f" {start:g} 0" if start else ""
+    return f"PWL(0 0{held} {start + RAMP_S:g} {{{parameter}}})"
+
+
+def states(inputs, rate_ghz):
+    """The states that are run, and the skipped ones as (name, reason)."""
+    run = []
+    combinations = list(itertools.product((0, 1), repeat=len(inputs)))
+    for supplies, vdd, prefix in (("VCC and VDD on", "{vdd}", "dc"), ("VCC on, VDD at 0", "0", "vdd0")):
+        for combination in combinations:
+            words = [("high" if bit else "low") for bit in combination]
+            if len(inputs) > 1:
+                words = [f"{item.ports[0].lower()}_{word}" for item, word in zip(inputs, words)]
+            described = ", ".join(f"{item.label()} {'high' if bit else 'low'}" for item, bit in zip(inputs, combination))
+            run.append(State("_".join([prefix, *words]), supplies, described or "none", "{vcc}", vdd,
+                             tuple(str(bit) for bit in combination), "op"))
+    skipped = []
+    if inputs and rate_ghz:
+        period = 1e-9 / rate_ghz
+        edge = period / 10
+        wave = f"PULSE(0 1 {period / 2:g} {edge:g} {edge:g} {period / 2 - edge:g} {period:g})"
+        run.append(State("toggle", "VCC and VDD on", f"square wave at {rate_ghz:g} GHz", "{vcc}", "{vdd}",
+                         (wave,) * len(inputs), f"tran {period / 100:g} {(PERIODS + 0.5) * period:g} 0 {period / 50:g}"))
+    else:
+        skipped.append(("toggle", "the slice has no rate_ghz" if inputs else "the slice has no inputs"))
+    low = ", ".join(f"{item.label()} low" for item in inputs) or "none"
+    second = RAMP_S + HOLD_S
+    settled = 2 * second
+    step = f"tran {RAMP_STEP_S:g} {{stop:g}} 0 {RAMP_STEP_S:g}"
+    zeros = ("0",) * len(inputs)
+    run += [
+        State("vdd0_ramp", "VCC ramped in 1 us, VDD at 0", low, ramp("vcc", 0), "0", zeros, step.format(stop=second)),
+        State("vcc_first", f"VCC ramped in 1 us, VDD ramped at {second * 1e6:g} us", low, ramp("vcc", 0), ramp("vdd", second),
+              zeros, step.format(stop=settled)),
+        State("vdd_first", f"VDD ramped in 1 us, VCC ramped at {second * 1e6:g} us", low, ramp("vcc", second), ramp("vdd", 0),
+              zeros, step.format(stop=settled)),
+    ]
+    return run, skipped
+
+
+# testbench
+
+def node(name, ports):
+    """Probe of a node of the cell's body; a port is probed on its top-level net, which has its name."""
+    lowered = name.lower()
+    if lowered in GROUND_NODES:
+        return "0"
+    return f"v({lowered})" if lowered in ports else f"v(xdut.{lowered})"
+
+
+def probes(netlist):
+    """(vector, expression, device, quantity) of every measured figure of every device, and the vectors to save."""
+    ports = {port.lower() for port in netlist.ports}
+    measured = []
+    for index, item in enumerate(netlist.npns):
+        c, b, e, _ = (node(name, ports) for name in item.nodes)
+        measured += [
+            (f"s{index}_vce", f"vecmax({c} - {e})", item, "vce"),
+            (f"s{index}_vcb", f"vecmax({c} - {b})", item, "vcb"),
+            (f"s{index}_veb", f"vecmax({e} - {b})", item, "veb_reverse"),
+            (f"s{index}_ic", f"vecmax(abs(i(v.xdut.vstress_ic{index})))", item, "ic"),
+        ]
+    for index, item in enumerate(netlist.thin):
+        terminals = dict(zip("dgsb", (node(name, ports) for name in item.nodes)))
+        measured += [(f"m{index}_{pair}", f"vecmax(abs({terminals[pair[0]]} - {terminals[pair[1]]}))", item, pair)
+                     for pair in MOS_PAIRS]
+    saved = sorted({vector for _, expression, _, _ in measured for vector in re.findall(r"[vi]\([^()]+\)", expression)})
+    return measured, saved
+
+
+def source_lines(ports, inputs, fixture, state):
+    lines = [f"Vstress_vcc VCC 0 {state.vcc}", f"Vstress_vdd VDD 0 {state.vdd}", f"Vstress_vss {GROUND} 0 0"]
+    for index, (item, selector) in enumerate(zip(inputs, state.selectors)):
+        lines.append(f"Vstress_sel{index} stress_sel{index} 0 {selector}")
+        low, high = item.low, item.high
+        lines.append(f"Bstress_{item.ports[0]} {item.ports[0]} 0 V = max(0, {low} + ({high} - {low}) * v(stress_sel{index}))")
+        if len(item.ports) == 2:
+            lines.append(f"Bstress_{item.ports[1]} {item.ports[1]} 0 V = max(0, {high} + ({low} - {high}) * v(stress_sel{index}))")
+    lines += [f"Rstress_{name} {name} {GROUND} {FLOAT_OHM}" for name in floating(ports, inputs, fixture)]
+    return lines + fixture
+
+
+def deck(name, netlist, header, dut, ports, inputs, fixture, state):
+    measured, saved = probes(netlist)
+    lines = [f"* stress of {name}, state {state.name}", f".include {header}", f".include {dut}"]
+    lines += source_lines(ports, inputs, fixture, state)
+    lines.append(f"Xdut {' '.join(netlist.ports)} {name}")
+    lines += [".control", "set num_threads=1", "save " + (" ".join(saved) or "all"), state.analysis]
+    lines += [f"let {vector} = {expression}" for vector, expression, _, _ in measured]
+    lines += [f"print {vector}" for vector, _, _, _ in measured]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", measured
+
+
+def printed(output, vectors, folder):
+    """The finite value that ngspice printed for every vector."""
+    values = {}
+    for vector in vectors:
+        match = re.search(rf"^\s*{vector}\s*=\s*(\S+)\s*$", output, re.MULTILINE)
+        try:
+            values[vector] = float(match.group(1))
+        except (AttributeError, ValueError):
+            values[vector] = math.nan
+        if not math.isfinite(values[vector]):
+            raise StressError(f"ngspice printed no value of {vector} in {folder}")
+    return values
+
+
+# results
+
+@dataclass(frozen=True)
+class Reading:
+    device: str
+    model: str
+    quantity: str
+    value: float
+    state: str
+    terminals: str = ""
+
+
+def readings(measured, values, sizes, state):
+    """Readings of one state: the npn figures, and the largest pair of each thin-oxide device."""
+    found, largest = [], {}
+    for vector, _, item, quantity in measured:
+        value = values[vector]
+        if item.model == NPN:
+            if quantity == "ic":
+                quantity, value = "ic_ratio", value / sizes[item.name.lower()].icmax_a
+            found.append(Reading(item.name, item.model, quantity, value, state))
+        elif item.name not in largest or value > largest[item.name].value:
+            largest[item.name] = Reading(item.name, item.model, "thin_oxide", value, state, "-".join(quantity))
+    return found + list(largest.values())
+
+
+def worst(found):
+    """The largest reading of every device and quantity; the earlier one of equal readings."""
+    chosen = {}
+    for reading in found:
+        key = (reading.device, reading.quantity)
+        if key not in chosen or reading.value > chosen[key].value:
+            chosen[key] = reading
+    return list(chosen.values())
+
+
+def figures(found):
+    """The largest value of every quantity over devices and states, for the quantities that were read."""
+    result = {}
+    for quantity, figure, _ in FIGURES:
+        values = [reading.value for reading in found if reading.quantity == quantity]
+        if values:
+            result[figure] = max(values)
+    return result
+
+
+def write_tables(folder, chosen, run, skipped):
+    units = {quantity: unit for quantity, _, unit in FIGURES}
+    order = [quantity for quantity, _, _ in FIGURES]
+    with open(os.path.join(folder, "stress_devices.csv"), "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["device", "model", "quantity", "worst", "unit", "state", "terminals"])
+        for reading in sorted(chosen, key=lambda item: (item.device.lower(), order.index(item.quantity))):
+            writer.writerow([reading.device, KIT_NAMES.get(reading.model, reading.model), reading.quantity, f"{reading.value:.6g}",
+                             units[reading.quantity], reading.state, reading.terminals])
+    with open(os.path.join(folder, "stress_states.csv"), "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["state", "run", "supplies", "inputs"])
+        for state in run:
+            writer.writerow([state.name, "yes", state.supplies, state.inputs])
+        for name, reason in skipped:
+            writer.writerow([name, "no", "", f"skipped: {reason}"])
+
+
+# entry points
+
+def measure(name, cdl, ports, stress=None, netlist=None, header=None, folder="."):
+    """Runs every state of one cell and returns its figures; writes the tables into folder.
+
+    ports are the slice's PORTS and stress its STRESS dict. netlist is the simulated file (the CDL
+    where None) and header a file of models, temperature and the parameters vcc and vdd.
+    """
+    drawn = Netlist(cdl, name)
+    if [port.lower() for port in drawn.ports] != [port.name.lower() for port in ports]:
+        raise StressError(f"{cdl}: ports {' '.join(drawn.ports)} of {name} are not the slice's {' '.join(p.name for p in ports)}")
+    sizes = npn_sizes(drawn)
+    simulated = drawn if netlist is None else Netlist(netlist, name)
+    if simulated is not drawn:
+        compare(drawn, simulated, sizes)
+        if sorted(port.lower() for port in simulated.ports) != sorted(port.lower() for port in drawn.ports):
+            raise StressError(f"{netlist}: ports {' '.join(simulated.ports)} of {name} are not those of the CDL")
+    inputs, fixture, rate = checked(ports, stress)
+    if header is None:
+        raise StressError("no header of models and parameters")
+    folder = os.path.abspath(folder)
+    os.makedirs(folder, exist_ok=True)
+    dut = os.path.join(folder, "dut.spice")
+    with open(dut, "w") as handle:
+        handle.write(simulated.spice())
+    run, skipped = states(inputs, rate)
+    found = []
+    for state in run:
+        text, measured = deck(name, simulated, os.path.abspath(header), dut, ports, inputs, fixture, state)
+        where = os.path.join(folder, state.name)
+        values = printed(spice.run(text, where), [vector for vector, _, _, _ in measured], where)
+        found += readings(measured, values, sizes, state.name)
+    chosen = worst(found)
+    write_tables(folder, chosen, run, skipped)
+    return figures(chosen)
+
+
+def slice_module(name, given=None):
+    """The module that describes the cell: given as a dotted name or a .py file, else that of bilt.cells."""
+    if given is None:
+        from bilt import cells
+        try:
+            entry = cells.lookup(name)
+        except KeyError:
+            raise StressError(f"no cell named {name} in bilt.cells; name its module with --slice") from None
+        if not hasattr(entry, "kind"):
+            raise StressError(f"{name} is no slice of bilt.cells")
+        return entry.kind
+    try:
+        if given.endswith(".py"):
+            spec = importlib.util.spec_from_file_location(os.path.splitext(os.path.basename(given))[0], given)
+            module = importlib.util.module_from_spec(spec)
+            spec.loader.exec_module(module)
+            return module
+        return importlib.import_module(given)
+    except (ImportError, OSError) as error:
+        raise StressError(f"slice module {given} cannot be loaded: {error}") from None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m bilt.stress", description="npn13G2 and thin-oxide stress of one slice")
+    parser.add_argument("name")
+    parser.add_argument("--cdl", help="the schematic (default views/cdl/NAME.cdl)")
+    parser.add_argument("--netlist", help="the simulated netlist (default $SIGNOFF_NETLIST, else the CDL)")
+    parser.add_argument("--slice", help="module or .py file with PORTS and STRESS (default the cell's in bilt.cells)")
+    parser.add_argument("--header", help="models, .temp and .param vcc and vdd (default $SIGNOFF_HEADER)")
+    parser.add_argument("--corner", choices=sorted(CORNERS))
+    parser.add_argument("--temp", type=float)
+    parser.add_argument("--vcc", type=float)
+    parser.add_argument("--vdd", type=float)
+    parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR, else build/stress/NAME)")
+    args = parser.parse_args(argv)
+    try:
+        module = slice_module(args.name, args.slice)
+        ports = getattr(module, "PORTS", None)
+        if not ports:
+            raise StressError(f"slice module {module.__name__} has no PORTS")
+        folder = args.dir or os.environ.get("SIGNOFF_DIR") or os.path.join("build", "stress", args.name)
+        os.makedirs(folder, exist_ok=True)
+        corner_given = any(value is not None for value in (args.corner, args.temp, args.vcc, args.vdd))
+        header = args.header or (None if corner_given else os.environ.get("SIGNOFF_HEADER"))
+        if header is None:
+            header = os.path.join(folder, "header.spice")
+            with open(header, "w") as handle:
+                handle.write(header_text(args.corner or "tt", 25.0 if args.temp is None else args.temp,
+                                         2.5 if args.vcc is None else args.vcc, 1.2 if args.vdd is None else args.vdd))
+        elif not os.path.isfile(header):
+            raise StressError(f"no header {header}")
+        result = measure(args.name, args.cdl or os.path.join("views", "cdl", f"{args.name}.cdl"), ports,
+                         getattr(module, "STRESS", None), args.netlist or os.environ.get("SIGNOFF_NETLIST"),
+                         header, folder)
+    except (SpiceError, OSError) as error:
+        print(f"bilt.stress: {' '.join(str(error).split())}", file=sys.stderr)
+        return 1
+    for _, figure, _ in FIGURES:
+        if figure in result:
+            print(f"{figure} = {result[figure]:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,60 @@
+.SUBCKT bilt_taper4 IN LINE LINE_P LINE_N VDD VSS VCC VBIAS
+*.PININFO IN:I LINE:O LINE_P:B LINE_N:B VDD:B VSS:B VCC:B VBIAS:B
+MN0L n1 IN VSS VSS sg13_lv_nmos w=1.600u l=0.13u ng=2
+MP0L n1 IN VDD VDD sg13_lv_pmos w=2.400u l=0.13u ng=2
+MN0U n1 IN VSS VSS sg13_lv_nmos w=1.600u l=0.13u ng=2
+MP0U n1 IN VDD VDD sg13_lv_pmos w=2.400u l=0.13u ng=2
+MN1L n2 n1 VSS VSS sg13_lv_nmos w=5.285u l=0.13u ng=7
+MP1L n2 n1 VDD VDD sg13_lv_pmos w=7.945u l=0.13u ng=7
+MN1U n2 n1 VSS VSS sg13_lv_nmos w=5.285u l=0.13u ng=7
+MP1U n2 n1 VDD VDD sg13_lv_pmos w=7.945u l=0.13u ng=7
+MN2L n3 n2 VSS VSS sg13_lv_nmos w=17.600u l=0.13u ng=22
+MP2L n3 n2 VDD VDD sg13_lv_pmos w=26.290u l=0.13u ng=22
+MN2U n3 n2 VSS VSS sg13_lv_nmos w=17.600u l=0.13u ng=22
+MP2U n3 n2 VDD VDD sg13_lv_pmos w=26.290u l=0.13u ng=22
+MN3L LINE n3 VSS VSS sg13_lv_nmos w=58.035u l=0.13u ng=73
+MP3L LINE n3 VDD VDD sg13_lv_pmos w=87.235u l=0.13u ng=73
+MN3U LINE n3 VSS VSS sg13_lv_nmos w=58.035u l=0.13u ng=73
+MP3U LINE n3 VDD VDD sg13_lv_pmos w=87.235u l=0.13u ng=73
+.ENDS
+.SUBCKT bilt_bias_reference VBIAS LINE LINE_P LINE_N VDD VSS VCC
+*.PININFO VBIAS:O LINE:B LINE_P:B LINE_N:B VDD:B VSS:B VCC:B
+xq1 b1 b1 VSS VSS npn13G2 Nx=1 le=0.9u
+xq2 b3 b1 e2 VSS npn13G2 Nx=1 le=0.9u
+xq3 c3 b3 VSS VSS npn13G2 Nx=1 le=0.9u
+xrf_0 VCC rf_1 VSS rppd w=1u l=3.31u
+xrf_1 rf_1 rf_2 VSS rppd w=1u l=3.31u
+xrf_2 rf_2 VBIAS VSS rppd w=1u l=3.31u
+xrc3a_0 VBIAS c3t VSS rppd w=2u l=4.08u
+xrc3b_0 c3t c3 VSS rppd w=1u l=2.35u
+xr1_0 c3t r1_1 VSS rppd w=0.5u l=3.89u
+xr1_1 r1_1 r1_2 VSS rppd w=0.5u l=3.89u
+xr1_2 r1_2 r1_3 VSS rppd w=0.5u l=3.89u
+xr1_3 r1_3 r1_4 VSS rppd w=0.5u l=3.89u
+xr1_4 r1_4 r1_5 VSS rppd w=0.5u l=3.89u
+xr1_5 r1_5 b1 VSS rppd w=0.5u l=3.89u
+xr2_0 VBIAS r2_1 VSS rppd w=0.5u l=3.36u
+xr2_1 r2_1 r2_2 VSS rppd w=0.5u l=3.36u
+xr2_2 r2_2 r2_3 VSS rppd w=0.5u l=3.36u
+xr2_3 r2_3 r2_4 VSS rppd w=0.5u l=3.36u
+xr2_4 r2_4 r2_5 VSS rppd w=0.5u l=3.36u
+xr2_5 r2_5 b3 VSS rppd w=0.5u l=3.36u
+xr4_0 b3 r4_1 VSS rppd w=0.5u l=3.68u
+xr4_1 r4_1 r4_2 VSS rppd w=0.5u l=3.68u
+xr4_2 r4_2 r4_3 VSS rppd w=0.5u l=3.68u
+xr4_3 r4_3 r4_4 VSS rppd w=0.5u l=3.68u
+xr4_4 r4_4 r4_5 VSS rppd w=0.5u l=3.68u
+xr4_5 r4_5 r4_6 VSS rppd w=0.5u l=3.68u
+xr4_6 r4_6 r4_7 VSS rppd w=0.5u l=3.68u
+xr4_7 r4_7 r4_8 VSS rppd w=0.5u l=3.68u
+xr4_8 r4_8 r4_9 VSS rppd w=0.5u l=3.68u
+xr4_9 r4_9 r4_10 VSS rppd w=0.5u l=3.68u
+xr4_10 r4_10 r4_11 VSS rppd w=0.5u l=3.68u
+xr4_11 r4_11 VSS VSS rppd w=0.5u l=3.68u
+xr3_0 e2 VSS VSS rppd w=0.5u l=1.43u
+.ENDS
+.SUBCKT bilt_bias_over_taper4 LINE LINE_P LINE_N VDD VSS VCC VBIAS IN_0
+*.PININFO LINE:O LINE_P:B LINE_N:B VDD:B VSS:B VCC:B VBIAS:B IN_0:I
+X0 IN_0 LINE LINE_P LINE_N VDD VSS VCC VBIAS bilt_taper4
+X1 VBIAS LINE LINE_P LINE_N VDD VSS VCC bilt_bias_reference
+.ENDS

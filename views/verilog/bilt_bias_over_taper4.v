@@ -1,0 +1,6 @@
+module bilt_bias_over_taper4 (LINE, LINE_P, LINE_N, VDD, VSS, VCC, VBIAS, IN_0);
+  input IN_0;
+  output LINE;
+  inout LINE_P, LINE_N, VDD, VSS, VCC, VBIAS;
+  assign LINE = IN_0;
+endmodule
