@@ -1,10 +1,12 @@
 """VBIAS reference of the CML family: a shunt bandgap of npn13G2 devices and rppd resistors on VCC.
 
-Q1 and Q2 form a Widlar pair whose Delta Vbe falls across R3. Q2's collector current through R2,
-and the divider R2 and R4 on Q3's base, set VBIAS = Vbe3 (1 + R2 / R4) + (R2 / R3) Delta Vbe, which
-puts a unit source's emitter drop near 0.55 V over temperature. Q3 shunts the current that RF
-brings from VCC. RC3A and RC3B keep Q3's collector to emitter voltage below BVCEO, and R1 feeds
-Q1 from their tap, so that Q1's current follows Q3's and VCC drops out of the Delta Vbe.
+Q1 and Q2 form a Widlar pair whose Delta Vbe falls across R3. Q2's collector current through R2A,
+and the divider R2A, R2B and R4 on Q3's base, set the inner node VINT to about
+Vbe3 (1 + R2 / R4) plus a PTAT term, which puts a unit source's emitter drop near 0.55 V over
+temperature. Q3 shunts the current that RF brings from VCC. RC3A and RC3B keep Q3's collector to
+emitter voltage below BVCEO, and R1 feeds Q1 from their tap, so that a rise in shunt current
+lowers the PTAT term and VCC drops out of the output. RSO isolates the shunt loop from the
+capacitance on VBIAS, which keeps the loop stable without a capacitor.
 """
 
 import math
@@ -83,17 +85,19 @@ def length_for(ohms, width):
 
 DESIGN = Design(
     resistors=(
-        Resistor("RF", "VCC", "VBIAS", 2768.0, 1.0),
-        Resistor("RC3A", "VBIAS", "c3t", 563.0, 2.0),
-        Resistor("RC3B", "c3t", "c3", 675.0, 1.0),
-        Resistor("R1", "c3t", "b1", 12718.0, 0.5),
-        Resistor("R2", "VBIAS", "b3", 11094.0, 0.5),
-        Resistor("R4", "b3", "VSS", 24133.0, 0.5),
-        Resistor("R3", "e2", "VSS", 867.0, 0.5),
+        Resistor("RSO", "VINT", "VBIAS", 518.0, 2.0),
+        Resistor("RF", "VCC", "VINT", 2829.0, 1.0),
+        Resistor("RC3A", "VINT", "c3t", 807.0, 2.0),
+        Resistor("RC3B", "c3t", "c3", 710.0, 1.0),
+        Resistor("R1", "c3t", "b1", 3560.0, 0.5),
+        Resistor("R2A", "VINT", "m2", 8562.0, 0.5),
+        Resistor("R2B", "m2", "b3", 3398.0, 0.5),
+        Resistor("R4", "b3", "VSS", 27334.0, 0.5),
+        Resistor("R3", "e2", "VSS", 1164.0, 0.5),
     ),
     npns=(
         Npn("Q1", "b1", "b1", "VSS"),
-        Npn("Q2", "b3", "b1", "e2"),
+        Npn("Q2", "m2", "b1", "e2"),
         Npn("Q3", "c3", "b3", "VSS"),
     ),
 )
@@ -146,16 +150,20 @@ def function(design):
 # each resistor's segments run up and down in series; start and end say where its first and last
 # terminals lie, which fixes whether its segment count is odd or even
 ENDS = {
-    "RF": ("bottom", "top"),
+    "RSO": ("bottom", "top"),
+    "RF": ("bottom", "bottom"),
     "RC3A": ("top", "bottom"),
     "RC3B": ("bottom", "top"),
     "R1": ("bottom", "bottom"),
-    "R2": ("top", "top"),
+    "R2A": ("top", "top"),
+    "R2B": ("top", "top"),
     "R4": ("top", "top"),
     "R3": ("top", "bottom"),
 }
-# resistors whose segments hang from SEGMENT_TOP, so that their top pads meet the vbias track
-TOP_ALIGNED = ("R2", "R4")
+# resistors whose segments hang from SEGMENT_TOP, so that their top pads meet the upper lane
+TOP_ALIGNED = ("R2A", "R2B")
+# drawn right to left, so that the last terminal comes first
+REVERSED = ("RF",)
 
 # npn13G2 (Nx = 1, le = 0.9 um) terminals relative to its origin
 NPN_COLLECTOR = (-0.925, 1.01, 0.925, 1.25)
@@ -163,11 +171,12 @@ NPN_BASE = (-0.975, -1.26, 0.975, -1.02)
 NPN_EMITTER = (-0.35, -0.785, 0.35, 0.77)
 NPN_PITCH_GAP = 0.60
 
-# metal2 lanes and the metal1 emitter escape, y extents
+# metal2 lanes and the metal1 emitter escape, y extents; lane C is level with the collector strips
 LANE_B = (1.55, 1.85)
 LANE_BASE = (2.25, 2.55)
 LANE_C = (4.565, 4.835)
 LANE_D = (5.08, 5.38)
+LANE_E = (5.70, 6.00)
 ESCAPE = (3.30, 3.80)
 SIDE = (1.20, 1.70)
 LOOP = (-1.60, -1.20)
@@ -193,6 +202,10 @@ def laid(resistor):
     return count, t.snap(length_for(resistor.ohms / count, resistor.width), 0.01)
 
 
+def centre(box):
+    return (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
+
+
 class Drawer:
     def __init__(self, layout, cell, design):
         self.layout = layout
@@ -205,12 +218,24 @@ class Drawer:
         xs = [x + (index - (count - 1) / 2) * pitch for index in range(count)]
         self.canvas.cuts("Via1", [t.snap(value) for value in xs], [t.snap(y)])
 
-    def metal2_stub(self, x, y_from, lane, half=0.15):
-        # at least 0.5 um long, for the metal2 minimum area
+    def stub(self, layer, x, y_from, lane, half=0.15):
+        """A vertical wire from a pad at y_from to a lane, at least 0.5 um long for the minimum area."""
         y0, y1 = min(y_from - 0.15, lane[0]), max(y_from + 0.15, lane[1])
         if y1 - y0 < 0.5:
             y0, y1 = (y0 + y1) / 2 - 0.25, (y0 + y1) / 2 + 0.25
-        self.canvas.metal("Metal2", x - half, y0, x + half, y1)
+        self.canvas.metal(layer, x - half, y0, x + half, y1)
+
+    def pad_to_lane(self, pad, lane, cuts=1):
+        """Via1 on the pad and a metal2 stub to the lane."""
+        x, y = centre(pad)
+        self.via1(x, y, cuts)
+        self.stub("Metal2", x, y, lane, 0.40 if cuts > 1 else 0.15)
+
+    def pad_up_to_lane(self, pad, lane):
+        """A metal1 stub from a pad below the lane, with Via1 in the lane."""
+        x, _ = centre(pad)
+        self.canvas.metal("Metal1", pad[0], pad[1], pad[2], lane[1])
+        self.via1(x, (lane[0] + lane[1]) / 2)
 
     def resistor(self, resistor, x, bottom=None):
         """Draws the segments from x rightwards and returns the x where the last one ends."""
@@ -218,25 +243,26 @@ class Drawer:
         if bottom is None:
             bottom = t.snap(SEGMENT_TOP - length) if resistor.name in TOP_ALIGNED else SEGMENT_BOTTOM
         cell = devices.pcell(self.layout, "rppd", w=resistor.width, l=length)
-        start, _ = ENDS[resistor.name]
+        start, end = ENDS[resistor.name]
+        lefts = [x + index * (resistor.width + PAD_GAP) for index in range(count)]
+        if resistor.name in REVERSED:
+            lefts.reverse()
         pads = []
-        for index in range(count):
-            left = x + index * (resistor.width + PAD_GAP)
+        for left in lefts:
             self.canvas.place(cell, left, bottom)
             pads.append({"bottom": (left + 0.02, bottom - 0.43, left + resistor.width - 0.02, bottom - 0.13),
                          "top": (left + 0.02, bottom + length + 0.13, left + resistor.width - 0.02, bottom + length + 0.43)})
-        # series bars, alternating top and bottom from the end after the first terminal
+        # series bars, alternating, from the end opposite the first terminal
         side = "bottom" if start == "top" else "top"
         for index in range(count - 1):
             a, b = pads[index][side], pads[index + 1][side]
+            x0, x1 = min(a[0], b[0]), max(a[2], b[2])
             if side == "top":
-                self.canvas.metal("Metal1", a[0], a[1], b[2], a[3] + BAR - 0.30)
+                self.canvas.metal("Metal1", x0, a[1], x1, a[3] + BAR - 0.30)
             else:
-                self.canvas.metal("Metal1", a[0], a[1] - BAR + 0.30, b[2], a[3])
+                self.canvas.metal("Metal1", x0, a[1] - BAR + 0.30, x1, a[3])
             side = "top" if side == "bottom" else "bottom"
-        first = pads[0][start]
-        last = pads[-1][ENDS[resistor.name][1]]
-        self.pads[resistor.name] = (first, last)
+        self.pads[resistor.name] = (pads[0][start], pads[-1][end])
         return x + count * (resistor.width + PAD_GAP) - PAD_GAP
 
     def implant(self, x0, x1):
@@ -248,27 +274,34 @@ class Drawer:
     def npn(self, x):
         cell = devices.pcell(self.layout, "npn13G2", Nx=1, le=0.9)
         self.canvas.place(cell, x, t.NPN_ORIGIN_Y)
-        # psd from the lower rail's ptap1 to the device's ring, so that the two merge
-        self.canvas.box(layers.PSD, x - t.NPN_HALF_WIDTH, -0.18, x + t.NPN_HALF_WIDTH, 0.40)
 
-    def strip(self, x, box, x0=None, x1=None):
-        """Metal1 over an npn terminal strip at x, widened to x0 or x1."""
+    def substrate_strip(self, x0, x1):
+        """psd along the lower rail, from the rail's ptap1 to the rings of the npn13G2 devices."""
+        self.canvas.box(layers.PSD, x0, -0.18, x1, 0.30)
+
+    def strip(self, x, box, x0=None):
+        """Metal1 over an npn terminal strip at x, widened to x0; returns the strip's centre height."""
         y = t.NPN_ORIGIN_Y
         left = x + box[0] if x0 is None else min(x + box[0], x0)
-        right = x + box[2] if x1 is None else max(x + box[2], x1)
-        self.canvas.metal("Metal1", left, y + box[1], right, y + box[3])
-        return (y + box[1] + y + box[3]) / 2
+        self.canvas.metal("Metal1", left, y + box[1], x + box[2], y + box[3])
+        return y + (box[1] + box[3]) / 2
 
     def emitter_escape(self, x, x_to):
         """Metal1 from the emitter, between the base and collector strips, to x_to."""
-        y = t.NPN_ORIGIN_Y
         self.canvas.metal("Metal1", x + NPN_EMITTER[0], ESCAPE[0], x_to, ESCAPE[1])
-        self.canvas.box(layers.METAL1, x + NPN_EMITTER[0], y + NPN_EMITTER[1], x + NPN_EMITTER[2], y + NPN_EMITTER[3])
 
     def emitter_to_vss(self, x):
         self.emitter_escape(x, x + SIDE[1])
         self.canvas.metal("Metal1", x + SIDE[0], VSS_TIE[0], x + SIDE[1], ESCAPE[1])
         self.canvas.stack("Metal1", "Metal5", x + SIDE[0], VSS_TIE[0], x + SIDE[0] + 1.20, VSS_TIE[1])
+
+    def collector_up(self, x, lane):
+        """Metal1 from the collector strip up to a lane, with Via1 there."""
+        self.canvas.metal("Metal1", x - 0.15, t.NPN_ORIGIN_Y + NPN_COLLECTOR[1], x + 0.15, lane[1])
+        self.via1(x, (lane[0] + lane[1]) / 2)
+
+    def lane(self, lane, x0, x1):
+        self.canvas.metal("Metal2", x0 - 0.15, lane[0], x1 + 0.15, lane[1])
 
 
 def draw(layout, name, design):
@@ -276,73 +309,69 @@ def draw(layout, name, design):
     drawer = Drawer(layout, cell, design)
     canvas = drawer.canvas
     res = design.resistor
+    pads = drawer.pads
 
     # resistors near the channel, then Q3, R4, Q2, R3 and Q1
     x = t.CHANNEL_WIDTH + 0.48
     start = x
-    for key in ("RF", "RC3A", "RC3B", "R1", "R2"):
+    for key in ("RSO", "RF", "RC3A", "RC3B", "R1", "R2A", "R2B"):
         x = drawer.resistor(res(key), x) + RESISTOR_GAP
     drawer.implant(start, x - RESISTOR_GAP)
     q3 = t.snap(x - RESISTOR_GAP + NPN_PITCH_GAP + t.NPN_HALF_WIDTH)
-    r4_x = q3 + t.NPN_HALF_WIDTH + NPN_PITCH_GAP
-    r4_end = drawer.resistor(res("R4"), r4_x)
+    r4_end = drawer.resistor(res("R4"), q3 + t.NPN_HALF_WIDTH + NPN_PITCH_GAP)
     q2 = t.snap(r4_end + NPN_PITCH_GAP + t.NPN_HALF_WIDTH)
     r3 = res("R3")
     _, r3_length = laid(r3)
     r3_x = q2 + t.NPN_HALF_WIDTH + NPN_PITCH_GAP
-    # r3's top pad lies on the emitter escape of Q2
-    r3_bottom = t.snap(ESCAPE[0] + 0.10 - 0.13 - r3_length)
-    r3_end = drawer.resistor(r3, r3_x, bottom=r3_bottom)
+    # r3 hangs so that its top pad lies on the emitter escape of Q2
+    r3_end = drawer.resistor(r3, r3_x, bottom=t.snap(ESCAPE[0] + 0.10 - 0.13 - r3_length))
     q1 = t.snap(r3_end + NPN_PITCH_GAP + t.NPN_HALF_WIDTH)
     for position in (q3, q2, q1):
         drawer.npn(position)
+    drawer.substrate_strip(q3 - t.NPN_HALF_WIDTH, q1 + t.NPN_HALF_WIDTH)
 
     hbt_end = t.snap(q1 + t.NPN_HALF_WIDTH + 1.0)
     width = round(math.ceil((hbt_end + 4.5) / t.X_GRID - 1e-9) * t.X_GRID, 2)
     sections = t.Sections(hbt_end, width)
     t.draw_hbt_frame(canvas, sections)
 
-    def centre(box):
-        return (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
-
-    # vcc: the first pad of RF on the vcc track
-    px, py = centre(drawer.pads["RF"][0])
+    # vcc: RF's first pad, on its right, on the vcc track
+    px, py = centre(pads["RF"][0])
     drawer.via1(px, py, 2)
     canvas.metal("Metal2", px - 0.40, py - 0.15, px + 0.40, py + 0.15)
     canvas.cuts("Via2", [t.snap(px - 0.24), t.snap(px + 0.24)], [t.snap(py)])
 
-    # vbias: stubs from the top pads of RF, RC3A and R2 to the vbias track
+    # vbias: RSO's top pad up to the vbias track
     track_y = sum(t.VBIAS_TRACK) / 2
-    for pad in (drawer.pads["RF"][1], drawer.pads["RC3A"][0], drawer.pads["R2"][0]):
-        px, py = centre(pad)
-        drawer.via1(px, py, 2 if pad[2] - pad[0] > 0.9 else 1)
-        drawer.metal2_stub(px, py, (track_y - 0.15, track_y + 0.15), half=0.40 if pad[2] - pad[0] > 0.9 else 0.15)
-        via_y = py if t.VBIAS_TRACK[0] + 0.145 <= py <= t.VBIAS_TRACK[1] - 0.145 else track_y
-        if pad[2] - pad[0] > 0.9:
-            canvas.cuts("Via2", [t.snap(px - 0.24), t.snap(px + 0.24)], [t.snap(via_y)])
-        else:
-            canvas.cuts("Via2", [t.snap(px)], [t.snap(via_y)])
+    px, py = centre(pads["RSO"][1])
+    drawer.pad_to_lane(pads["RSO"][1], (track_y - 0.15, track_y + 0.15), cuts=2)
+    canvas.cuts("Via2", [t.snap(px - 0.24), t.snap(px + 0.24)], [t.snap(track_y)])
+
+    # vint: RSO's and RF's bottom pads joined, and lane E to RC3A and R2A
+    a, b = pads["RSO"][0], pads["RF"][1]
+    canvas.metal("Metal1", a[0], a[3] - BAR, b[2], a[3])
+    drawer.pad_to_lane(b, LANE_E, cuts=2)
+    drawer.pad_to_lane(pads["RC3A"][0], LANE_E, cuts=2)
+    r2a_first = centre(pads["R2A"][0])
+    drawer.via1(r2a_first[0], r2a_first[1])
+    drawer.lane(LANE_E, centre(b)[0], r2a_first[0])
 
     # c3t: one bar under RC3A, RC3B and the first segment of R1
-    a = drawer.pads["RC3A"][1]
-    b = drawer.pads["R1"][0]
+    a, b = pads["RC3A"][1], pads["R1"][0]
     canvas.metal("Metal1", a[0], a[3] - BAR, b[2], a[3])
 
     # c3: RC3B's top pad to Q3's collector on lane C
-    px, py = centre(drawer.pads["RC3B"][1])
-    drawer.via1(px, py, 2)
-    canvas.metal("Metal2", px - 0.40, py - 0.15, px + 0.40, py + 0.15)
-    drawer.metal2_stub(px, py, LANE_C)
-    canvas.metal("Metal2", px - 0.15, LANE_C[0], q3 + 0.10, LANE_C[1])
+    px, _ = centre(pads["RC3B"][1])
+    drawer.pad_to_lane(pads["RC3B"][1], LANE_C, cuts=2)
+    drawer.lane(LANE_C, px, q3 - 0.05)
     collector_y = drawer.strip(q3, NPN_COLLECTOR)
     drawer.via1(q3 - 0.45, collector_y, 2)
 
     # b1: R1's last pad on lane B, to the bases of Q2 and Q1; Q1's collector joins its base
-    px, py = centre(drawer.pads["R1"][1])
-    drawer.via1(px, py)
-    drawer.metal2_stub(px, py, LANE_B)
+    px, _ = centre(pads["R1"][1])
+    drawer.pad_to_lane(pads["R1"][1], LANE_B)
     base_x = {q: q - 0.55 for q in (q2, q1)}
-    canvas.metal("Metal2", px - 0.15, LANE_B[0], base_x[q1] + 0.15, LANE_B[1])
+    drawer.lane(LANE_B, px, base_x[q1])
     for q in (q2, q1):
         base_y = drawer.strip(q, NPN_BASE, x0=q + LOOP[0] if q == q1 else None)
         canvas.metal("Metal2", base_x[q] - 0.15, LANE_B[0], base_x[q] + 0.15, LANE_BASE[1])
@@ -350,29 +379,36 @@ def draw(layout, name, design):
     drawer.strip(q1, NPN_COLLECTOR, x0=q1 + LOOP[0])
     canvas.metal("Metal1", q1 + LOOP[0], t.NPN_ORIGIN_Y + NPN_BASE[1], q1 + LOOP[1], t.NPN_ORIGIN_Y + NPN_COLLECTOR[3])
 
-    # b3: R2's last pad on lane D, to R4's first pad, Q3's base (down its left side) and Q2's collector
-    px, py = centre(drawer.pads["R2"][1])
+    # m2: R2A's last and R2B's first top pads on lane D, to Q2's collector
+    a, b = pads["R2A"][1], pads["R2B"][0]
+    canvas.metal("Metal1", a[0], a[1], b[2], a[3])
+    px, py = centre(a)
     drawer.via1(px, py)
-    drawer.metal2_stub(px, py, LANE_D)
-    lane_y = sum(LANE_D) / 2
-    canvas.metal("Metal2", px - 0.15, LANE_D[0], q2 + 0.15, LANE_D[1])
-    rx, ry = centre(drawer.pads["R4"][0])
-    drawer.via1(rx, ry)
-    drawer.metal2_stub(rx, ry, LANE_D)
+    drawer.stub("Metal2", px, py, LANE_D)
+    drawer.lane(LANE_D, px, q2)
+    drawer.collector_up(q2, LANE_D)
+
+    # b3: R2B's last top pad on lane E, to Q3's base down its left side and to R4's first pad
+    px, py = centre(pads["R2B"][1])
+    drawer.via1(px, py)
+    rx, _ = centre(pads["R4"][0])
+    drawer.lane(LANE_E, px, rx)
+    drawer.pad_up_to_lane(pads["R4"][0], LANE_E)
     loop_x = q3 + sum(LOOP) / 2
-    drawer.via1(loop_x, lane_y)
-    canvas.metal("Metal1", q3 + LOOP[0], t.NPN_ORIGIN_Y + NPN_BASE[1], q3 + LOOP[1], LANE_D[1])
+    drawer.via1(loop_x, sum(LANE_E) / 2)
+    canvas.metal("Metal1", q3 + LOOP[0], t.NPN_ORIGIN_Y + NPN_BASE[1], q3 + LOOP[1], LANE_E[1])
     drawer.strip(q3, NPN_BASE, x0=q3 + LOOP[0])
-    canvas.metal("Metal1", q2 - 0.15, t.NPN_ORIGIN_Y + NPN_COLLECTOR[1], q2 + 0.15, LANE_D[1])
-    drawer.via1(q2, lane_y)
 
     # e2: Q2's emitter to R3's top pad
-    drawer.emitter_escape(q2, drawer.pads["R3"][0][2])
+    drawer.emitter_escape(q2, pads["R3"][0][2])
 
     # vss: R4's and R3's last pads to the rails, the emitters of Q3 and Q1 to their ties
-    px0, _, px1, py1 = drawer.pads["R4"][1]
-    canvas.metal("Metal1", px0, py1 - 0.30, px1, t.HEIGHT)
-    px0, py0, px1, _ = drawer.pads["R3"][1]
+    px0, py0, px1, py1 = pads["R4"][1]
+    if ENDS["R4"][1] == "top":
+        canvas.metal("Metal1", px0, py1 - 0.30, px1, t.HEIGHT)
+    else:
+        canvas.metal("Metal1", px0, 0.0, px1, py0 + 0.30)
+    px0, py0, px1, _ = pads["R3"][1]
     canvas.metal("Metal1", px0, 0.0, px1, py0 + 0.30)
     for q in (q3, q1):
         drawer.emitter_to_vss(q)

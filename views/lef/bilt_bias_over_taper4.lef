@@ -5,7 +5,7 @@ MACRO bilt_bias_over_taper4
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN bilt_bias_over_taper4 0 0 ;
-  SIZE 72.960 BY 15.120 ;
+  SIZE 74.880 BY 15.120 ;
   PIN LINE
     DIRECTION OUTPUT ;
     USE SIGNAL ;
@@ -37,7 +37,7 @@ MACRO bilt_bias_over_taper4
     PORT
       LAYER Metal1 ;
         RECT 0.000 3.560 72.960 4.000 ;
-        RECT 63.520 11.120 68.160 11.560 ;
+        RECT 70.320 11.120 74.880 11.560 ;
     END
     PORT
       LAYER TopMetal1 ;
@@ -51,8 +51,8 @@ MACRO bilt_bias_over_taper4
     PORT
       LAYER Metal1 ;
         RECT 0.000 0.000 72.960 0.220 ;
-        RECT 0.000 7.340 72.960 7.780 ;
-        RECT 0.000 14.900 68.160 15.120 ;
+        RECT 0.000 7.340 74.880 7.780 ;
+        RECT 0.000 14.900 74.880 15.120 ;
     END
     PORT
       LAYER TopMetal1 ;
@@ -88,17 +88,16 @@ MACRO bilt_bias_over_taper4
       RECT 10.800 0.220 72.430 3.560 ;
       RECT 10.800 4.000 72.430 7.340 ;
       RECT 10.800 7.780 72.430 11.120 ;
-      RECT 10.800 11.120 63.520 11.560 ;
-      RECT 10.800 11.560 68.160 14.900 ;
-      RECT 68.160 11.120 72.430 14.900 ;
+      RECT 10.800 11.120 70.320 11.560 ;
+      RECT 10.800 11.560 72.430 14.900 ;
     LAYER Metal2 ;
       RECT 9.760 0.000 71.760 15.120 ;
     LAYER Metal3 ;
       RECT 0.480 0.000 71.760 15.120 ;
     LAYER Metal4 ;
-      RECT 0.480 0.000 72.960 15.120 ;
+      RECT 0.480 0.000 74.880 15.120 ;
     LAYER Metal5 ;
-      RECT 1.440 0.000 72.960 15.120 ;
+      RECT 1.440 0.000 74.880 15.120 ;
   END
 END bilt_bias_over_taper4
 END LIBRARY

@@ -5,7 +5,7 @@ MACRO bilt_bias_reference
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN bilt_bias_reference 0 0 ;
-  SIZE 68.160 BY 7.560 ;
+  SIZE 74.880 BY 7.560 ;
   PIN VBIAS
     DIRECTION OUTPUT ;
     USE ANALOG ;
@@ -44,7 +44,7 @@ MACRO bilt_bias_reference
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 63.520 3.560 68.160 4.000 ;
+        RECT 70.320 3.560 74.880 4.000 ;
     END
     PORT
       LAYER TopMetal1 ;
@@ -57,8 +57,8 @@ MACRO bilt_bias_reference
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 0.000 68.160 0.220 ;
-        RECT 0.000 7.340 68.160 7.560 ;
+        RECT 0.000 0.000 74.880 0.220 ;
+        RECT 0.000 7.340 74.880 7.560 ;
     END
     PORT
       LAYER TopMetal1 ;
@@ -75,17 +75,17 @@ MACRO bilt_bias_reference
   END VCC
   OBS
     LAYER Metal1 ;
-      RECT 11.060 0.220 64.960 3.560 ;
-      RECT 11.060 3.560 63.520 4.000 ;
-      RECT 11.060 4.000 64.960 7.340 ;
+      RECT 11.060 0.220 71.760 3.560 ;
+      RECT 11.060 3.560 70.320 4.000 ;
+      RECT 11.060 4.000 71.760 7.340 ;
     LAYER Metal2 ;
-      RECT 11.140 0.000 64.960 7.560 ;
+      RECT 11.640 0.000 71.760 7.560 ;
     LAYER Metal3 ;
-      RECT 0.480 0.000 64.960 7.560 ;
+      RECT 0.480 0.000 71.760 7.560 ;
     LAYER Metal4 ;
-      RECT 0.480 0.000 68.160 7.560 ;
+      RECT 0.480 0.000 74.880 7.560 ;
     LAYER Metal5 ;
-      RECT 1.440 0.000 68.160 7.560 ;
+      RECT 1.440 0.000 74.880 7.560 ;
   END
 END bilt_bias_reference
 END LIBRARY
