@@ -136,23 +136,13 @@ def measure(netlist, header, folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m bilt.bias_startup", description="start-up of bilt_bias_reference")
     parser.add_argument("--netlist", help="default $SIGNOFF_NETLIST, else views/cdl/bilt_bias_reference.cdl")
-    parser.add_argument("--header", help="default $SIGNOFF_HEADER, else one built from the corner options")
-    parser.add_argument("--corner", choices=sorted(spice.CORNERS))
-    parser.add_argument("--temp", type=float)
-    parser.add_argument("--vcc", type=float)
-    parser.add_argument("--vdd", type=float)
+    spice.corner_options(parser)
     parser.add_argument("--dir", help="default $SIGNOFF_DIR, else build/bias_startup")
     args = parser.parse_args(argv)
     folder = os.path.abspath(args.dir or os.environ.get("SIGNOFF_DIR") or os.path.join("build", "bias_startup"))
     try:
         os.makedirs(folder, exist_ok=True)
-        corner_given = any(value is not None for value in (args.corner, args.temp, args.vcc, args.vdd))
-        header = args.header or (None if corner_given else os.environ.get("SIGNOFF_HEADER"))
-        if header is None:
-            header = os.path.join(folder, "header.spice")
-            with open(header, "w") as handle:
-                handle.write(spice.header_text(args.corner or "tt", 25.0 if args.temp is None else args.temp,
-                                               2.5 if args.vcc is None else args.vcc, 1.2 if args.vdd is None else args.vdd))
+        header = spice.header_file(args, folder)
         netlist = args.netlist or os.environ.get("SIGNOFF_NETLIST") or os.path.join("views", "cdl", "bilt_bias_reference.cdl")
         result = measure(netlist, header, folder)
     except (BenchError, spice.SpiceError, OSError) as error:

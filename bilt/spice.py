@@ -44,6 +44,29 @@ def header_text(corner, temp, vcc, vdd):
     return "\n".join(lines) + "\n"
 
 
+def corner_options(parser):
+    """Options of a testbench command that runs outside signoff at one corner."""
+    parser.add_argument("--header", help="models, .temp and .param vcc and vdd (default $SIGNOFF_HEADER)")
+    parser.add_argument("--corner", choices=sorted(CORNERS))
+    parser.add_argument("--temp", type=float)
+    parser.add_argument("--vcc", type=float)
+    parser.add_argument("--vdd", type=float)
+
+
+def header_file(args, folder):
+    """The header that signoff gives, or one written into folder from the corner options, which win."""
+    given = any(value is not None for value in (args.corner, args.temp, args.vcc, args.vdd))
+    header = args.header or (None if given else os.environ.get("SIGNOFF_HEADER"))
+    if header is None:
+        header = os.path.join(folder, "header.spice")
+        with open(header, "w") as handle:
+            handle.write(header_text(args.corner or "tt", 25.0 if args.temp is None else args.temp,
+                                     2.5 if args.vcc is None else args.vcc, 1.2 if args.vdd is None else args.vdd))
+    elif not os.path.isfile(header):
+        raise SpiceError(f"no header {header}")
+    return header
+
+
 def run(text, folder):
     """Runs one deck in its own folder and returns ngspice's output; an error line or exit fails."""
     os.makedirs(folder, exist_ok=True)

@@ -14,7 +14,7 @@ import sys
 from dataclasses import dataclass
 
 from bilt import spice
-from bilt.spice import CORNERS, SpiceError, header_text
+from bilt.spice import SpiceError
 
 NPN = "npn13g2"
 THIN_OXIDE = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -557,11 +557,7 @@ def main(argv=None):
     parser.add_argument("--cdl", help="the schematic (default views/cdl/NAME.cdl)")
     parser.add_argument("--netlist", help="the simulated netlist (default $SIGNOFF_NETLIST, else the CDL)")
     parser.add_argument("--slice", help="module or .py file with PORTS and STRESS (default the cell's in bilt.cells)")
-    parser.add_argument("--header", help="models, .temp and .param vcc and vdd (default $SIGNOFF_HEADER)")
-    parser.add_argument("--corner", choices=sorted(CORNERS))
-    parser.add_argument("--temp", type=float)
-    parser.add_argument("--vcc", type=float)
-    parser.add_argument("--vdd", type=float)
+    spice.corner_options(parser)
     parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR, else build/stress/NAME)")
     args = parser.parse_args(argv)
     try:
@@ -571,15 +567,7 @@ def main(argv=None):
             raise StressError(f"slice module {module.__name__} has no PORTS")
         folder = args.dir or os.environ.get("SIGNOFF_DIR") or os.path.join("build", "stress", args.name)
         os.makedirs(folder, exist_ok=True)
-        corner_given = any(value is not None for value in (args.corner, args.temp, args.vcc, args.vdd))
-        header = args.header or (None if corner_given else os.environ.get("SIGNOFF_HEADER"))
-        if header is None:
-            header = os.path.join(folder, "header.spice")
-            with open(header, "w") as handle:
-                handle.write(header_text(args.corner or "tt", 25.0 if args.temp is None else args.temp,
-                                         2.5 if args.vcc is None else args.vcc, 1.2 if args.vdd is None else args.vdd))
-        elif not os.path.isfile(header):
-            raise StressError(f"no header {header}")
+        header = spice.header_file(args, folder)
         result = measure(args.name, args.cdl or os.path.join("views", "cdl", f"{args.name}.cdl"), ports,
                          getattr(module, "STRESS", None), args.netlist or os.environ.get("SIGNOFF_NETLIST"),
                          header, folder)

@@ -40,3 +40,21 @@ check    2.27 min         7.07 min
 ``make check`` alone was also run on commit ea147d9 in a fresh clone with an empty HOME and no
 virtual environment. The Makefile made ``.venv``, installed the project, passed 92 tests, built the cells and ended in SIGNOFF OPEN
 with exit 0.
+
+A fourth run, of commit 7e2f37e (the HBT section, bilt_bias_reference, its stack over
+bilt_taper4 and the two HBT testbenches), used all eight cores while other ngspice runs shared
+the machine, so its times are upper bounds. It passed 174 tests, ended in SIGNOFF OPEN with the
+cml_thin_oxide, cml_swing and clamp rows open, and exited 0. The study stage now also writes the
+bias reference's datasheet (nine points, in a process pool), and the check stage runs the
+bias_startup and cml_stress benches at 18 corner and stress points each. The logic item took
+193 s.
+
+=======  ===============  ==============
+stage    8 cores, wall    8 cores, CPU
+=======  ===============  ==============
+venv     0.14 min         0.13 min
+cells    0.02 min         0.02 min
+extract  0.09 min         0.18 min
+study    0.44 min         1.01 min
+check    3.54 min         13.12 min
+=======  ===============  ==============

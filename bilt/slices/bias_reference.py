@@ -1,7 +1,7 @@
 """VBIAS reference of the CML family: a shunt bandgap of npn13G2 devices and rppd resistors on VCC.
 
 Q1 and Q2 form a Widlar pair whose Delta Vbe falls across R3. Q2's collector current through R2A,
-and the divider R2A, R2B and R4 on Q3's base, set the inner node VINT to about
+and the divider R2A, R2B and R4 on Q3's base, set the inner node vint to about
 Vbe3 (1 + R2 / R4) plus a PTAT term, which puts a unit source's emitter drop near 0.55 V over
 temperature. Q3 shunts the current that RF brings from VCC. RC3A and RC3B keep Q3's collector to
 emitter voltage below BVCEO, and R1 feeds Q1 from their tap, so that a rise in shunt current
@@ -72,9 +72,6 @@ class Design:
     def resistor(self, name):
         return next(item for item in self.resistors if item.name == name)
 
-    def npn(self, name):
-        return next(item for item in self.npns if item.name == name)
-
 
 def length_for(ohms, width):
     body = ohms - HEADS / width
@@ -85,12 +82,12 @@ def length_for(ohms, width):
 
 DESIGN = Design(
     resistors=(
-        Resistor("RSO", "VINT", "VBIAS", 518.0, 2.0),
-        Resistor("RF", "VCC", "VINT", 2829.0, 1.0),
-        Resistor("RC3A", "VINT", "c3t", 807.0, 2.0),
+        Resistor("RSO", "vint", "VBIAS", 518.0, 2.0),
+        Resistor("RF", "VCC", "vint", 2829.0, 1.0),
+        Resistor("RC3A", "vint", "c3t", 807.0, 2.0),
         Resistor("RC3B", "c3t", "c3", 710.0, 1.0),
         Resistor("R1", "c3t", "b1", 3560.0, 0.5),
-        Resistor("R2A", "VINT", "m2", 8562.0, 0.5),
+        Resistor("R2A", "vint", "m2", 8562.0, 0.5),
         Resistor("R2B", "m2", "b3", 3398.0, 0.5),
         Resistor("R4", "b3", "VSS", 27334.0, 0.5),
         Resistor("R3", "e2", "VSS", 1164.0, 0.5),
@@ -104,11 +101,11 @@ DESIGN = Design(
 
 # the unit current source that VBIAS biases: one npn13G2 over an rppd emitter resistor, 1 mA at tt
 UNIT = Resistor("RU", "e", "VSS", 550.0, 2.0)
-UNIT_CURRENT_MA = 1.0
 
 
 def unit_sources(count, base, collector, ground="0"):
     """SPICE lines of count unit sources, each with a 0 V source that reads its collector current."""
+    # the unit's npn13G2 carries no le, as the extracted devices of the reference carry none
     lines = []
     for index in range(1, count + 1):
         unit = f"unit{index}"

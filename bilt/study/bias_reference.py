@@ -12,6 +12,7 @@ from concurrent.futures import ProcessPoolExecutor
 from bilt import bias_startup, spice, stress
 from bilt.slices import bias_reference
 from bilt.study import runs
+from bilt.template_doc import table
 
 CELL = "bilt_bias_reference"
 TYPICAL = ("tt", 25, 2.5)
@@ -62,15 +63,6 @@ def measure(netlist, folder, workers=None):
             for corner, temp, vcc in points]
     with ProcessPoolExecutor(max_workers=min(workers or os.cpu_count() or 1, len(jobs))) as pool:
         return list(pool.map(point, jobs))
-
-
-def table(header, rows):
-    grid = [header] + [tuple(row) for row in rows]
-    widths = [max(len(row[i]) for row in grid) for i in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(h.ljust(w) for h, w in zip(header, widths)).rstrip(), rule]
-    lines += ["  ".join(c.ljust(w) for c, w in zip(row, widths)).rstrip() for row in grid[1:]]
-    return lines + [rule]
 
 
 def where(result):
@@ -137,8 +129,9 @@ def document(results, run, width, height):
     lines += table(("point", "VBIAS (V)", "drop (mV)", "unit current (mA)", "VCC current (mA)", "start-up (us)"), rows)
     lines += [
         "",
-        f"The unit's current at {where(typical)} is {typical['figures']['iref_ma']:.4f} mA. Its emitter drop over the",
-        f"resistor's value from the kit's sheet resistance and heads ({ohms:.1f} ohm) gives {hand_ma:.4f} mA by hand.",
+        f"The unit's current at {where(typical)} is {typical['figures']['iref_ma']:.4f} mA. The hand calculation, its",
+        f"emitter drop over the resistor's value from the kit's sheet resistance and heads ({ohms:.1f} ohm),",
+        f"gives {hand_ma:.4f} mA.",
         "",
         "Devices",
         "-------",

@@ -3,18 +3,18 @@
 xq1 b1 b1 VSS VSS npn13G2 Nx=1 le=0.9u
 xq2 m2 b1 e2 VSS npn13G2 Nx=1 le=0.9u
 xq3 c3 b3 VSS VSS npn13G2 Nx=1 le=0.9u
-xrso_0 VINT VBIAS VSS rppd w=2u l=3.73u
+xrso_0 vint VBIAS VSS rppd w=2u l=3.73u
 xrf_0 VCC rf_1 VSS rppd w=1u l=2.47u
 xrf_1 rf_1 rf_2 VSS rppd w=1u l=2.47u
 xrf_2 rf_2 rf_3 VSS rppd w=1u l=2.47u
-xrf_3 rf_3 VINT VSS rppd w=1u l=2.47u
-xrc3a_0 VINT rc3a_1 VSS rppd w=2u l=1.8u
+xrf_3 rf_3 vint VSS rppd w=1u l=2.47u
+xrc3a_0 vint rc3a_1 VSS rppd w=2u l=1.8u
 xrc3a_1 rc3a_1 rc3a_2 VSS rppd w=2u l=1.8u
 xrc3a_2 rc3a_2 c3t VSS rppd w=2u l=1.8u
 xrc3b_0 c3t c3 VSS rppd w=1u l=2.49u
 xr1_0 c3t r1_1 VSS rppd w=0.5u l=3.22u
 xr1_1 r1_1 b1 VSS rppd w=0.5u l=3.22u
-xr2a_0 VINT r2a_1 VSS rppd w=0.5u l=3.93u
+xr2a_0 vint r2a_1 VSS rppd w=0.5u l=3.93u
 xr2a_1 r2a_1 r2a_2 VSS rppd w=0.5u l=3.93u
 xr2a_2 r2a_2 r2a_3 VSS rppd w=0.5u l=3.93u
 xr2a_3 r2a_3 m2 VSS rppd w=0.5u l=3.93u

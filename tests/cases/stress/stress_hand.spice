@@ -1,4 +1,4 @@
-* stress_hand, extracted by hand with 10 ohm in the collector lead
+* stress_hand, written as an extracted netlist with 10 ohm in the collector lead
 .subckt stress_hand VCC B E VSS
 Xq1 VCC__t1 B__t1 E VSS npn13g2 nx=1
 Rw0 VCC VCC__t1 10
