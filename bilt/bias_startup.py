@@ -95,7 +95,7 @@ def operating_point(netlist, header, folder, name="bilt_bias_reference"):
     return devices, values["drop_v"]
 
 
-def settle(times, values, band, end):
+def settle(times, values, band):
     """Time after which values stay within band (a share of the final value) of the final value."""
     final = values[-1]
     if final <= 0:
@@ -121,7 +121,7 @@ def figures(rows):
         "iref_ma": last[2] * 1e3,
         "vbias_v": last[3],
         "supply_ma": last[4] * 1e3,
-        "startup_us": settle(times, drop, SETTLE_BAND, times[-1]) * 1e6,
+        "startup_us": settle(times, drop, SETTLE_BAND) * 1e6,
     }
 
 

@@ -416,16 +416,10 @@ def deck(name, netlist, header, dut, ports, inputs, fixture, state):
 
 def printed(output, vectors, folder):
     """The finite value that ngspice printed for every vector."""
-    values = {}
-    for vector in vectors:
-        match = re.search(rf"^\s*{vector}\s*=\s*(\S+)\s*$", output, re.MULTILINE)
-        try:
-            values[vector] = float(match.group(1))
-        except (AttributeError, ValueError):
-            values[vector] = math.nan
-        if not math.isfinite(values[vector]):
-            raise StressError(f"ngspice printed no value of {vector} in {folder}")
-    return values
+    try:
+        return spice.parse(output, vectors)
+    except SpiceError as error:
+        raise StressError(f"{error} in {folder}") from None
 
 
 # results

@@ -275,10 +275,10 @@ def landings():
     ]
 
 
-def ties(vdd_rail=True):
-    """Rail tie boxes, as (net, (x0, y0, x1, y1))."""
+def ties(vdd_rail=True, x0=TIE_X):
+    """Rail tie boxes from x0, as (net, (x0, y0, x1, y1))."""
     half = RAIL_WIDTH / 2
-    x0, x1 = TIE_X, TIE_X + TIE_WIDTH
+    x1 = x0 + TIE_WIDTH
     boxes = [
         ("VSS", (x0, 0.0, x1, VSS_TIE_HEIGHT)),
         ("VSS", (x0, HEIGHT - VSS_TIE_HEIGHT, x1, HEIGHT)),
@@ -365,21 +365,9 @@ def crossing_joins():
     return [(VDD_CROSSING[0], VDD_RAIL - half - 0.26), (VDD_RAIL + half + 0.26, VDD_CROSSING[1])]
 
 
-def hbt_landings(sections):
+def hbt_landings():
     """Vss landings of an hbt slice; nothing under them joins the bus layers, so each draws its own Via4."""
-    vss = strap("VSS")
-    return [("VSS", (vss.x0, y0, vss.x1, y1), VSS_LANDING_MARGIN, True) for y0, y1 in VSS_BUSES]
-
-
-def hbt_ties(sections):
-    """Rail ties of an hbt slice, all in its cmos section, because the vcc track passes over the lower rail's tie height."""
-    x0, x1 = sections.tie_x, sections.tie_x + TIE_WIDTH
-    half = RAIL_WIDTH / 2
-    return [
-        ("VSS", (x0, 0.0, x1, VSS_TIE_HEIGHT)),
-        ("VSS", (x0, HEIGHT - VSS_TIE_HEIGHT, x1, HEIGHT)),
-        ("VDD", (x0, VDD_RAIL - half, x1, VDD_RAIL + half)),
-    ]
+    return [(net, box, margin_y, True) for net, box, margin_y, _ in landings() if net == "VSS"]
 
 
 def draw_hbt_frame(canvas, sections):
@@ -397,7 +385,7 @@ def draw_hbt_frame(canvas, sections):
         for y0, y1 in VSS_BUSES:
             canvas.metal(name, TIE_X, y0, width, y1)
         canvas.metal(name, sections.cmos_start, VDD_BUS[0], width, VDD_BUS[1])
-    for _, box, margin_y, _ in hbt_landings(sections):
+    for _, box, margin_y, _ in hbt_landings():
         canvas.via_array("Via4", *box)
         canvas.via_array("TopVia1", *box, margin_y=margin_y)
 
@@ -409,7 +397,9 @@ def draw_hbt_frame(canvas, sections):
     for y0, y1 in crossing_joins():
         canvas.via_array("Via3", sections.cmos_start, y0, sections.tie_x + TIE_WIDTH, y1)
 
-    for _, box in hbt_ties(sections):
+    # every rail tie stands in the cmos section, because the vcc track passes over the lower
+    # rail's tie height in the hbt section
+    for _, box in ties(x0=sections.tie_x):
         canvas.stack("Metal1", "Metal5", *box)
 
     for track in TRACKS:

@@ -157,7 +157,7 @@ def hbt_rows(layout, cell):
                      fmt(sum(t.capacity(name, y1 - y0) for name in names)), f"{t.bus_current(net):.1f}"))
 
     # vss landings, with their own via4 over the hbt section
-    for net, box, _, _ in t.hbt_landings(None):
+    for net, box, _, _ in t.hbt_landings():
         for rule in ("Via4", "TopVia1"):
             count = len(measure.cuts(layout, cell, rule, box))
             rows.append((f"{net} landing", rule, f"y {fmt(box[1])} to {fmt(box[3])}", count_text(count),

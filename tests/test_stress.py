@@ -213,7 +213,7 @@ def test_ports_that_nothing_drives_are_tied_to_vss():
 
 @pytest.mark.parametrize("output", ["s0_vcb = 1.0\n", "s0_vce = nan\n", "Error: s0_vce not found\n"])
 def test_a_value_that_ngspice_did_not_print_fails(output):
-    with pytest.raises(stress.StressError, match="no value of s0_vce"):
+    with pytest.raises(stress.StressError, match=r"printed (no )?s0_vce"):
         stress.printed(output, ["s0_vce"], "dc")
 
 
