@@ -1,7 +1,9 @@
 """Access to the kit's SG13_dev PCells through KLayout's Python module."""
 
 import os
+import shutil
 import sys
+import tempfile
 
 import klayout.db as db
 
@@ -33,7 +35,16 @@ def load_library():
     for path in (python, os.path.join(python, "pycell4klayout-api", "source", "python")):
         if path not in sys.path:
             sys.path.insert(0, path)
-    import sg13g2_pycell_lib  # noqa: F401  registers the library
+    # the loader writes its preprocessed modules under a fixed name in the temporary folder, so
+    # every process loads them through a folder of its own
+    private = tempfile.mkdtemp(prefix="bilt-pcells-")
+    shared = tempfile.tempdir
+    tempfile.tempdir = private
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  registers the library
+    finally:
+        tempfile.tempdir = shared
+        shutil.rmtree(private, ignore_errors=True)
     if db.Library.library_by_name(LIBRARY) is None:
         raise KitError(f"the kit did not register the PCell library {LIBRARY}")
     _loaded = True

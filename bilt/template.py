@@ -245,10 +245,7 @@ def draw_frame(canvas, width, vdd_rail=True, nwell=True, buses=True):
             for y0, y1 in VSS_BUSES:
                 canvas.metal(name, TIE_X, y0, width, y1)
             canvas.metal(name, vdd_strap.x0, VDD_BUS[0], width, VDD_BUS[1])
-        for _, box, margin_y, via4 in landings():
-            if via4:
-                canvas.via_array("Via4", *box)
-            canvas.via_array("TopVia1", *box, margin_y=margin_y)
+        draw_landings(canvas, landings())
         draw_ties(canvas, vdd_rail)
 
     for track in TRACKS:
@@ -261,18 +258,35 @@ def bus_current(net):
 
 
 def landings():
-    """Boxes where the buses meet their straps, as (net, (x0, y0, x1, y1), TopVia1 margin in y, Via4).
+    """Boxes where the buses meet their straps, as (net, (x0, y0, x1, y1), TopVia1 margin in y).
 
-    A landing over devices draws no Via4 of its own, because the source stacks under it have
-    theirs; the bus's two layers are joined there by the stacks' cuts.
+    Every landing has full Via4 and TopVia1 arrays, so that both bus layers take the strap's
+    current where it arrives.
     """
     vss = strap("VSS")
     vdd = strap("VDD")
     return [
-        ("VSS", (vss.x0, VSS_BUSES[0][0], vss.x1, VSS_BUSES[0][1]), VSS_LANDING_MARGIN, False),
-        ("VSS", (vss.x0, VSS_BUSES[1][0], vss.x1, VSS_BUSES[1][1]), VSS_LANDING_MARGIN, False),
-        ("VDD", (vdd.x0, VDD_BUS[0], vdd.x1, VDD_BUS[1]), VDD_LANDING_MARGIN, True),
+        ("VSS", (vss.x0, VSS_BUSES[0][0], vss.x1, VSS_BUSES[0][1]), VSS_LANDING_MARGIN),
+        ("VSS", (vss.x0, VSS_BUSES[1][0], vss.x1, VSS_BUSES[1][1]), VSS_LANDING_MARGIN),
+        ("VDD", (vdd.x0, VDD_BUS[0], vdd.x1, VDD_BUS[1]), VDD_LANDING_MARGIN),
     ]
+
+
+def draw_landings(canvas, boxes):
+    for _, box, margin_y in boxes:
+        canvas.via_array("Via4", *box)
+        canvas.via_array("TopVia1", *box, margin_y=margin_y)
+
+
+def stack_top(x0, y0, x1, y1):
+    """Top layer of a stack up to the buses: Metal4 where its Via4 would come within the cut
+    spacing of a landing's array, whose Via4 then joins the bus layers, else Metal5."""
+    size, space, _, _ = CUT_RULES["Via4"]
+    reach = size + space
+    for _, (bx0, by0, bx1, by1), _ in landings():
+        if x0 < bx1 + reach and x1 > bx0 - reach and y0 < by1 + reach and y1 > by0 - reach:
+            return "Metal4"
+    return "Metal5"
 
 
 def ties(vdd_rail=True, x0=TIE_X):
@@ -291,7 +305,7 @@ def ties(vdd_rail=True, x0=TIE_X):
 def draw_ties(canvas, vdd_rail=True):
     """One stack from each rail up to its bus, at TIE_X."""
     for _, box in ties(vdd_rail):
-        canvas.stack("Metal1", "Metal5", *box)
+        canvas.stack("Metal1", stack_top(*box), *box)
 
 
 def strap(name):
@@ -366,8 +380,8 @@ def crossing_joins():
 
 
 def hbt_landings():
-    """Vss landings of an hbt slice; nothing under them joins the bus layers, so each draws its own Via4."""
-    return [(net, box, margin_y, True) for net, box, margin_y, _ in landings() if net == "VSS"]
+    """Vss landings of an hbt slice, which has no vdd bus under the vdd strap."""
+    return [landing for landing in landings() if landing[0] == "VSS"]
 
 
 def draw_hbt_frame(canvas, sections):
@@ -385,9 +399,7 @@ def draw_hbt_frame(canvas, sections):
         for y0, y1 in VSS_BUSES:
             canvas.metal(name, TIE_X, y0, width, y1)
         canvas.metal(name, sections.cmos_start, VDD_BUS[0], width, VDD_BUS[1])
-    for _, box, margin_y, _ in hbt_landings():
-        canvas.via_array("Via4", *box)
-        canvas.via_array("TopVia1", *box, margin_y=margin_y)
+    draw_landings(canvas, hbt_landings())
 
     for _, box in metal3_tracks(sections):
         canvas.metal("Metal3", *box)

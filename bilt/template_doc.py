@@ -57,7 +57,7 @@ def reference_rows(layout, cell):
             if box.width() < bounds.width():
                 continue
             rows.append((f"{net} rail", layer, f"y {fmt(box.bottom)} to {fmt(box.top)}", fmt(box.height()),
-                         fmt(t.capacity(layer, box.height())), "taps only"))
+                         fmt(t.capacity(layer, box.height())), "taps, sources"))
 
     # buses, cut just left of the devices
     start, _ = measure.device_span(layout, cell)
@@ -99,10 +99,9 @@ def reference_rows(layout, cell):
             raise DocError(f"{cell.name}: TopVia1 cuts in the {net} landing lie on another net")
         place = f"y {fmt(y0)} to {fmt(y1)}"
         current = f"{t.bus_current(net):.1f}"
-        if strap.right <= start:
-            via4 = measure.cuts(layout, cell, "Via4", box)
-            rows.append((f"{net} landing", "Via4", place, count_text(len(via4)),
-                         fmt(len(via4) * t.CUT_CURRENT["Via4"]), current))
+        via4 = measure.cuts(layout, cell, "Via4", box)
+        rows.append((f"{net} landing", "Via4", place, count_text(len(via4)),
+                     fmt(len(via4) * t.CUT_CURRENT["Via4"]), current))
         rows.append((f"{net} landing", "TopVia1", place, count_text(len(top)),
                      fmt(len(top) * t.CUT_CURRENT["TopVia1"]), current))
 
@@ -110,7 +109,7 @@ def reference_rows(layout, cell):
     return rows
 
 
-def tie_rows(layout, cell, nets, pins, bounds, purpose=lambda box: "taps only"):
+def tie_rows(layout, cell, nets, pins, bounds, purpose=lambda box: "rail to bus"):
     """Rows of the rail ties: metal2 on a rail's net that overlaps its rail, with its cuts."""
     metal2 = measure.region(layout, cell, layers.METAL2)
     rails = [(net, box) for (net, layer), boxes in pins.items() if layer == "Metal1" for box in boxes]
@@ -126,7 +125,9 @@ def tie_rows(layout, cell, nets, pins, bounds, purpose=lambda box: "taps only"):
     rows = []
     for _, _, net, box in sorted(ties, key=lambda item: (item[1], item[0])):
         clipped = box & bounds
-        for rule in ("Via1", "Via2", "Via3", "Via4"):
+        # a tie beside a landing ends on Metal4, and the landing's Via4 array joins the bus layers
+        top = t.stack_top(box.left, box.bottom, box.right, box.top)
+        for rule in ("Via1", "Via2", "Via3", "Via4")[:3 if top == "Metal4" else 4]:
             count = len(measure.cuts(layout, cell, rule, (box.left, box.bottom, box.right, box.top)))
             rows.append((f"{net} rail tie", rule, f"x {fmt(box.left)} to {fmt(box.right)}, "
                          f"y {fmt(clipped.bottom)} to {fmt(clipped.top)}", count_text(count),
@@ -157,7 +158,7 @@ def hbt_rows(layout, cell):
                      fmt(sum(t.capacity(name, y1 - y0) for name in names)), f"{t.bus_current(net):.1f}"))
 
     # vss landings, with their own via4 over the hbt section
-    for net, box, _, _ in t.hbt_landings():
+    for net, box, _ in t.hbt_landings():
         for rule in ("Via4", "TopVia1"):
             count = len(measure.cuts(layout, cell, rule, box))
             rows.append((f"{net} landing", rule, f"y {fmt(box[1])} to {fmt(box[3])}", count_text(count),
@@ -271,9 +272,10 @@ def document(build, before_path=None):
         "Slices are 7.56 um tall and stack unrotated into columns. Positions are in um from the lower",
         "left corner of the slice outline. The channel, from x = 0, holds the Metal2 line tracks under",
         "the VDD strap, the VBIAS strap and the VCC strap. The VSS strap runs over the devices at the",
-        "same x in every slice, because the VSS buses pass under it in every section. The rails carry",
-        "only the taps: every source reaches its bus through its own Metal1 to Metal5 stack, and each",
-        "rail joins its bus through a rail tie.",
+        "same x in every slice, because the VSS buses pass under it in every section. Every source",
+        "reaches its bus through its own stack, and its Metal1 pad runs on to its rail, so that the rails",
+        "join the buses at every source column as well as at the rail ties. Every landing of a strap on",
+        "its bus has full Via4 and TopVia1 arrays, and a source stack under a landing ends on Metal4.",
         "",
         "Capacities follow the current-density rule of the plan (Metal1 1 mA/um, Metal2 to Metal5",
         "2 mA/um, TopMetal1 15 mA/um, 0.4 mA a cut for Via1 to Via4, 1.4 mA for TopVia1). Strap currents",
@@ -302,7 +304,7 @@ def document(build, before_path=None):
         "from stacks under their straps in the channel across the HBT section, and end before the first",
         "CMOS section. VDD crosses on Metal3 between them, from a stack under the VDD strap to the VDD bus",
         "of the CMOS section, because every slice needs VDD for its ntap1. The VSS buses run through every",
-        "section, so the VSS strap lands on them with its own Via4 there. The rail ties stand in the",
+        "section, and the VSS strap lands on them as in a CMOS section. The rail ties stand in the",
         "CMOS section, because the VCC track passes over the lower rail's tie height.",
         "",
         f"Measured in the GDS of {hbt}, at x = {fmt(min(box.left for box in measure.instances(layout, cell, ('npn13G2',))['npn13G2']) + 0.5)}",

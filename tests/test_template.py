@@ -16,17 +16,16 @@ def unit():
 
 def test_landings_carry_their_design_current(unit):
     layout, cell, _ = unit
-    for net, box, _, via4 in t.landings():
+    for net, box, _ in t.landings():
         top = measure.cuts(layout, cell, "TopVia1", box)
         assert len(top) * t.CUT_CURRENT["TopVia1"] >= t.bus_current(net), net
-        if via4:
-            assert len(measure.cuts(layout, cell, "Via4", box)) * t.CUT_CURRENT["Via4"] >= t.bus_current(net), net
+        assert len(measure.cuts(layout, cell, "Via4", box)) * t.CUT_CURRENT["Via4"] >= t.bus_current(net), net
 
 
 def test_landing_cuts_are_on_their_own_net(unit):
     layout, cell, _ = unit
     nets = measure.Nets(layout, cell)
-    for net, box, _, _ in t.landings():
+    for net, box, _ in t.landings():
         for cut in measure.cuts(layout, cell, "TopVia1", box):
             assert nets.at("Metal5", cut.center().x, cut.center().y) == net
             assert nets.at("TopMetal1", cut.center().x, cut.center().y) == net

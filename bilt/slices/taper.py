@@ -134,11 +134,14 @@ def draw_diffusion_wiring(canvas, origin, stage):
         source = index % 2 == 0
         for y0, y1 in (nmos, pmos, mirror(*pmos), mirror(*nmos)):
             if source:
-                canvas.stack("Metal1", "Metal5", x0, y0, x1, y1, margin_x=0.035)
+                canvas.stack("Metal1", t.stack_top(x0, y0, x1, y1), x0, y0, x1, y1, margin_x=0.035)
             else:
                 canvas.metal("Metal1", x0, y0, x1, y1)
                 canvas.via_array("Via1", x0, y0, x1, y1, margin_x=0.035)
-        if not source:
+        if source:
+            for y0, y1 in ((0.0, nmos[0]), (pmos[1], t.VDD_RAIL), (t.VDD_RAIL, t.HEIGHT - pmos[1]), (t.HEIGHT - nmos[0], t.HEIGHT)):
+                canvas.metal("Metal1", x0, y0, x1, y1)
+        else:
             canvas.metal("Metal2", x0, nmos[0], x1, t.HEIGHT - nmos[0])
 
 
