@@ -24,18 +24,39 @@ VSS, upper   Metal4, Metal5   6.00 to 7.56   rail tie to outline          6 mA
 VDD          Metal4, Metal5   2.04 to 5.52   VDD strap edge to outline    12 mA
 ===========  ===============  =============  ===========================  =================
 
-Every source diffusion column of every MOS device carries its own stack from Metal1 to Metal5
-over its full contact pad, so that a source reaches its bus without running along Metal1.
-Drains are joined on Metal1 and Metal2 only. The VDD bus meets its TopMetal1 strap in the
-channel on a landing with Via4 and TopVia1 arrays. The VSS strap runs over the devices, 5.52 um
-wide, and each VSS bus meets it through one row of six TopVia1 cuts (8.4 mA), kept 0.42 um from
-the outline because TopMetal1 must enclose a cut by that much where a slice on its own ends its
-strap. The VSS landings draw no Via4 of their own, since the source stacks under them join the
-bus's two layers. The Metal1 rails carry the taps alone and are tied to their buses by one
-Metal1 to Metal5 stack each, just beyond the channel. The VSS ties stand on the inner half of
-their rails (0.96 um tall, 4 cuts a layer), so that nothing above Metal1 crosses the outline.
-The Slice template document lists every landing and tie with its cut count, measured in the
-GDS.
+Every source diffusion column of every MOS device carries its own stack from Metal1 to the
+bus over its full contact pad, and its Metal1 pad runs on to the rail of its net. Drains are
+joined on Metal1 and Metal2 only. The VDD bus meets its TopMetal1 strap in the channel on a
+landing with Via4 and TopVia1 arrays. The VSS strap runs over the devices, 5.52 um wide, and
+each VSS bus meets it through one row of six TopVia1 cuts (8.4 mA), kept 0.42 um from the
+outline because TopMetal1 must enclose a cut by that much where a slice on its own ends its
+strap. Every landing has a full Via4 array as well, and a stack whose Via4 would come within
+the cut spacing of that array ends on Metal4. Each rail is also tied to its bus by one stack
+just beyond the channel. The VSS ties stand on the inner half of their rails (0.96 um tall,
+4 cuts a layer), so that nothing above Metal1 crosses the outline. The Slice template document
+lists every landing and tie with its cut count, measured in the GDS.
+
+The rails are pins, and the extracted netlist has one node for each port, which Magic places
+on a rail label (mid-width of the slice). When the rails carried the taps alone, the whole
+supply current of the extracted taper ran from that node along the rail to its single tie, and
+both tapers were about 30 % slower into 2 pF than the same netlist with shorted supply
+resistors. With every source pad joined to its rail, the rail meets the bus at every source
+column, and the supply wiring adds little to the delay wherever the port node lies. The
+datasheets of the tapers give the delay with and without shorted supplies.
+
+A rail joined to the bus at many points carries a share of the lateral supply current in
+normal operation, where the current enters through the strap: the rail and the bus run side
+by side, tied by the source stacks, and the current divides in inverse proportion to their
+resistance along x. The Metal1 rail (0.25 ohm/um at 0.11 ohm/sq) lies beside a Metal4 and
+Metal5 bus of 0.028 ohm/um (VSS) and 0.013 ohm/um (VDD), with a stack of about 13.5 ohm (two
+cuts on each of Via1 to Via3 at 9 ohm a cut) at every source column, 1.02 um apart. A
+resistor ladder of the last stage of bilt_taper4 (37 source columns a half, drawing evenly),
+fed from the VSS landing or from the VDD landing in the channel, at the 10.6 mA that the
+template's review measured at the taper's highest toggle rate (3.765 GHz at tt), gives at most
+0.26 mA in a VSS rail and 0.30 mA in the VDD rail, which serves both PMOS rows. Both are below
+the 0.44 mA that a 0.44 um Metal1 rail carries. The ladder leaves out the earlier stages, whose
+current is small beside the last one. Two driver slices abutting on one VSS rail would add their
+shares, so a column has one driver slice and its other slices draw little from their rails.
 
 The VSS buses meet the outline at y = 0 and y = 7.56, so a bus of one slice abuts the bus of
 its neighbour, as the rails do. The VDD bus lies inside the slice.
