@@ -1,9 +1,9 @@
-Testbenches of the HBT slices
-=============================
+Testbenches
+===========
 
-Two project testbenches run under ``signoff run`` as commands (``[[bench]]`` entries with
-``cell``), once for every corner and stress point of the rows that name them. Both read the
-extracted netlist that signoff gives them and print figures as ``name = number``. Each ngspice
+The project's testbenches run under ``signoff run`` as commands (``[[bench]]`` entries with
+``cell``), once for every corner and stress point of the rows that name them. Each reads the
+extracted netlist that signoff gives it and prints figures as ``name = number``. Each ngspice
 run has its own folder, one thread and the kit's ``.spiceinit``. A failed simulation, a missing
 measurement or an unreadable netlist ends the command with a message and prints no figure.
 
@@ -88,3 +88,20 @@ reference that oscillates prints nothing. The rows ``bias_drop`` (0.50 to 0.60 V
 ``bias_current`` (0.80 to 1.20 mA) and ``bias_startup_time`` (at most 3 us) in
 ``signoff/slices.toml`` hold these figures at both corners and every stress point. Their lower
 bounds fail a cold or starved reference as their upper bounds fail an overdriven one.
+
+Taper line testbench
+--------------------
+
+``python -m bilt.benches.taper_line`` (bench ``taper_line``) drives bilt_taper3 and bilt_taper4,
+each from one netlist that holds both (signoff's, or ``--netlist``). IN is driven by a straight
+ramp of 50 ps from 10 % to 90 % of VDD, rising at 1 ns and falling at 4 ns, and LINE carries
+2 pF. The other ports are tied to ground. The delay runs from IN crossing VDD/2 to LINE crossing
+VDD/2, and rise and fall name the edge of LINE, so the inverting bilt_taper3 gives its fall delay
+on the rising input. For each taper and each edge it prints a line naming both and then
+``delay_ps``, four values a run. LINE must sit within 10 % of a rail before each edge and must
+follow both edges, or the run fails.
+
+With ``--shorted`` every resistor between two VDD nodes or two VSS nodes of the extracted
+netlist is set to 1 mohm, which gives the delay without the supply wiring. The rows
+``taper_delay`` (at most 360 ps at every corner) and ``taper_delay_tt`` (at most 240 ps at tt)
+hold the printed delays.

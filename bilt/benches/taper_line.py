@@ -20,6 +20,9 @@ LOAD_PF = 2.0
 EDGES_NS = (1.0, 4.0)
 END_NS = 7.0
 STEP_PS = 5.0
+# the largest step stays under the print step: with the two equal, a run of the test chains
+# ended at its stop time on a step too small to take
+MAX_STEP_PS = 4.0
 SHORT_OHMS = 1e-3
 SUPPLIES = ("VDD", "VSS")
 # ports of a taper that the bench drives or loads; the others are tied to ground
@@ -97,7 +100,7 @@ def deck(cell, ports, netlist, header, vdd, load_pf=LOAD_PF):
         f"Cline line 0 {load_pf:g}p",
         ".control",
         "set num_threads=1",
-        f"tran {STEP_PS:g}p {END_NS:g}n",
+        f"tran {STEP_PS:g}p {END_NS:g}n 0 {MAX_STEP_PS:g}p",
         f"meas tran in1 when v(in)={half:g} rise=1",
         f"meas tran in2 when v(in)={half:g} fall=1",
     ]
