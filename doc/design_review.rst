@@ -151,3 +151,40 @@ D3  Buses drawn in every slice leave no room for a VCC bus over     medium    Ru
 D4  The VSS rail ties put Metal2 to Metal5 0.22 um outside the      low       The VSS ties stand on the inner half of their rails.        tests/test_template.py (nothing above
     outline.                                                                                                                               Metal1 outside the outline)
 ==  ==============================================================  ========  ==========================================================  ==========================================
+
+Review of the bias reference landing
+------------------------------------
+
+Findings 24 to 34 were shown on the cells of commit 1e595c0 and in scratch decks of the plan's
+reviewers, and changed the plan.
+
+==  ==============================================================  ========  ==========================================================  ==========================================
+#   Failing case                                                    Severity  Fix or reason for none                                      Cover
+==  ==============================================================  ========  ==========================================================  ==========================================
+24  The slice repair made both tapers about 30 % slower into 2 pF   high      The extracted port node sits on a rail label, and the       bench taper_line in signoff run (rows
+    (bilt_taper4 294/287 ps at tt), all of it in the supply                    rails met their buses through one tie each. Every source    taper_delay and taper_delay_tt at tt and
+    wiring, and no check measured a taper's delay.                             pad now runs to its rail and every landing has a full       ss); tests/test_taper_line.py; the
+                                                                               Via4 array (the supply buses and source stacks              datasheets of both tapers give the delay
+                                                                               departure).                                                 with shorted supplies beside it, and make
+                                                                                                                                           study fails past 5 %
+25  VBIAS sags under a column's load: 0.474 V and 0.775 mA with     high      Rated for 16 unit sources, re-centred with Q3 forward-      the repair of the bias reference; pending
+    20 unit sources at ss, 125 C and 2.25 V.                                   active at every point.                                      row release:bench:bias_rated_load
+26  The stress bench reads only top-level devices, so a stack       high      Flatten every instance of the project's own subcircuits     the repair of the stress bench; pending
+    yields an empty table and exits 0.                                         and fail a cell with no device to judge.                    row release:bench:stress_hierarchy
+27  Q3 of the bias reference comes within 100 mV of BVCEO on a      medium    Supply steps of 1 ns and a brown-out to 0.6 V in the        the repair of the stress bench; pending
+    1 ns supply step and on recovery from a 0.6 V dip.                         stress bench.                                               row release:bench:stress_supply_steps
+28  One TopVia1 cut removed from the bias reference's lower VSS     medium    Every landing has its full via arrays, tested in the        tests/test_vias.py
+    landing passed every check.                                                built GDS of every product slice.
+29  Two test runs at once race on the file that the kit's PCell     low       Each process loads the PCells through a temporary folder    tests/test_devices.py
+    loader writes into the shared temporary folder.                            of its own.
+30  A keep-alive current into the receivers' bases sets each        high      A diode-connected npn13G2 on LINE with a reference          the clamped-line step (row
+    clamped receiver's current through beta.                                   current, receivers as its mirror outputs.                   clamp_out_errors); pending
+31  Clamped receivers below saturation cannot pull a CMOS stage     high      Soft saturation, bounded at 0.5 V forward base to           the clamped-line step (row
+    under 0.5 V.                                                               collector.                                                  clamp_vbc_forward); pending
+32  A pull-up left on lifts LINE to 0.9 to 1.1 V and saturates      high      The pull-up turns off at the clamp; the stress bench        the clamped-line step and the stress
+    every receiver, while the bench reads only collector current.             reads the larger of collector and emitter current.          bench repair; pending
+33  No switch gated from the 1.2 V domain can steer a VBIAS tail.   high      sg13_hv_nmos switches with resistor loads from VCC in       the input slice step; pending
+                                                                               the input slice.
+34  A thin-oxide device and one npn13G2 cannot share a stack from   high      Thick-oxide switches on the VCC side; a locked row at       the input slice step (row
+    VCC at 2.75 V.                                                             3.63 V.                                                     cml_thick_oxide); pending
+==  ==============================================================  ========  ==========================================================  ==========================================
