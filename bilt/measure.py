@@ -1,10 +1,13 @@
-"""Figures read from a drawn layout: nets of metal shapes, cut counts, wire extents and tap gaps."""
+"""Figures read from a drawn layout: nets of metal shapes, cut counts, landings, wire extents and tap gaps."""
+
+from dataclasses import dataclass
 
 import klayout.db as db
 
 from bilt import layers
-from bilt.template import CUT_LAYERS
+from bilt.template import CUT_BETWEEN, CUT_LAYERS, CUT_RULES, cut_count
 
+SUPPLIES = ("VDD", "VSS", "VCC", "VBIAS")
 TAPS = ("ptap1", "ntap1")
 DEVICES = ("nmos", "pmos", "npn13G2")
 # the devices that each tap kind serves: ntap1 biases the nwell of the cmos sections only
@@ -39,10 +42,15 @@ def outline(layout, cell):
 
 
 class Nets:
-    """Metal connectivity of a cell from Metal1 to TopMetal1, named by the labels on each layer."""
+    """Metal connectivity of a cell from Metal1 to TopMetal1, named by the labels on each layer.
 
-    def __init__(self, layout, cell):
+    A net that carries several different labels is named by all of them, joined by commas.
+    Cut layers named in without are left out of the connectivity.
+    """
+
+    def __init__(self, layout, cell, without=()):
         self.layout = layout
+        self.cell = cell
         self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
         self.metal = {}
         below = None
@@ -52,7 +60,7 @@ class Nets:
             label = self.l2n.make_text_layer(layout.layer(*text), f"{name}_text")
             self.l2n.connect(metal)
             self.l2n.connect(metal, label)
-            if below is not None:
+            if below is not None and rule_between(below[0], name) not in without:
                 cut = self.l2n.make_layer(layout.layer(*layers.CUTS[(below[0], name)]), f"{below[0]}_{name}")
                 self.l2n.connect(cut)
                 self.l2n.connect(below[1], cut)
@@ -68,6 +76,39 @@ class Nets:
             return None
         return net.name or net.expanded_name()
 
+    def labels_at(self, name, x, y):
+        net = self.l2n.probe_net(self.metal[name], db.DPoint(x, y))
+        return labels(net.name) if net is not None else []
+
+    def supplies(self):
+        """The top cell's nets that carry a supply label, as (net, its labels)."""
+        found = []
+        for circuit in self.l2n.netlist().each_circuit():
+            top = circuit.name == self.cell.name
+            for net in circuit.each_net():
+                names = labels(net.name)
+                if not set(names) & set(SUPPLIES):
+                    continue
+                if top:
+                    found.append((net, names))
+                elif net.pin_count() == 0:
+                    # the landings are read from the top cell's nets, which would not hold this one
+                    raise MeasureError(f"{self.cell.name}: a {net.name} net inside {circuit.name} is not joined to the top cell")
+        if not found:
+            raise MeasureError(f"{self.cell.name} has no {', '.join(SUPPLIES)} label on its metal")
+        return found
+
+    def shapes(self, net, name):
+        return self.l2n.shapes_of_net(net, self.metal[name], True)
+
+
+def labels(name):
+    return sorted(set(part for part in (name or "").split(",") if part))
+
+
+def rule_between(lower, upper):
+    return next(rule for rule, pair in CUT_BETWEEN.items() if pair == (lower, upper))
+
 
 def cuts(layout, cell, rule, box=None):
     """Cut shapes of one via layer, as boxes in um, optionally only those inside box."""
@@ -77,6 +118,147 @@ def cuts(layout, cell, rule, box=None):
         if box is None or db.DBox(*box).contains(cut.center()):
             found.append(cut)
     return found
+
+
+@dataclass(frozen=True)
+class Landing:
+    """One via layer of one landing: its footprint in um, the cuts in it and the full array's count."""
+
+    net: str
+    rule: str
+    box: tuple
+    found: int
+    full: int
+
+    @property
+    def place(self):
+        x0, y0, x1, y1 = (f"{value:.3f}".rstrip("0").rstrip(".") for value in self.box)
+        return f"x {x0} to {x1}, y {y0} to {y1}"
+
+    def line(self, cell_name):
+        return f"{cell_name}: {self.net} {self.rule} at {self.place}: {self.found} cuts of a full {self.full}"
+
+
+def own_metal(layout, cell, name):
+    """Merged metal of one routing layer without the shapes of the kit's device cells, whose own cuts are no landings."""
+    shapes = db.RecursiveShapeIterator(layout, cell, layout.layer(*layers.ROUTING[name][0]))
+    shapes.unselect_cells([other.cell_index() for other in layout.each_cell() if other.is_proxy()])
+    return db.Region(shapes).merged()
+
+
+def cut_centres(layout, cell, rule):
+    return [polygon.bbox().center() for polygon in region(layout, cell, CUT_LAYERS[rule]).each()]
+
+
+def overlaps(metal):
+    """Overlaps of a net's metal on the two layers of each cut layer, as (landings, doubles) by cut layer.
+
+    An overlap whose two layers have the same outline there (a bus drawn on both layers, or two
+    pads of one stack) is a double: it is no landing by itself.
+    """
+    landings, doubles = {}, {}
+    for rule, (lower, upper) in CUT_BETWEEN.items():
+        landings[rule], doubles[rule] = [], []
+        for polygon in (metal[lower] & metal[upper]).merged().each():
+            piece = db.Region(polygon)
+            apart = metal[lower].interacting(piece) ^ metal[upper].interacting(piece)
+            (doubles if apart.is_empty() else landings)[rule].append(piece)
+    return landings, doubles
+
+
+def within(piece, outer):
+    return piece.bbox().inside(outer.bbox()) and (piece - outer).is_empty()
+
+
+def carried(landings, doubles, index, double, step):
+    """Landings on the cut layer index + step that lie on a double, through doubles of the same outline."""
+    rules = list(CUT_BETWEEN)
+    other = index + step
+    if not 0 <= other < len(rules):
+        return []
+    rule = rules[other]
+    found = [piece for piece in landings[rule] if within(piece, double)]
+    for piece in doubles[rule]:
+        if (piece ^ double).is_empty():
+            found += carried(landings, doubles, other, piece, step)
+    return found
+
+
+def net_landings(layout, name, metal, centres):
+    """Every landing of one net's metal, each judged on its own cut layer and on the doubles it lands on.
+
+    A double carries the footprints of the landings on its upper layer down through it, so that
+    both layers of a bus take a strap's current under the strap. A double with nothing landing
+    on its upper layer carries the landings on its lower layer up through it instead.
+    """
+    dbu = layout.dbu
+    landings, doubles = overlaps(metal)
+    rules = list(CUT_BETWEEN)
+    judged = []
+    for index, rule in enumerate(rules):
+        footprints = list(landings[rule])
+        for double in doubles[rule]:
+            footprints += carried(landings, doubles, index, double, 1) or carried(landings, doubles, index, double, -1)
+        if not footprints:
+            continue
+        lower, upper = CUT_BETWEEN[rule]
+        _, _, lower_enclosure, upper_enclosure = CUT_RULES[rule]
+        room = metal[lower].sized(-round(lower_enclosure / dbu)) & metal[upper].sized(-round(upper_enclosure / dbu))
+        for piece in footprints:
+            box = piece.bbox()
+            place = box.to_dtype(dbu)
+            if not piece.is_box():
+                raise MeasureError(f"{name} {rule} footprint within {place} is no rectangle")
+            inside = (piece & room).merged()
+            if inside.is_empty():
+                full = 0
+            elif inside.is_box():
+                span = inside.bbox().to_dtype(dbu)
+                full = cut_count(span.width(), rule) * cut_count(span.height(), rule)
+            else:
+                raise MeasureError(f"{name} {rule}: the room for cuts in {place} is no rectangle")
+            found = sum(1 for point in centres[rule] if box.contains(point))
+            judged.append(Landing(name, rule, (place.left, place.bottom, place.right, place.top), found, full))
+    return judged
+
+
+def landings(layout, cell):
+    """Every landing of every supply net of cell, found in its metal; a net carrying several labels is left out."""
+    outline(layout, cell)
+    nets = Nets(layout, cell)
+    own = {name: own_metal(layout, cell, name) for name in layers.STACK}
+    centres = {rule: cut_centres(layout, cell, rule) for rule in CUT_BETWEEN}
+    found = []
+    for net, names in nets.supplies():
+        if len(names) > 1:
+            continue
+        metal = {name: (nets.shapes(net, name) & own[name]).merged() for name in layers.STACK}
+        found += net_landings(layout, names[0], metal, centres)
+    return sorted(found, key=lambda item: (item.net, list(CUT_BETWEEN).index(item.rule), item.box))
+
+
+def short_faults(layout, cell, nets):
+    """Lines naming every net that carries several labels, and every cut that joins two of them."""
+    lines = [f"{cell.name}: one net carries the labels {' and '.join(names)}"
+             for _, names in nets.supplies() if len(names) > 1]
+    if not lines:
+        return lines
+    for rule, (lower, upper) in CUT_BETWEEN.items():
+        apart = Nets(layout, cell, without=(rule,))
+        for point in cut_centres(layout, cell, rule):
+            x, y = point.x * layout.dbu, point.y * layout.dbu
+            below, above = apart.labels_at(lower, x, y), apart.labels_at(upper, x, y)
+            if below and above and below != above:
+                lines.append(f"{cell.name}: a {rule} cut at x {x:.3f}, y {y:.3f} joins {','.join(below)} "
+                             f"to {','.join(above)}")
+    return lines
+
+
+def landing_faults(layout, cell):
+    """Lines naming every landing short of its full via array, and every cut that joins two labelled nets."""
+    lines = short_faults(layout, cell, Nets(layout, cell))
+    lines += [landing.line(cell.name) for landing in landings(layout, cell) if landing.found < landing.full]
+    return lines
 
 
 def intervals_along(layout, cell, spec, x):
