@@ -37,7 +37,7 @@ study: extract
 	$(PYTHON) -m bilt.study.unit --check
 	$(PYTHON) -m bilt.study.bias_reference
 
-test: $(INSTALLED)
+test: cells
 	$(PYTHON) -m pytest -q tests
 
 check: test cells
