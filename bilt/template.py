@@ -273,8 +273,9 @@ def landings():
 
 
 def draw_landings(canvas, boxes):
-    for _, box, margin_y in boxes:
-        canvas.via_array("Via4", *box)
+    for net, box, margin_y in boxes:
+        # the vss buses run on past both edges of the vss strap, so its via4 array reaches them
+        canvas.via_array("Via4", *box, margin_x=0.0 if net == "VSS" else None)
         canvas.via_array("TopVia1", *box, margin_y=margin_y)
 
 
@@ -373,10 +374,9 @@ def channel_stacks():
     ]
 
 
-def crossing_joins():
-    """y bands where the vdd crossing meets the vdd bus, clear of the vdd tie on the rail."""
-    half = RAIL_WIDTH / 2
-    return [(VDD_CROSSING[0], VDD_RAIL - half - 0.26), (VDD_RAIL + half + 0.26, VDD_CROSSING[1])]
+def crossing_join(sections):
+    """Box where the vdd crossing lies under the vdd bus, from the start of the cmos section to the end of the crossing."""
+    return (sections.cmos_start, VDD_CROSSING[0], sections.tie_x + TIE_WIDTH, VDD_CROSSING[1])
 
 
 def hbt_landings():
@@ -404,15 +404,23 @@ def draw_hbt_frame(canvas, sections):
     for _, box in metal3_tracks(sections):
         canvas.metal("Metal3", *box)
     for _, box, top in channel_stacks():
-        canvas.stack("Metal3", top, *box)
-    # the crossing joins the vdd bus above and below the vdd tie, whose own cuts sit on the rail
-    for y0, y1 in crossing_joins():
-        canvas.via_array("Via3", sections.cmos_start, y0, sections.tie_x + TIE_WIDTH, y1)
+        if top == "TopMetal1":
+            # the strap runs on above and below its stack, so only Metal5 bounds the TopVia1 array in y
+            canvas.stack("Metal3", "Metal5", *box)
+            canvas.via_array("TopVia1", *box, margin_y=CUT_RULES["TopVia1"][2])
+        else:
+            canvas.stack("Metal3", top, *box)
+
+    # the crossing feeds the vdd bus from below, so both bus layers take it over the whole join;
+    # the vdd tie stops on the crossing, under the join's arrays
+    join = crossing_join(sections)
+    canvas.via_array("Via3", *join)
+    canvas.via_array("Via4", *join)
 
     # every rail tie stands in the cmos section, because the vcc track passes over the lower
     # rail's tie height in the hbt section
-    for _, box in ties(x0=sections.tie_x):
-        canvas.stack("Metal1", "Metal5", *box)
+    for net, box in ties(x0=sections.tie_x):
+        canvas.stack("Metal1", "Metal3" if net == "VDD" else "Metal5", *box)
 
     for track in TRACKS:
         canvas.pin(track.layer, track.name, track.x0, 0, track.x1, HEIGHT)
