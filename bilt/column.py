@@ -99,6 +99,8 @@ def draw(layout, column, children):
         for track in t.TRACKS:
             _check_track(layout, child, track)
         canvas.place(child, 0, index * t.HEIGHT)
+        if index > 0:
+            t.draw_vss_abutment(canvas, index * t.HEIGHT)
     canvas.box(layers.PR_BOUNDARY, 0, 0, width, height)
 
     # column pins: tracks and straps full height, the rails of every slot

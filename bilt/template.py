@@ -272,11 +272,36 @@ def landings():
     ]
 
 
+def vss_abutment_rows(edge):
+    """y of the TopVia1 rows of the full array over the two vss buses that meet at a slice edge."""
+    reach = VSS_BUSES[0][1] - CUT_RULES["TopVia1"][2]
+    return cut_positions(edge - reach, edge + reach, "TopVia1")
+
+
+def landing_rows(net, box, margin_y):
+    """y of the TopVia1 rows of one landing; a vss landing takes its rows from the array that
+    two abutted landings share, so that a column can add the row on the edge between them."""
+    if net != "VSS":
+        return array_positions("TopVia1", *box, margin_y=margin_y)[1]
+    half = CUT_RULES["TopVia1"][0] / 2
+    edge = 0.0 if box[1] == 0.0 else HEIGHT
+    return [y for y in vss_abutment_rows(edge) if box[1] + margin_y + half <= y + 1e-6 and y - 1e-6 <= box[3] - margin_y - half]
+
+
 def draw_landings(canvas, boxes):
     for net, box, margin_y in boxes:
         # the vss buses run on past both edges of the vss strap, so its via4 array reaches them
         canvas.via_array("Via4", *box, margin_x=0.0 if net == "VSS" else None)
-        canvas.via_array("TopVia1", *box, margin_y=margin_y)
+        xs, _ = array_positions("TopVia1", *box, margin_y=margin_y)
+        canvas.cuts("TopVia1", xs, landing_rows(net, box, margin_y))
+
+
+def draw_vss_abutment(canvas, edge):
+    """The TopVia1 row on the edge between two abutted slices, which neither slice can draw."""
+    vss = strap("VSS")
+    xs, _ = array_positions("TopVia1", vss.x0, edge - VSS_BUSES[0][1], vss.x1, edge + VSS_BUSES[0][1])
+    half = CUT_RULES["TopVia1"][0] / 2
+    canvas.cuts("TopVia1", xs, [y for y in vss_abutment_rows(edge) if abs(y - edge) < VSS_LANDING_MARGIN + half])
 
 
 def stack_top(x0, y0, x1, y1):
