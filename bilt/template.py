@@ -404,6 +404,11 @@ def crossing_join(sections):
     return (sections.cmos_start, VDD_CROSSING[0], sections.tie_x + TIE_WIDTH, VDD_CROSSING[1])
 
 
+def hbt_tie_top(net):
+    """Top layer of a rail tie of an hbt slice: the vdd tie stops on the vdd crossing, under the join's arrays."""
+    return "Metal3" if net == "VDD" else "Metal5"
+
+
 def hbt_landings():
     """Vss landings of an hbt slice, which has no vdd bus under the vdd strap."""
     return [landing for landing in landings() if landing[0] == "VSS"]
@@ -445,7 +450,7 @@ def draw_hbt_frame(canvas, sections):
     # every rail tie stands in the cmos section, because the vcc track passes over the lower
     # rail's tie height in the hbt section
     for net, box in ties(x0=sections.tie_x):
-        canvas.stack("Metal1", "Metal3" if net == "VDD" else "Metal5", *box)
+        canvas.stack("Metal1", hbt_tie_top(net), *box)
 
     for track in TRACKS:
         canvas.pin(track.layer, track.name, track.x0, 0, track.x1, HEIGHT)

@@ -109,7 +109,8 @@ def reference_rows(layout, cell):
     return rows
 
 
-def tie_rows(layout, cell, nets, pins, bounds, purpose=lambda box: "rail to bus"):
+def tie_rows(layout, cell, nets, pins, bounds, purpose=lambda box: "rail to bus",
+             top_of=lambda net, box: t.stack_top(box.left, box.bottom, box.right, box.top)):
     """Rows of the rail ties: metal2 on a rail's net that overlaps its rail, with its cuts."""
     metal2 = measure.region(layout, cell, layers.METAL2)
     rails = [(net, box) for (net, layer), boxes in pins.items() if layer == "Metal1" for box in boxes]
@@ -126,8 +127,8 @@ def tie_rows(layout, cell, nets, pins, bounds, purpose=lambda box: "rail to bus"
     for _, _, net, box in sorted(ties, key=lambda item: (item[1], item[0])):
         clipped = box & bounds
         # a tie beside a landing ends on Metal4, and the landing's Via4 array joins the bus layers
-        top = t.stack_top(box.left, box.bottom, box.right, box.top)
-        for rule in ("Via1", "Via2", "Via3", "Via4")[:3 if top == "Metal4" else 4]:
+        top = top_of(net, box)
+        for rule in ("Via1", "Via2", "Via3", "Via4")[:layers.STACK.index(top)]:
             count = len(measure.cuts(layout, cell, rule, (box.left, box.bottom, box.right, box.top)))
             rows.append((f"{net} rail tie", rule, f"x {fmt(box.left)} to {fmt(box.right)}, "
                          f"y {fmt(clipped.bottom)} to {fmt(clipped.top)}", count_text(count),
@@ -180,12 +181,14 @@ def hbt_rows(layout, cell):
     pins = label_pins(layout, cell)
     cmos_start = min(box.left for box in pins[("VDD", "Metal1")])
     box = (cmos_start, t.VDD_CROSSING[0], cmos_start + 2.0, t.VDD_CROSSING[1])
-    count = len(measure.cuts(layout, cell, "Via3", box))
-    rows.append(("VDD crossing join", "Via3", f"x from {fmt(cmos_start)}", count_text(count),
-                 fmt(count * t.CUT_CURRENT["Via3"]), f"{t.HBT_SLICE_CURRENT['VDD']:.2f}"))
+    for rule in ("Via3", "Via4"):
+        count = len(measure.cuts(layout, cell, rule, box))
+        rows.append(("VDD crossing join", rule, f"x from {fmt(cmos_start)}", count_text(count),
+                     fmt(count * t.CUT_CURRENT[rule]), f"{t.HBT_SLICE_CURRENT['VDD']:.2f}"))
     bounds = measure.outline(layout, cell)
     rows += tie_rows(layout, cell, nets, pins, bounds,
-                     purpose=lambda box: "taps only" if box.left >= cmos_start else "emitter return")
+                     purpose=lambda box: "taps only" if box.left >= cmos_start else "emitter return",
+                     top_of=lambda net, box: t.hbt_tie_top(net))
     return rows
 
 
@@ -276,6 +279,8 @@ def document(build, before_path=None):
         "reaches its bus through its own stack, and its Metal1 pad runs on to its rail, so that the rails",
         "join the buses at every source column as well as at the rail ties. Every landing of a strap on",
         "its bus has full Via4 and TopVia1 arrays, and a source stack under a landing ends on Metal4.",
+        "Two VSS landings that meet at the edge between abutted slices share one TopVia1 array: each",
+        "slice draws its row one cut pitch from its outline, and the column draws the row on the edge.",
         "",
         "Capacities follow the current-density rule of the plan (Metal1 1 mA/um, Metal2 to Metal5",
         "2 mA/um, TopMetal1 15 mA/um, 0.4 mA a cut for Via1 to Via4, 1.4 mA for TopVia1). Strap currents",
@@ -305,7 +310,9 @@ def document(build, before_path=None):
         "CMOS section. VDD crosses on Metal3 between them, from a stack under the VDD strap to the VDD bus",
         "of the CMOS section, because every slice needs VDD for its ntap1. The VSS buses run through every",
         "section, and the VSS strap lands on them as in a CMOS section. The rail ties stand in the",
-        "CMOS section, because the VCC track passes over the lower rail's tie height.",
+        "CMOS section, because the VCC track passes over the lower rail's tie height. The crossing joins",
+        "the VDD bus through one Via3 and one Via4 array over their whole overlap, and the VDD rail tie",
+        "stops on the crossing under them.",
         "",
         f"Measured in the GDS of {hbt}, at x = {fmt(min(box.left for box in measure.instances(layout, cell, ('npn13G2',))['npn13G2']) + 0.5)}",
         "(the first npn13G2). Track currents are one HBT slice's. A slice that draws more than its VCC",
