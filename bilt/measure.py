@@ -136,7 +136,7 @@ class Landing:
         return f"x {x0} to {x1}, y {y0} to {y1}"
 
     def line(self, cell_name):
-        return f"{cell_name}: {self.net} {self.rule} at {self.place}: {self.found} cuts of a full {self.full}"
+        return f"{cell_name}: {self.net} {self.rule} at {self.place}: {self.found} of {self.full} cuts"
 
 
 def own_metal(layout, cell, name):
@@ -218,7 +218,8 @@ def net_landings(layout, name, metal, centres):
             else:
                 raise MeasureError(f"{name} {rule}: the room for cuts in {place} is no rectangle")
             found = sum(1 for point in centres[rule] if box.contains(point))
-            judged.append(Landing(name, rule, (place.left, place.bottom, place.right, place.top), found, full))
+            corners = tuple(round(value, 3) for value in (place.left, place.bottom, place.right, place.top))
+            judged.append(Landing(name, rule, corners, found, full))
     return judged
 
 
