@@ -151,36 +151,36 @@ def cut_centres(layout, cell, rule):
 
 
 def overlaps(metal):
-    """Overlaps of a net's metal on the two layers of each cut layer, as (landings, doubles) by cut layer.
+    """Overlaps of a net's metal on the two layers of each cut layer, as (footprints, doubles) by cut layer.
 
     An overlap whose two layers have the same outline there (a bus drawn on both layers, or two
     pads of one stack) is a double: it is no landing by itself.
     """
-    landings, doubles = {}, {}
+    footprints, doubles = {}, {}
     for rule, (lower, upper) in CUT_BETWEEN.items():
-        landings[rule], doubles[rule] = [], []
+        footprints[rule], doubles[rule] = [], []
         for polygon in (metal[lower] & metal[upper]).merged().each():
             piece = db.Region(polygon)
             apart = metal[lower].interacting(piece) ^ metal[upper].interacting(piece)
-            (doubles if apart.is_empty() else landings)[rule].append(piece)
-    return landings, doubles
+            (doubles if apart.is_empty() else footprints)[rule].append(piece)
+    return footprints, doubles
 
 
 def within(piece, outer):
     return piece.bbox().inside(outer.bbox()) and (piece - outer).is_empty()
 
 
-def carried(landings, doubles, index, double, step):
-    """Landings on the cut layer index + step that lie on a double, through doubles of the same outline."""
+def carried(footprints, doubles, index, double, step):
+    """Footprints on the cut layer index + step that lie on a double, through doubles of the same outline."""
     rules = list(CUT_BETWEEN)
     other = index + step
     if not 0 <= other < len(rules):
         return []
     rule = rules[other]
-    found = [piece for piece in landings[rule] if within(piece, double)]
+    found = [piece for piece in footprints[rule] if within(piece, double)]
     for piece in doubles[rule]:
         if (piece ^ double).is_empty():
-            found += carried(landings, doubles, other, piece, step)
+            found += carried(footprints, doubles, other, piece, step)
     return found
 
 
@@ -192,19 +192,18 @@ def net_landings(layout, name, metal, centres):
     on its upper layer carries the landings on its lower layer up through it instead.
     """
     dbu = layout.dbu
-    landings, doubles = overlaps(metal)
-    rules = list(CUT_BETWEEN)
+    footprints, doubles = overlaps(metal)
     judged = []
-    for index, rule in enumerate(rules):
-        footprints = list(landings[rule])
+    for index, rule in enumerate(CUT_BETWEEN):
+        pieces = list(footprints[rule])
         for double in doubles[rule]:
-            footprints += carried(landings, doubles, index, double, 1) or carried(landings, doubles, index, double, -1)
-        if not footprints:
+            pieces += carried(footprints, doubles, index, double, 1) or carried(footprints, doubles, index, double, -1)
+        if not pieces:
             continue
         lower, upper = CUT_BETWEEN[rule]
         _, _, lower_enclosure, upper_enclosure = CUT_RULES[rule]
         room = metal[lower].sized(-round(lower_enclosure / dbu)) & metal[upper].sized(-round(upper_enclosure / dbu))
-        for piece in footprints:
+        for piece in pieces:
             box = piece.bbox()
             place = box.to_dtype(dbu)
             if not piece.is_box():
@@ -223,10 +222,10 @@ def net_landings(layout, name, metal, centres):
     return judged
 
 
-def landings(layout, cell):
+def landings(layout, cell, nets=None):
     """Every landing of every supply net of cell, found in its metal; a net carrying several labels is left out."""
     outline(layout, cell)
-    nets = Nets(layout, cell)
+    nets = nets or Nets(layout, cell)
     own = {name: own_metal(layout, cell, name) for name in layers.STACK}
     centres = {rule: cut_centres(layout, cell, rule) for rule in CUT_BETWEEN}
     found = []
@@ -257,8 +256,10 @@ def short_faults(layout, cell, nets):
 
 def landing_faults(layout, cell):
     """Lines naming every landing short of its full via array, and every cut that joins two labelled nets."""
-    lines = short_faults(layout, cell, Nets(layout, cell))
-    lines += [landing.line(cell.name) for landing in landings(layout, cell) if landing.found < landing.full]
+    outline(layout, cell)
+    nets = Nets(layout, cell)
+    lines = short_faults(layout, cell, nets)
+    lines += [landing.line(cell.name) for landing in landings(layout, cell, nets) if landing.found < landing.full]
     return lines
 
 
