@@ -322,6 +322,27 @@ def document(build, before_path=None):
     lines += table(header, hbt_rows(layout, cell))
     lines += [
         "",
+        "Landings",
+        "--------",
+        "",
+        "``bilt.measure.landing_faults`` finds the landings of the supply nets (VDD, VSS, VCC and VBIAS,",
+        "by their labelled connectivity) in the GDS, and ``tests/test_vias.py`` holds every product cell",
+        "to it. A footprint is a rectangle where a net's metal on two adjacent layers overlaps. Where both",
+        "layers have the same outline, as the two layers of a bus or two pads of one stack do, the overlap",
+        "is no landing by itself. The footprints that land on its upper layer are carried down through it,",
+        "so that a bus joins its layers under each strap, and where nothing lands on its upper layer, the",
+        "footprints on its lower layer are carried up. Every footprint must hold the full array of its cut",
+        "layer: the most cuts of the size and array spacing below that fit where both metals, each less its",
+        "own enclosure, overlap within the footprint. A net that carries two labels fails, and so does the",
+        "cut that joins them. Metal inside the kit's device cells is left out.",
+        "",
+    ]
+    rule_rows = [(rule, f"{lower} to {upper}", *(fmt(value) for value in t.CUT_RULES[rule]))
+                 for rule, (lower, upper) in t.CUT_BETWEEN.items()]
+    lines += table(("cut layer", "between", "size (um)", "spacing (um)", "lower enclosure (um)",
+                    "upper enclosure (um)"), rule_rows)
+    lines += [
+        "",
         "Cells",
         "-----",
         "",
