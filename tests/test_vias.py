@@ -38,9 +38,8 @@ def test_a_topvia1_cut_dropped_from_the_lower_vss_landing_of_bilt_bias_reference
     assert faults == ["bilt_bias_reference: VSS TopVia1 at x 11.52 to 17.04, y 0 to 1.56: 5 of 6 cuts"]
 
 
-# a VSS bus on Metal4 and Metal5, 1 um tall, with TopMetal1 straps across it; under a strap the
-# bus takes rows of Via4 at 0.26 and 0.74 and one TopVia1 cut, and the Via4 columns may reach
-# the strap's edges because the bus runs on past them
+# a VSS bus on Metal4 and Metal5, 1 um tall, with TopMetal1 straps across it. The Via4 columns
+# under a strap may reach the strap's edges, because the bus runs on past them.
 BUS = (0.0, 0.0, 12.0, 1.0)
 VIA4_ROWS = (0.26, 0.74)
 PITCH = 0.48
@@ -106,7 +105,7 @@ def test_the_short_landing_is_named_whichever_strap_it_is(short):
 
 def test_topvia1_keeps_0_42_inside_topmetal1_and_0_10_inside_metal5():
     # 2.52 um of TopMetal1 holds two cuts 0.42 um inside its edges, and 1.04 um of Metal5 one row
-    # 0.10 um inside its edge; the other way round the strap would hold three and the bus none
+    # 0.10 um inside its edge. With the enclosures swapped, the strap would hold three and the bus none.
     layout, cell = bus_cell([(4.0, 2.52, 5, 0, 2)], bus_top=1.04)
     assert measure.landing_faults(layout, cell) == []
     layout, cell = bus_cell([(4.0, 2.52, 5, 0, 1)], bus_top=1.04)
