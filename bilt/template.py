@@ -279,13 +279,13 @@ def vss_abutment_rows(edge):
 
 
 def landing_rows(net, box, margin_y):
-    """y of the TopVia1 rows of one landing; a vss landing takes its rows from the array that
-    two abutted landings share, so that a column can add the row on the edge between them."""
+    """y of the TopVia1 rows of one landing. A vss landing takes the rows of the array that two
+    abutted landings share, so that a column can add the row on the edge between them."""
     if net != "VSS":
         return array_positions("TopVia1", *box, margin_y=margin_y)[1]
-    half = CUT_RULES["TopVia1"][0] / 2
     edge = 0.0 if box[1] == 0.0 else HEIGHT
-    return [y for y in vss_abutment_rows(edge) if box[1] + margin_y + half <= y + 1e-6 and y - 1e-6 <= box[3] - margin_y - half]
+    reach = margin_y + CUT_RULES["TopVia1"][0] / 2
+    return [y for y in vss_abutment_rows(edge) if box[1] + reach <= y <= box[3] - reach]
 
 
 def draw_landings(canvas, boxes):
@@ -300,8 +300,8 @@ def draw_vss_abutment(canvas, edge):
     """The TopVia1 row on the edge between two abutted slices, which neither slice can draw."""
     vss = strap("VSS")
     xs, _ = array_positions("TopVia1", vss.x0, edge - VSS_BUSES[0][1], vss.x1, edge + VSS_BUSES[0][1])
-    half = CUT_RULES["TopVia1"][0] / 2
-    canvas.cuts("TopVia1", xs, [y for y in vss_abutment_rows(edge) if abs(y - edge) < VSS_LANDING_MARGIN + half])
+    reach = VSS_LANDING_MARGIN + CUT_RULES["TopVia1"][0] / 2
+    canvas.cuts("TopVia1", xs, [y for y in vss_abutment_rows(edge) if abs(y - edge) < reach])
 
 
 def stack_top(x0, y0, x1, y1):
@@ -441,8 +441,8 @@ def draw_hbt_frame(canvas, sections):
         else:
             canvas.stack("Metal3", top, *box)
 
-    # the crossing feeds the vdd bus from below, so both bus layers take it over the whole join;
-    # the vdd tie stops on the crossing, under the join's arrays
+    # the crossing feeds the vdd bus from below, so both bus layers take it over the whole join,
+    # and the vdd tie stops on the crossing under the join's arrays
     join = crossing_join(sections)
     canvas.via_array("Via3", *join)
     canvas.via_array("Via4", *join)
