@@ -30,8 +30,8 @@ Drains are joined on Metal1 and Metal2 only. The VDD bus meets its TopMetal1 str
 channel on a landing with Via4 and TopVia1 arrays. The VSS strap runs over the devices, 5.52 um
 wide, and each VSS bus meets it through one row of six TopVia1 cuts (8.4 mA), kept 0.42 um from
 the outline because TopMetal1 must enclose a cut by that much where a slice on its own ends its
-strap. The VSS landings draw no Via4 of their own, since the source stacks under them join the
-bus's two layers. The Metal1 rails carry the taps alone and are tied to their buses by one
+strap. Under the VSS strap a full Via4 array joins the bus's two layers, and where two slices
+abut, the column adds the TopVia1 row on the edge between their landings. The Metal1 rails carry the taps alone and are tied to their buses by one
 Metal1 to Metal5 stack each, just beyond the channel. The VSS ties stand on the inner half of
 their rails (0.96 um tall, 4 cuts a layer), so that nothing above Metal1 crosses the outline.
 The Slice template document lists every landing and tie with its cut count, measured in the
