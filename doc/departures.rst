@@ -31,7 +31,9 @@ landing with Via4 and TopVia1 arrays. The VSS strap runs over the devices, 5.52 
 each VSS bus meets it through one row of six TopVia1 cuts (8.4 mA), kept 0.42 um from the
 outline because TopMetal1 must enclose a cut by that much where a slice on its own ends its
 strap. Every landing has a full Via4 array as well, and a stack whose Via4 would come within
-the cut spacing of that array ends on Metal4. Each rail is also tied to its bus by one stack
+the cut spacing of that array ends on Metal4. Where two slices abut in a column, their VSS
+landings meet across the edge, and the column adds the TopVia1 row on that edge, which neither
+slice can draw on its own. Each rail is also tied to its bus by one stack
 just beyond the channel. The VSS ties stand on the inner half of their rails (0.96 um tall,
 4 cuts a layer), so that nothing above Metal1 crosses the outline. The Slice template document
 lists every landing and tie with its cut count, measured in the GDS.
