@@ -43,22 +43,27 @@ on a rail label (mid-width of the slice). When the rails carried the taps alone,
 supply current of the extracted taper ran from that node along the rail to its single tie, and
 both tapers were about 30 % slower into 2 pF than the same netlist with shorted supply
 resistors. With every source pad joined to its rail, the rail meets the bus at every source
-column, and the supply wiring adds little to the delay wherever the port node lies. The
-datasheets of the tapers give the delay with and without shorted supplies.
+column, and the supply wiring adds little to the delay wherever the supply enters. Fed through
+the strap, as in a column, the taps-only layout was already within 3.8 % of the shorted netlist,
+and the joined pads gain about 0.8 points there. The pads are joined all the same, because a
+block may feed a slice through its rail pins and a column labels the rails of every slot, and
+the delay must not depend on which of them the extracted port lands on. The datasheets of the
+tapers give the delay with and without shorted supplies.
 
-A rail joined to the bus at many points carries a share of the lateral supply current in
-normal operation, where the current enters through the strap: the rail and the bus run side
-by side, tied by the source stacks, and the current divides in inverse proportion to their
-resistance along x. The Metal1 rail (0.25 ohm/um at 0.11 ohm/sq) lies beside a Metal4 and
-Metal5 bus of 0.028 ohm/um (VSS) and 0.013 ohm/um (VDD), with a stack of about 13.5 ohm (two
-cuts on each of Via1 to Via3 at 9 ohm a cut) at every source column, 1.02 um apart. A
-resistor ladder of the last stage of bilt_taper4 (37 source columns a half, drawing evenly),
-fed from the VSS landing or from the VDD landing in the channel, at the 10.6 mA that the
-template's review measured at the taper's highest toggle rate (3.765 GHz at tt), gives at most
-0.26 mA in a VSS rail and 0.30 mA in the VDD rail, which serves both PMOS rows. Both are below
-the 0.44 mA that a 0.44 um Metal1 rail carries. The ladder leaves out the earlier stages, whose
-current is small beside the last one. Two driver slices abutting on one VSS rail would add their
-shares, so a column has one driver slice and its other slices draw little from their rails.
+A rail joined to the bus at many points carries a share of the lateral supply current when the
+current enters through the strap: the rail and the bus run side by side, tied by the source
+stacks, and the current divides in inverse proportion to their resistance along x. The Metal1
+rail (0.25 ohm/um at 0.11 ohm/sq) lies beside a Metal4 and Metal5 bus of 0.028 ohm/um (VSS) or
+0.013 ohm/um (VDD), with a stack of about 13.5 ohm at every source column. In the departure
+review's scratch runs (extracted bilt_taper4 fed through its straps, typical extraction, tt,
+3.765 GHz into 2 pF, 11.3 mA from each supply), the largest average rail current was 0.364 mA
+in a VSS rail and 0.372 mA in the VDD rail, which serves both PMOS rows, against the 0.44 mA
+that a 0.44 um Metal1 rail carries. With the worst-case extraction it was 0.29 mA, and at
+500 MHz at most 0.063 mA. The earlier stages draw about a third of the current, from 35 to
+60 um beyond the strap, so they add to the rail's share. Two driver slices that abut on one
+VSS rail add their shares: two bilt_taper4 slices with 2 pF each put 0.485 mA on the rail
+between them. A column therefore holds one driver slice, and the stack of two tapers drives one
+2 pF line (0.373 mA). The strap current check of the columns reads the rail currents as well.
 
 The VSS buses meet the outline at y = 0 and y = 7.56, so a bus of one slice abuts the bus of
 its neighbour, as the rails do. The VDD bus lies inside the slice.

@@ -188,3 +188,37 @@ reviewers, and changed the plan.
 34  A thin-oxide device and one npn13G2 cannot share a stack from   high      Thick-oxide switches on the VCC side; a locked row at       the input slice step (row
     VCC at 2.75 V.                                                             3.63 V.                                                     cml_thick_oxide); pending
 ==  ==============================================================  ========  ==========================================================  ==========================================
+
+Review of the rail departure
+----------------------------
+
+One reviewer, given only the plan, the issue and the supply buses and source stacks departure,
+worked cases on the cells of commit 0aa786a in scratch runs of 2026-12-23, which are not kept.
+It ran the taper_line testbench on signoff's extracted netlists, and Magic with signoff's own
+extraction script on copies of the flat GDS, with the typical and the worst-case resistance
+styles, to feed the tapers through their straps and to read every resistor's current. It did
+not run the full sign-off, the plan's toggle-rate count, a fast corner or any column.
+
+==  ==============================================================  ========  ==========================================================  ==========================================
+#   Failing case                                                    Severity  Fix or reason for none                                      Cover
+==  ==============================================================  ========  ==========================================================  ==========================================
+R1  The slowdown came from where the extracted port sits: with      medium    The pads stay joined, so that the delay does not depend     the departure states both cases; the
+    the rail labels of commit 1e595c0 removed, the old layout                  on whether the supply enters at the strap or at a rail      taper_line rows hold the extracted cells
+    gave 220.6/226.1 ps (bilt_taper4, tt), within 3.8 % of the                 pin; fed through the strap the joined pads gain about       in signoff run
+    shorted netlist.                                                           0.8 points.
+R2  The departure's ladder put 0.26 and 0.30 mA in the rails; the   medium    The departure quotes the simulated rail currents (0.364     the departure; the strap current check of
+    extracted network at 3.765 GHz gives up to 0.372 mA, because               mA VSS, 0.372 mA VDD, 84 % of a 0.44 um rail).              the columns reads rail segments, pending
+    the ladder left out the earlier stages.                                                                                                row release:check:strap_current
+R3  Two driver slices abutting on one VSS rail, 2 pF each, put      medium    A column holds one driver slice; the stack of two tapers    the departure; pending row
+    0.485 mA on the shared rail, over 0.44 mA.                                 drives one 2 pF line (0.373 mA).                            release:check:strap_current
+R4  Signoff extracts one netlist with typical resistance for both   low       None in the rows, which signoff judges on its extraction.   the datasheets of the tapers state the
+    corners; with worst-case resistance the supply wiring adds up              The datasheets name the extraction and this estimate.      extraction; this review
+    to 3.8 % at ss, and bilt_taper4's fall delay would be about
+    356 ps against 360 ps.
+==  ==============================================================  ========  ==========================================================  ==========================================
+
+Held in the same runs: the tapers' input capacitance (14.1 fF for both, charge per edge over
+VDD at tt, under 17 fF), the drain capacitance that the joined pads add (LINE 138.9 against
+138.4 fF), every via cut under 0.13 mA and every TopVia1 cut under 0.95 mA at 3.765 GHz, the
+largest rail current of bilt_taper3 (0.25 mA at 2.31 GHz, its highest full-swing rate), and the unit inverter's drift check (Cin 8.353 fF,
+gamma 3.070).
