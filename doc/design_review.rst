@@ -217,8 +217,8 @@ R4  Signoff extracts one netlist with typical resistance for both   low       No
     356 ps against 360 ps.
 ==  ==============================================================  ========  ==========================================================  ==========================================
 
-Held in the same runs: the tapers' input capacitance (14.1 fF for both, charge per edge over
-VDD at tt, under 17 fF), the drain capacitance that the joined pads add (LINE 138.9 against
-138.4 fF), every via cut under 0.13 mA and every TopVia1 cut under 0.95 mA at 3.765 GHz, the
-largest rail current of bilt_taper3 (0.25 mA at 2.31 GHz, its highest full-swing rate), and the unit inverter's drift check (Cin 8.353 fF,
-gamma 3.070).
+Held in the same runs: the tapers' input capacitance (14.1 fF for both, charge per edge over VDD
+at tt, under 17 fF), the drain capacitance that the joined pads add (LINE 138.9 against 138.4
+fF), every via cut under 0.13 mA and every TopVia1 cut under 0.95 mA at 3.765 GHz, the largest
+rail current of bilt_taper3 (0.25 mA at 2.31 GHz, its highest full-swing rate), and the unit
+inverter's drift check (Cin 8.353 fF, gamma 3.070).
