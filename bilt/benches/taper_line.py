@@ -24,6 +24,8 @@ SHORT_OHMS = 1e-3
 SUPPLIES = ("VDD", "VSS")
 # ports of a taper that the bench drives or loads; the others are tied to ground
 DRIVEN = {"IN": "in", "LINE": "line", "VDD": "vdd", "VSS": "0"}
+# waveform of IN and LINE that every run leaves in its folder, as time and value pairs
+TRACE = "line.txt"
 # LINE must reach this share of the swing before each input edge, or the run has not settled
 SETTLED = 0.9
 
@@ -98,6 +100,7 @@ def deck(cell, ports, netlist, header, vdd, load_pf=LOAD_PF):
         ".control",
         "set num_threads=1",
         f"tran {STEP_PS:g}p {END_NS:g}n",
+        f"wrdata {TRACE} v(in) v(line)",
         f"meas tran in1 when v(in)={half:g} rise=1",
         f"meas tran in2 when v(in)={half:g} fall=1",
     ]
