@@ -36,6 +36,7 @@ extract: cells
 study: extract
 	$(PYTHON) -m bilt.study.unit --check
 	$(PYTHON) -m bilt.study.bias_reference
+	$(PYTHON) -m bilt.study.taper
 
 test: $(INSTALLED)
 	$(PYTHON) -m pytest -q tests
