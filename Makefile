@@ -33,10 +33,12 @@ extract: cells
 	$(SIGNOFF) extract signoff/sweep.toml
 	$(SIGNOFF) extract signoff/slices.toml
 
+# one run name for every datasheet, taken before the first one is written
 study: extract
 	$(PYTHON) -m bilt.study.unit --check
-	$(PYTHON) -m bilt.study.bias_reference
-	$(PYTHON) -m bilt.study.taper
+	run=$$($(PYTHON) -m bilt.study.runs) && \
+	$(PYTHON) -m bilt.study.bias_reference --run $$run && \
+	$(PYTHON) -m bilt.study.taper --run $$run
 
 test: cells
 	$(PYTHON) -m pytest -q tests

@@ -1,4 +1,7 @@
-"""Names of study runs: the commit, marked when the tree differs from it, and the date."""
+"""Names of study runs: the commit, marked when the tree differs from it, and the date.
+
+    python -m bilt.study.runs     prints the name of a run made now
+"""
 
 import datetime
 import subprocess
@@ -16,3 +19,7 @@ def commit():
 def run_name(today=None):
     today = today or datetime.date.today()
     return f"{commit()}-{today.isoformat()}"
+
+
+if __name__ == "__main__":
+    print(run_name())

@@ -552,6 +552,10 @@ def document(cell, results, run, size, pins):
             rows.append((corner, edge, f"{delay['delay_ps']:.1f}", f"{delay['slew_ps']:.1f}", f"{shorted_delay:.1f}",
                          percent(share(delay["delay_ps"], shorted_delay))))
     lines += table(("corner", "LINE edge", "delay (ps)", "slew (ps)", "shorted delay (ps)", "wiring share"), rows) + [""]
+    lines += paragraph("Signoff extracts one netlist with the typical wiring resistance, and both corners use it. "
+                       "With the worst-case via and metal resistance, the review of the rail departure (Design "
+                       "review) estimated the wiring share at up to 3.8 % at ss, with the slowest edges at about "
+                       "351 ps (bilt_taper3 rise) and 356 ps (bilt_taper4 fall) against the 360 ps limit.")
     lines += heading("Supply current")
     lines += paragraph(f"The dynamic current is the mean VDD current over the last {NUMBERS[COUNTED]} of "
                        f"{NUMBERS[PERIODS]} periods of a {SUPPLY_GHZ * 1e3:g} MHz 50 % square wave on IN (edges of "
@@ -560,6 +564,11 @@ def document(cell, results, run, size, pins):
     rows = [(corner, f"{measured['supply']:.3f}", f"{measured['static']['low_na']:.1f}",
              f"{measured['static']['high_na']:.1f}") for corner, measured in results.items()]
     lines += table(("corner", f"at {SUPPLY_GHZ * 1e3:g} MHz (mA)", "IN low (nA)", "IN high (nA)"), rows) + [""]
+    lines += paragraph("Every source pad runs on to its Metal1 rail, so the rails carry a share of the supply "
+                       "current beside the buses. At the highest toggle rate of bilt_taper4 the largest rail current "
+                       "was 0.372 mA, against the 0.44 mA of a 0.44 um rail (Departures from the plan, supply buses "
+                       "and source stacks). A column therefore holds one driver slice: two abutting driver slices "
+                       "with 2 pF each put 0.485 mA on the VSS rail between them.")
     lines += heading("Toggle rate")
     lines += paragraph(f"The toggle rate is the highest frequency of a 50 % square wave on IN (edges of {ramp}, "
                        f"10-90 %) at which LINE, with {load}, makes {NUMBERS[2 * COUNTED]} full transitions in the "
