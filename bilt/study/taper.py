@@ -565,8 +565,8 @@ def document(cell, results, run, size, pins):
              f"{measured['static']['high_na']:.1f}") for corner, measured in results.items()]
     lines += table(("corner", f"at {SUPPLY_GHZ * 1e3:g} MHz (mA)", "IN low (nA)", "IN high (nA)"), rows) + [""]
     lines += paragraph("Every source pad runs on to its Metal1 rail, so the rails carry a share of the supply "
-                       "current beside the buses. At the highest toggle rate of bilt_taper4 the largest rail current "
-                       "was 0.372 mA, against the 0.44 mA of a 0.44 um rail (Departures from the plan, supply buses "
+                       "current beside the buses. With bilt_taper4 toggling at 3.765 GHz, above its toggle rate, the "
+                       "largest rail current was 0.372 mA, against the 0.44 mA of a 0.44 um rail (Departures from the plan, supply buses "
                        "and source stacks). A column therefore holds one driver slice: two abutting driver slices "
                        "with 2 pF each put 0.485 mA on the VSS rail between them.")
     lines += heading("Toggle rate")
