@@ -99,7 +99,8 @@ ramp of 50 ps from 10 % to 90 % of VDD, rising at 1 ns and falling at 4 ns, and 
 VDD/2, and rise and fall name the edge of LINE, so the inverting bilt_taper3 gives its fall delay
 on the rising input. For each taper and each edge it prints a line naming both and then
 ``delay_ps``, four values a run. LINE must sit within 10 % of a rail before each edge and must
-follow both edges, or the run fails.
+follow both edges, or the run fails. Each run also writes IN and LINE into ``line.txt`` in its
+folder, from which the taper datasheets read the same delays a second time.
 
 With ``--shorted`` every resistor between two VDD nodes or two VSS nodes of the extracted
 netlist is set to 1 mohm, which gives the delay without the supply wiring. The rows

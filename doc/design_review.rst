@@ -70,8 +70,10 @@ project's figures below come from its own files, as named.
 18  Doubling gamma or Cin inside the unit study passes every test.  high      Each figure has a test against a second method. A doubled   tests/test_unit_hand.py and the hand check
                                                                                or halved Cin now fails the hand check of make study;       in make study; the alpha sweep step for
                                                                                patched copies of the measurement come later.               gamma
-19  A toggle-rate check over fixed half-period windows fails a      high      Count full transitions in the last four periods.            toggle-rate measurement of the alpha
-    working driver near half a period of delay.                                                                                            sweep step; pending
+19  A toggle-rate check over fixed half-period windows fails a      high      Count full transitions in the last four periods.            the toggle rate of the taper datasheets
+    working driver near half a period of delay.                                                                                            (bilt.study.taper), held at tt against
+                                                                                                                                           the shortest single pulse; the alpha
+                                                                                                                                           sweep reuses it, pending
 20  The stack's LEF is 85 kB with 2115 rectangles, some outside     medium    SIZE is the outline, rails are Metal1 pins with SHAPE       tests/test_views.py (size, rectangles
     SIZE, and the rails are not pins.                                          ABUTMENT, VBIAS is USE ANALOG, OBS is merged.               inside SIZE, rail and VBIAS pins); the
                                                                                                                                            lef item of signoff run
@@ -84,8 +86,8 @@ project's figures below come from its own files, as named.
                                                                                                                                           the bias reference lands on its strap's
                                                                                                                                           net); the buffer under a receiver with the
                                                                                                                                           receiver step, pending
-23  A toggle count that needs both crossings inside the window      high      Seed the level from the last threshold crossed before the   test with the delay swept over one half
-    counts 7 of 8 when an edge spans the window's start.                       window and count level changes.                             period, with the alpha sweep step
+23  A toggle count that needs both crossings inside the window      high      Seed the level from the last threshold crossed before the   tests/test_taper_datasheet.py sweeps the
+    counts 7 of 8 when an edge spans the window's start.                       window and count level changes.                             delay over one half period
 ==  ==============================================================  ========  ==========================================================  ==========================================
 
 A review that drew faults at random into copies of the tapers found one survivor: a ptap1
