@@ -58,3 +58,20 @@ extract  0.09 min         0.18 min
 study    0.44 min         1.01 min
 check    3.54 min         13.12 min
 =======  ===============  ==============
+
+A fifth run, of commit 6ff5735 (the repaired taper supply wiring, the landing check, the
+taper_line testbench and the taper datasheets), used all eight cores in a fresh clone with an
+empty HOME and no other work on the machine. It passed 386 tests, ended in SIGNOFF OPEN with the
+cml_thin_oxide, cml_thick_oxide, cml_swing and clamp rows open, and exited 0. The study stage
+now writes the two taper datasheets, about ten of its CPU minutes, and the check stage runs the
+taper_line testbench at tt and ss. The spec item took 67 s and the logic item 134 s.
+
+=======  ===============  ==============
+stage    8 cores, wall    8 cores, CPU
+=======  ===============  ==============
+venv     0.13 min         0.12 min
+cells    0.01 min         0.01 min
+extract  0.08 min         0.18 min
+study    2.34 min         12.56 min
+check    2.54 min         11.34 min
+=======  ===============  ==============
