@@ -139,7 +139,9 @@ def draw_diffusion_wiring(canvas, origin, stage):
                 canvas.metal("Metal1", x0, y0, x1, y1)
                 canvas.via_array("Via1", x0, y0, x1, y1, margin_x=0.035)
         if source:
-            for y0, y1 in ((0.0, nmos[0]), (pmos[1], t.VDD_RAIL), (t.VDD_RAIL, t.HEIGHT - pmos[1]), (t.HEIGHT - nmos[0], t.HEIGHT)):
+            # source pads run on to their rails
+            to_rails = ((0.0, nmos[0]), (pmos[1], t.VDD_RAIL), (t.VDD_RAIL, t.HEIGHT - pmos[1]), (t.HEIGHT - nmos[0], t.HEIGHT))
+            for y0, y1 in to_rails:
                 canvas.metal("Metal1", x0, y0, x1, y1)
         else:
             canvas.metal("Metal2", x0, nmos[0], x1, t.HEIGHT - nmos[0])
