@@ -89,20 +89,30 @@ def input_source(vdd, edges_ns=EDGES_NS, ramp_ps=RAMP_PS):
     return f"Vin in 0 PWL(0 0 {rise}n 0 {rise + full:.6g}n {vdd:g} {fall}n {vdd:g} {fall + full:.6g}n 0)"
 
 
-def deck(cell, ports, netlist, header, vdd, load_pf=LOAD_PF):
-    half = vdd / 2
-    nets = " ".join(DRIVEN.get(port, "0") for port in ports)
-    lines = [
-        f"* {cell} into {load_pf:g} pF",
+def instance(cell, ports):
+    return f"Xdut {' '.join(DRIVEN.get(port, '0') for port in ports)} {cell}"
+
+
+def opening(title, cell, ports, netlist, header, vdd, source, end_ns, load_pf=LOAD_PF):
+    """Deck lines up to the transient: supply, IN, the taper and its load, and the run to end_ns."""
+    return [
+        f"* {title}",
         f".include {header}",
         f".include {netlist}",
         f"Vvdd vdd 0 {vdd:g}",
-        input_source(vdd),
-        f"Xdut {nets} {cell}",
+        source,
+        instance(cell, ports),
         f"Cline line 0 {load_pf:g}p",
         ".control",
         "set num_threads=1",
-        f"tran {STEP_PS:g}p {END_NS:g}n 0 {MAX_STEP_PS:g}p",
+        f"tran {STEP_PS:g}p {end_ns:.6g}n 0 {MAX_STEP_PS:g}p",
+    ]
+
+
+def deck(cell, ports, netlist, header, vdd, load_pf=LOAD_PF):
+    half = vdd / 2
+    lines = opening(f"{cell} into {load_pf:g} pF", cell, ports, netlist, header, vdd, input_source(vdd), END_NS, load_pf)
+    lines += [
         f"wrdata {TRACE} v(in) v(line)",
         f"meas tran in1 when v(in)={half:g} rise=1",
         f"meas tran in2 when v(in)={half:g} fall=1",

@@ -237,14 +237,13 @@ def toggle_check(cell, rate_ghz, pulse_ghz, tolerance=TOGGLE_TOLERANCE):
 
 # testbenches
 
-def instance(cell, netlist):
+def ports_of(cell, netlist):
     try:
         with open(netlist) as handle:
             text = handle.read()
     except OSError as error:
         raise DatasheetError(f"netlist {netlist}: {error.strerror}") from None
-    ports = taper_line.subckt_ports(text, cell)
-    return f"Xdut {' '.join(taper_line.DRIVEN.get(port, '0') for port in ports)} {cell}"
+    return taper_line.subckt_ports(text, cell)
 
 
 def square_wave(vdd, ghz, start_ns=START_NS, ramp_ps=taper_line.RAMP_PS):
@@ -259,23 +258,9 @@ def square_wave(vdd, ghz, start_ns=START_NS, ramp_ps=taper_line.RAMP_PS):
 
 def wave_deck(cell, netlist, header, vdd, ghz, title, commands):
     end_ns = START_NS + PERIODS / ghz
-    lines = [
-        f"* {cell}: {title}",
-        f".include {header}",
-        f".include {netlist}",
-        f"Vvdd vdd 0 {vdd:g}",
-        square_wave(vdd, ghz),
-        instance(cell, netlist),
-        f"Cline line 0 {taper_line.LOAD_PF:g}p",
-        ".control",
-        "set num_threads=1",
-        f"tran {taper_line.STEP_PS:g}p {end_ns:.6g}n",
-        *commands,
-        "quit",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    lines = taper_line.opening(f"{cell}: {title}", cell, ports_of(cell, netlist), netlist, header, vdd,
+                               square_wave(vdd, ghz), end_ns)
+    return "\n".join(lines + [*commands, "quit", ".endc", ".end"]) + "\n"
 
 
 def supply_deck(cell, netlist, header, vdd, ghz=SUPPLY_GHZ):
@@ -296,7 +281,7 @@ def static_deck(cell, netlist, header, vdd):
         f".include {netlist}",
         f"Vvdd vdd 0 {vdd:g}",
         "Vin in 0 0",
-        instance(cell, netlist),
+        taper_line.instance(cell, ports_of(cell, netlist)),
         ".control",
         "set num_threads=1",
         "op",
@@ -319,19 +304,12 @@ def pulse_deck(cell, netlist, header, vdd, ghz):
     width = 0.5 / ghz
     read = f"{START_NS + width + full + PULSE_TAIL_NS:.4f}n"
     # ngspice's find fails at the very end of a run, so the run goes on a little past the last read
-    end = f"{START_NS + width + full + PULSE_TAIL_NS + 0.05:.4f}n"
-    lines = [
-        f"* {cell}: single pulse of {width * 1e3:.1f} ps into {taper_line.LOAD_PF:g} pF",
-        f".include {header}",
-        f".include {netlist}",
-        f"Vvdd vdd 0 {vdd:g}",
-        f"Vin in 0 PWL(0 0 {START_NS:g}n 0 {START_NS + full:.6g}n {vdd:g} {START_NS + width:.6g}n {vdd:g} "
-        f"{START_NS + width + full:.6g}n 0)",
-        instance(cell, netlist),
-        f"Cline line 0 {taper_line.LOAD_PF:g}p",
-        ".control",
-        "set num_threads=1",
-        f"tran {taper_line.STEP_PS:g}p {end}",
+    end_ns = START_NS + width + full + PULSE_TAIL_NS + 0.05
+    source = (f"Vin in 0 PWL(0 0 {START_NS:g}n 0 {START_NS + full:.6g}n {vdd:g} {START_NS + width:.6g}n {vdd:g} "
+              f"{START_NS + width + full:.6g}n 0)")
+    lines = taper_line.opening(f"{cell}: single pulse of {width * 1e3:.1f} ps into {taper_line.LOAD_PF:g} pF", cell,
+                               ports_of(cell, netlist), netlist, header, vdd, source, end_ns)
+    lines += [
         f"meas tran first find v(line) at={START_NS:g}n",
         f"meas tran top max v(line) from={START_NS:g}n to={read}",
         f"meas tran bottom min v(line) from={START_NS:g}n to={read}",
