@@ -10,7 +10,7 @@ measurement or an unreadable netlist ends the command with a message and prints 
 CML stress testbench
 --------------------
 
-``python -m bilt.stress NAME`` (bench ``cml_stress``) holds one HBT slice against the npn13G2 and
+``python -m bilt.benches.stress NAME`` (bench ``cml_stress``) holds one HBT slice against the npn13G2 and
 thin-oxide limits of the process. It reads the slice's CDL for its devices, with Nx and le of
 every npn13G2, and checks that the simulated netlist holds the same npn13G2 devices by name and as
 many thin-oxide gate fingers. It then runs every state below and measures every device at every
@@ -68,7 +68,7 @@ sources and 2 pF.
 Bias reference start-up testbench
 ---------------------------------
 
-``python -m bilt.bias_startup`` (bench ``bias_startup``) ramps VCC from 0 to its value in 1 us
+``python -m bilt.benches.bias_startup`` (bench ``bias_startup``) ramps VCC from 0 to its value in 1 us
 with bilt_bias_reference driving four unit sources and 2 pF on VBIAS, each unit source's
 collector 1 V below VCC, and runs to 8 us. It prints:
 

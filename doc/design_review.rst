@@ -104,7 +104,7 @@ Cases of the second review
 ====  ==========================================================  ===================================================================
 Case  Failing case                                                Handling
 ====  ==========================================================  ===================================================================
-1     VCC on with VDD at 0 leaves the receiver's level shift      built for the bias reference: the stress bench (bilt.stress) runs
+1     VCC on with VDD at 0 leaves the receiver's level shift      built for the bias reference: the stress bench (bilt.benches.stress) runs
       without current, so a thin-oxide gate sees about 2.2 V.     VCC on with VDD at 0 and ramps in both supply orders on every HBT
                                                                   slice, as cml_stress in signoff run; the receiver, where the
                                                                   thin-oxide stress arises, is not built yet and stays on the pending

@@ -1,6 +1,7 @@
 import pytest
 
-from bilt import bias_startup, spice
+from bilt import spice
+from bilt.benches import bias_startup
 
 
 def rows(drops, step_us=0.1):

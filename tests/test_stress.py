@@ -3,7 +3,8 @@ import os
 
 import pytest
 
-from bilt import spice, stress
+from bilt import spice
+from bilt.benches import stress
 from bilt.slices import Port
 
 CASES = os.path.join(os.path.dirname(__file__), "cases", "stress")
@@ -146,7 +147,7 @@ def failure(capsys, tmp_path, cdl, netlist=None):
     argv = ["stress_hand", "--cdl", cdl, "--slice", case("stress_hand.py"), "--corner", "tt", "--dir", str(tmp_path)]
     code, out, err = cli(capsys, *argv, *(["--netlist", netlist] if netlist else []))
     assert code == 1 and out == ""
-    assert err.startswith("bilt.stress: ") and err.count("\n") == 1
+    assert err.startswith("bilt.benches.stress: ") and err.count("\n") == 1
     return err
 
 

@@ -9,7 +9,8 @@ import os
 import sys
 from concurrent.futures import ProcessPoolExecutor
 
-from bilt import bias_startup, spice, stress
+from bilt import spice
+from bilt.benches import bias_startup, stress
 from bilt.slices import bias_reference
 from bilt.study import runs
 from bilt.template_doc import table

@@ -1,4 +1,4 @@
-"""Stress testbench of the HBT slices: python -m bilt.stress NAME, described in the CML stress
+"""Stress testbench of the HBT slices: python -m bilt.benches.stress NAME, described in the CML stress
 testbench document. It prints vce_max, vcb_max, veb_reverse_max, ic_ratio_max and
 thin_oxide_vmax for the cell, each only where the cell has such devices."""
 
@@ -546,7 +546,7 @@ def slice_module(name, given=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m bilt.stress", description="npn13G2 and thin-oxide stress of one slice")
+    parser = argparse.ArgumentParser(prog="python -m bilt.benches.stress", description="npn13G2 and thin-oxide stress of one slice")
     parser.add_argument("name")
     parser.add_argument("--cdl", help="the schematic (default views/cdl/NAME.cdl)")
     parser.add_argument("--netlist", help="the simulated netlist (default $SIGNOFF_NETLIST, else the CDL)")
@@ -566,7 +566,7 @@ def main(argv=None):
                          getattr(module, "STRESS", None), args.netlist or os.environ.get("SIGNOFF_NETLIST"),
                          header, folder)
     except (SpiceError, OSError) as error:
-        print(f"bilt.stress: {' '.join(str(error).split())}", file=sys.stderr)
+        print(f"bilt.benches.stress: {' '.join(str(error).split())}", file=sys.stderr)
         return 1
     for _, figure, _ in FIGURES:
         if figure in result:

@@ -1,4 +1,4 @@
-"""Start-up testbench of bilt_bias_reference: python -m bilt.bias_startup [--netlist F] [--corner tt --temp 25 --vcc 2.5].
+"""Start-up testbench of bilt_bias_reference: python -m bilt.benches.bias_startup [--netlist F] [--corner tt --temp 25 --vcc 2.5].
 
 VCC ramps from 0 to its value in RAMP_US with the reference loading VBIAS with LOAD_UNITS unit
 current sources and the strap capacitance. The emitter drop and collector current of the
@@ -11,7 +11,8 @@ import argparse
 import os
 import sys
 
-from bilt import spice, stress
+from bilt import spice
+from bilt.benches import stress
 from bilt.slices import bias_reference
 
 RAMP_US = 1.0
@@ -134,7 +135,7 @@ def measure(netlist, header, folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m bilt.bias_startup", description="start-up of bilt_bias_reference")
+    parser = argparse.ArgumentParser(prog="python -m bilt.benches.bias_startup", description="start-up of bilt_bias_reference")
     parser.add_argument("--netlist", help="default $SIGNOFF_NETLIST, else views/cdl/bilt_bias_reference.cdl")
     spice.corner_options(parser)
     parser.add_argument("--dir", help="default $SIGNOFF_DIR, else build/bias_startup")
@@ -146,7 +147,7 @@ def main(argv=None):
         netlist = args.netlist or os.environ.get("SIGNOFF_NETLIST") or os.path.join("views", "cdl", "bilt_bias_reference.cdl")
         result = measure(netlist, header, folder)
     except (BenchError, spice.SpiceError, OSError) as error:
-        print(f"bilt.bias_startup: {' '.join(str(error).split())}", file=sys.stderr)
+        print(f"bilt.benches.bias_startup: {' '.join(str(error).split())}", file=sys.stderr)
         return 1
     for name in FIGURES:
         print(f"{name} = {result[name]:.6g}")
