@@ -82,16 +82,7 @@ def rows_of(name):
 
 def starved(tmp_path):
     """The reference's CDL with its feed resistor eight times longer, so that it starves."""
-    import re
-    text = open("views/cdl/bilt_bias_reference.cdl").read()
-    lines = []
-    for line in text.splitlines():
-        if line.lower().startswith("xrf_"):
-            line = re.sub(r"l=([\d.]+)u", lambda match: f"l={float(match.group(1)) * 8:g}u", line)
-        lines.append(line)
-    path = tmp_path / "starved.cdl"
-    path.write_text("\n".join(lines) + "\n")
-    return str(path)
+    return lengthened(tmp_path, "xrf_", 8)
 
 
 @pytest.mark.parametrize("corner, temp, vcc", [("tt", 25, 2.5), ("ss", -40, 2.25)])
@@ -104,3 +95,60 @@ def test_the_reference_meets_its_rows_and_a_starved_one_fails_them(tmp_path, cor
     assert drop["min"] <= good["drop_v"] <= drop["max"]
     assert current["min"] <= good["iref_ma"] <= current["max"]
     assert bad["drop_v"] < drop["min"] and bad["iref_ma"] < current["min"]
+
+
+def test_the_saturation_check_holds_its_floor_and_fails_a_missing_table():
+    assert bias_startup.saturated({"xq1": (0.8, 0.0), "xq3": (1.0, 0.2)}) == []
+    assert bias_startup.saturated({"xq1": (0.8, 0.0), "xq3": (1.0, -0.001)}) == ["xq3 is saturated: collector to base -0.0010 V"]
+    assert len(bias_startup.saturated({"xq3": (1.0, -0.001), "xq1": (0.8, -0.002)})) == 2
+    assert bias_startup.saturated({"xq2": (0.9, float("nan"))}) != []
+    assert bias_startup.saturated({"xq2": (0.9, 0.04)}, floor=0.05) != []
+    with pytest.raises(bias_startup.BenchError, match="no npn13G2"):
+        bias_startup.saturated({})
+
+
+TYPICAL_POINTS = [(temp, vcc) for temp in (-40, 25, 125) for vcc in (2.25, 2.5, 2.75)]
+
+
+@pytest.mark.parametrize("temp, vcc", TYPICAL_POINTS)
+def test_every_npn13g2_of_the_reference_is_forward_active_at_tt(tmp_path, temp, vcc):
+    header = tmp_path / "header.spice"
+    header.write_text(spice.header_text("tt", temp, vcc, 1.2))
+    devices, _ = bias_startup.operating_point("views/cdl/bilt_bias_reference.cdl", str(header), str(tmp_path))
+    assert sorted(devices) == ["xq1", "xq2", "xq3"]
+    assert bias_startup.saturated(devices) == []
+
+
+def lengthened(tmp_path, prefix, factor):
+    """The reference's CDL with every segment of one resistor made factor times longer."""
+    import re
+    lines = []
+    for line in open("views/cdl/bilt_bias_reference.cdl").read().splitlines():
+        if line.lower().startswith(prefix):
+            line = re.sub(r"l=([\d.]+)u", lambda match: f"l={float(match.group(1)) * factor:g}u", line)
+        lines.append(line)
+    path = tmp_path / f"{prefix}{factor:g}.cdl"
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
+
+
+def test_a_reference_whose_q3_collector_resistor_is_too_long_is_saturated(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(spice.header_text("tt", 25, 2.75, 1.2))
+    devices, _ = bias_startup.operating_point(lengthened(tmp_path, "xrc3b_", 4), str(header), str(tmp_path))
+    assert [line.split()[0] for line in bias_startup.saturated(devices)] == ["xq3"]
+
+
+def test_a_count_of_no_unit_sources_fails(tmp_path, capsys):
+    code = bias_startup.main(["--netlist", "views/cdl/bilt_bias_reference.cdl", "--units", "0", "--corner", "tt", "--dir", str(tmp_path)])
+    assert code == 1
+    assert "no count of unit sources" in capsys.readouterr().err
+
+
+def test_more_unit_sources_lower_the_drop_at_the_slow_hot_point(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(spice.header_text("ss", 125, 2.25, 1.08))
+    cdl = "views/cdl/bilt_bias_reference.cdl"
+    drops = [bias_startup.measure(cdl, str(header), str(tmp_path / str(units)), units)["drop_v"] for units in (4, 16, 20)]
+    assert drops[0] > drops[1] > drops[2]
+    assert drops[0] - drops[2] < 0.05

@@ -1,10 +1,10 @@
-"""Start-up testbench of bilt_bias_reference: python -m bilt.benches.bias_startup [--netlist F] [--corner tt --temp 25 --vcc 2.5].
+"""Start-up testbench of bilt_bias_reference: python -m bilt.benches.bias_startup [--netlist F] [--units N] [--corner tt --temp 25 --vcc 2.5].
 
-VCC ramps from 0 to its value in RAMP_US with the reference loading VBIAS with LOAD_UNITS unit
-current sources and the strap capacitance. The emitter drop and collector current of the
-first unit source, VBIAS and the reference's own VCC current are read at the end of the run.
-The start-up time runs from the start of the ramp to the last time the emitter drop lies more
-than SETTLE_BAND from its final value.
+VCC ramps from 0 to its value in RAMP_US with the reference loading VBIAS with its rated count
+of unit current sources (or --units) and the strap capacitance. The emitter drop and collector
+current of the first unit source, VBIAS and the reference's own VCC current are read at the end
+of the run. The start-up time runs from the start of the ramp to the last time the emitter drop
+lies more than SETTLE_BAND from its final value.
 """
 
 import argparse
@@ -18,7 +18,6 @@ from bilt.slices import bias_reference
 RAMP_US = 1.0
 END_US = 8.0
 STEP_NS = 2.0
-LOAD_UNITS = 4
 STRAP_PF = 2.0
 SETTLE_BAND = 0.01
 # the drop must hold still over the last microsecond, or the run has not settled
@@ -37,7 +36,7 @@ def ports_line(name):
     return f"Xdut {' '.join(nets.get(port.name, '0') for port in bias_reference.PORTS)} {name}"
 
 
-def deck(netlist, header, name="bilt_bias_reference", ramp=True):
+def deck(netlist, header, name="bilt_bias_reference", ramp=True, units=bias_reference.RATED_UNITS):
     supply = f"PWL(0 0 {RAMP_US}u {{vcc}})" if ramp else "{vcc}"
     lines = [
         "* bias reference start-up from a vcc ramp" if ramp else "* bias reference operating point",
@@ -50,7 +49,7 @@ def deck(netlist, header, name="bilt_bias_reference", ramp=True):
         ports_line(name),
         f"Cstrap vbias 0 {STRAP_PF}p",
     ]
-    lines += bias_reference.unit_sources(LOAD_UNITS, "vbias", "collector")
+    lines += bias_reference.unit_sources(units, "vbias", "collector")
     if not ramp:
         return lines
     lines += [
@@ -67,7 +66,7 @@ def deck(netlist, header, name="bilt_bias_reference", ramp=True):
     return "\n".join(lines) + "\n"
 
 
-def operating_point(netlist, header, folder, name="bilt_bias_reference"):
+def operating_point(netlist, header, folder, name="bilt_bias_reference", units=bias_reference.RATED_UNITS):
     """Collector to emitter and collector to base voltage of every npn13G2 of the netlist, and the
     unit's emitter drop, with VCC settled at its value."""
     cell = stress.Netlist(netlist, name)
@@ -81,7 +80,7 @@ def operating_point(netlist, header, folder, name="bilt_bias_reference"):
             return "0" if mapped == "0" else f"v({mapped})"
         return stress.node(node, ports)
 
-    lines = deck(os.path.abspath(netlist), os.path.abspath(header), name, ramp=False)
+    lines = deck(os.path.abspath(netlist), os.path.abspath(header), name, ramp=False, units=units)
     lines += [".control", "set num_threads=1", "op"]
     names = []
     for item in cell.npns:
@@ -126,10 +125,19 @@ def figures(rows):
     }
 
 
-def measure(netlist, header, folder):
+def saturated(devices, floor=0.0):
+    """Lines naming every npn13G2 whose collector to base voltage lies under floor."""
+    if not devices:
+        raise BenchError("the operating point holds no npn13G2")
+    return [f"{name} is saturated: collector to base {vcb:.4f} V" for name, (_, vcb) in sorted(devices.items()) if not vcb >= floor]
+
+
+def measure(netlist, header, folder, units=bias_reference.RATED_UNITS):
     if not os.path.isfile(netlist):
         raise BenchError(f"no netlist {netlist}")
-    text = deck(os.path.abspath(netlist), os.path.abspath(header))
+    if not (isinstance(units, int) and units >= 1):
+        raise BenchError(f"{units!r} is no count of unit sources")
+    text = deck(os.path.abspath(netlist), os.path.abspath(header), units=units)
     spice.run(text, folder)
     return figures(spice.read_table(os.path.join(folder, "startup.txt"), 5))
 
@@ -137,6 +145,8 @@ def measure(netlist, header, folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m bilt.benches.bias_startup", description="start-up of bilt_bias_reference")
     parser.add_argument("--netlist", help="default $SIGNOFF_NETLIST, else views/cdl/bilt_bias_reference.cdl")
+    parser.add_argument("--units", type=int, default=bias_reference.RATED_UNITS,
+                        help=f"unit sources on VBIAS (default the rated {bias_reference.RATED_UNITS})")
     spice.corner_options(parser)
     parser.add_argument("--dir", help="default $SIGNOFF_DIR, else build/bias_startup")
     args = parser.parse_args(argv)
@@ -145,7 +155,7 @@ def main(argv=None):
         os.makedirs(folder, exist_ok=True)
         header = spice.header_file(args, folder)
         netlist = args.netlist or os.environ.get("SIGNOFF_NETLIST") or os.path.join("views", "cdl", "bilt_bias_reference.cdl")
-        result = measure(netlist, header, folder)
+        result = measure(netlist, header, folder, args.units)
     except (BenchError, spice.SpiceError, OSError) as error:
         print(f"bilt.benches.bias_startup: {' '.join(str(error).split())}", file=sys.stderr)
         return 1

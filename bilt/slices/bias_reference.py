@@ -7,6 +7,13 @@ temperature. Q3 shunts the current that RF brings from VCC. RC3A and RC3B keep Q
 emitter voltage below BVCEO, and R1 feeds Q1 from their tap, so that a rise in shunt current
 lowers the PTAT term and VCC drops out of the output. RSO isolates the shunt loop from the
 capacitance on VBIAS, which keeps the loop stable without a capacitor.
+
+RBL bleeds a standing current from Q3's collector through the collector chain. While Q3 carries
+little current (VCC below its range, or recovering from a brown-out) the chain would otherwise
+drop almost nothing and put vint across Q3. The bleed holds Q3 under 1.3 V there, and the
+chain's share that Q3's own current drops stays small enough to keep Q3 out of saturation at
+2.75 V. The ratio of RC3A to R1 sets the positive feedback through Q1, which must stay well
+below one, so the bleed and not a larger RC3A carries that standing current.
 """
 
 import math
@@ -82,15 +89,16 @@ def length_for(ohms, width):
 
 DESIGN = Design(
     resistors=(
-        Resistor("RSO", "vint", "VBIAS", 518.0, 2.0),
-        Resistor("RF", "VCC", "vint", 2829.0, 1.0),
-        Resistor("RC3A", "vint", "c3t", 807.0, 2.0),
-        Resistor("RC3B", "c3t", "c3", 710.0, 1.0),
+        Resistor("RSO", "vint", "VBIAS", 260.0, 2.0),
+        Resistor("RF", "VCC", "vint", 1800.0, 1.0),
+        Resistor("RC3A", "vint", "c3t", 565.0, 2.0),
+        Resistor("RC3B", "c3t", "c3", 200.0, 2.0),
         Resistor("R1", "c3t", "b1", 3560.0, 0.5),
         Resistor("R2A", "vint", "m2", 8562.0, 0.5),
         Resistor("R2B", "m2", "b3", 3398.0, 0.5),
+        Resistor("RBL", "c3", "VSS", 11800.0, 0.5),
         Resistor("R4", "b3", "VSS", 27334.0, 0.5),
-        Resistor("R3", "e2", "VSS", 1164.0, 0.5),
+        Resistor("R3", "e2", "VSS", 1230.0, 0.5),
     ),
     npns=(
         Npn("Q1", "b1", "b1", "VSS"),
@@ -101,6 +109,8 @@ DESIGN = Design(
 
 # the unit current source that VBIAS biases: one npn13G2 over an rppd emitter resistor, 1 mA at tt
 UNIT = Resistor("RU", "e", "VSS", 550.0, 2.0)
+# the reference holds its rows with this many unit sources on VBIAS
+RATED_UNITS = 16
 
 
 def unit_sources(count, base, collector, ground="0"):
@@ -120,7 +130,7 @@ def unit_sources(count, base, collector, ground="0"):
 # the stress testbench loads VBIAS as a column does, with its collectors 1 V below VCC
 STRESS = {
     "fixture": ["Bcollector unit_collector VSS V = max(v(VCC) - 1.0, 0)", "Cstrap VBIAS VSS 2p"]
-    + unit_sources(4, "VBIAS", "unit_collector", ground="VSS"),
+    + unit_sources(RATED_UNITS, "VBIAS", "unit_collector", ground="VSS"),
 }
 
 
@@ -154,6 +164,7 @@ ENDS = {
     "R1": ("bottom", "bottom"),
     "R2A": ("top", "top"),
     "R2B": ("top", "top"),
+    "RBL": ("top", "bottom"),
     "R4": ("top", "top"),
     "R3": ("top", "bottom"),
 }
@@ -311,7 +322,7 @@ def draw(layout, name, design):
     # resistors near the channel, then Q3, R4, Q2, R3 and Q1
     x = t.CHANNEL_WIDTH + 0.48
     start = x
-    for key in ("RSO", "RF", "RC3A", "RC3B", "R1", "R2A", "R2B"):
+    for key in ("RSO", "RF", "RC3A", "RC3B", "R1", "R2A", "R2B", "RBL"):
         x = drawer.resistor(res(key), x) + RESISTOR_GAP
     drawer.implant(start, x - RESISTOR_GAP)
     q3 = t.snap(x - RESISTOR_GAP + NPN_PITCH_GAP + t.NPN_HALF_WIDTH)
@@ -321,7 +332,11 @@ def draw(layout, name, design):
     _, r3_length = laid(r3)
     r3_x = q2 + t.NPN_HALF_WIDTH + NPN_PITCH_GAP
     # r3 hangs so that its top pad lies on the emitter escape of Q2
-    r3_end = drawer.resistor(r3, r3_x, bottom=t.snap(ESCAPE[0] + 0.10 - 0.13 - r3_length))
+    r3_bottom = t.snap(ESCAPE[0] + 0.10 - 0.13 - r3_length)
+    r3_end = drawer.resistor(r3, r3_x, bottom=r3_bottom)
+    # r3's psd reaches down into the substrate strip, because a gap between them under the psd
+    # space rule would be a notch
+    canvas.box(layers.PSD, r3_x - 0.18, 0.0, r3_end + 0.18, r3_bottom - 0.50)
     q1 = t.snap(r3_end + NPN_PITCH_GAP + t.NPN_HALF_WIDTH)
     for position in (q3, q2, q1):
         drawer.npn(position)
@@ -364,6 +379,14 @@ def draw(layout, name, design):
     collector_y = drawer.strip(q3, NPN_COLLECTOR)
     drawer.via1(q3 - 0.45, collector_y, 2)
 
+    # c3: RBL's first pad, whose short segments put it level with lane C
+    pad = pads["RBL"][0]
+    px, _ = centre(pad)
+    via_y = sum(LANE_C) / 2
+    if not (pad[1] + 0.01 <= via_y - 0.095 and via_y + 0.095 <= pad[3] - 0.01):
+        raise ValueError(f"RBL's first pad ({pad[1]:.3f} to {pad[3]:.3f}) does not reach lane C")
+    drawer.via1(px, via_y)
+
     # b1: R1's last pad on lane B, to the bases of Q2 and Q1; Q1's collector joins its base
     px, _ = centre(pads["R1"][1])
     drawer.pad_to_lane(pads["R1"][1], LANE_B)
@@ -405,8 +428,9 @@ def draw(layout, name, design):
         canvas.metal("Metal1", px0, py1 - 0.30, px1, t.HEIGHT)
     else:
         canvas.metal("Metal1", px0, 0.0, px1, py0 + 0.30)
-    px0, py0, px1, _ = pads["R3"][1]
-    canvas.metal("Metal1", px0, 0.0, px1, py0 + 0.30)
+    for key in ("R3", "RBL"):
+        px0, py0, px1, _ = pads[key][1]
+        canvas.metal("Metal1", px0, 0.0, px1, py0 + 0.30)
     for q in (q3, q1):
         drawer.emitter_to_vss(q)
 

@@ -37,7 +37,7 @@ MACRO bilt_bias_over_taper4
     PORT
       LAYER Metal1 ;
         RECT 0.000 3.560 72.960 4.000 ;
-        RECT 70.320 11.120 74.880 11.560 ;
+        RECT 69.940 11.120 74.880 11.560 ;
     END
     PORT
       LAYER TopMetal1 ;
@@ -88,7 +88,7 @@ MACRO bilt_bias_over_taper4
       RECT 10.800 0.220 72.430 3.560 ;
       RECT 10.800 4.000 72.430 7.340 ;
       RECT 10.800 7.780 72.430 11.120 ;
-      RECT 10.800 11.120 70.320 11.560 ;
+      RECT 10.800 11.120 69.940 11.560 ;
       RECT 10.800 11.560 72.430 14.900 ;
     LAYER Metal2 ;
       RECT 9.760 0.000 71.760 15.120 ;

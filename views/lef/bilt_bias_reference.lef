@@ -44,7 +44,7 @@ MACRO bilt_bias_reference
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 70.320 3.560 74.880 4.000 ;
+        RECT 69.940 3.560 74.880 4.000 ;
     END
     PORT
       LAYER TopMetal1 ;
@@ -75,13 +75,13 @@ MACRO bilt_bias_reference
   END VCC
   OBS
     LAYER Metal1 ;
-      RECT 11.060 0.220 71.760 3.560 ;
-      RECT 11.060 3.560 70.320 4.000 ;
-      RECT 11.060 4.000 71.760 7.340 ;
+      RECT 11.060 0.220 71.380 3.560 ;
+      RECT 11.060 3.560 69.940 4.000 ;
+      RECT 11.060 4.000 71.380 7.340 ;
     LAYER Metal2 ;
-      RECT 11.640 0.000 71.760 7.560 ;
+      RECT 11.640 0.000 71.380 7.560 ;
     LAYER Metal3 ;
-      RECT 0.480 0.000 71.760 7.560 ;
+      RECT 0.480 0.000 71.380 7.560 ;
     LAYER Metal4 ;
       RECT 0.480 0.000 74.880 7.560 ;
     LAYER Metal5 ;
