@@ -68,9 +68,10 @@ sources and 2 pF.
 Bias reference start-up testbench
 ---------------------------------
 
-``python -m bilt.benches.bias_startup`` (bench ``bias_startup``) ramps VCC from 0 to its value in 1 us
-with bilt_bias_reference driving four unit sources and 2 pF on VBIAS, each unit source's
-collector 1 V below VCC, and runs to 8 us. It prints:
+``python -m bilt.benches.bias_startup`` (bench ``bias_startup``) ramps VCC from 0 to its value in
+1 us with bilt_bias_reference driving its rated load of 16 unit sources and 2 pF on VBIAS, each
+unit source's collector 1 V below VCC, and runs to 8 us. ``--units N`` loads it with another
+count, as the datasheet's load table does. It prints:
 
 ==========  ====  ======================================================================
 Figure      Unit  Quantity
@@ -88,6 +89,11 @@ reference that oscillates prints nothing. The rows ``bias_drop`` (0.50 to 0.60 V
 ``bias_current`` (0.80 to 1.20 mA) and ``bias_startup_time`` (at most 3 us) in
 ``signoff/slices.toml`` hold these figures at both corners and every stress point. Their lower
 bounds fail a cold or starved reference as their upper bounds fail an overdriven one.
+
+The same module gives the operating point of every npn13G2 of the reference with its collector to
+emitter and collector to base voltages, and ``saturated`` names every device whose collector to
+base voltage is below 0 V. The tests run it at the nine tt points with the rated load, and the
+datasheet study at all 18 points. Both fail on a saturated device.
 
 Taper line testbench
 --------------------

@@ -169,8 +169,14 @@ reviewers, and changed the plan.
                                                                                Via4 array (the supply buses and source stacks              datasheets of both tapers give the delay
                                                                                departure).                                                 with shorted supplies beside it, and make
                                                                                                                                            study fails past 5 %
-25  VBIAS sags under a column's load: 0.474 V and 0.775 mA with     high      Rated for 16 unit sources, re-centred with Q3 forward-      the repair of the bias reference; pending
-    20 unit sources at ss, 125 C and 2.25 V.                                   active at every point.                                      row release:bench:bias_rated_load
+25  VBIAS sags under a column's load: 0.474 V and 0.775 mA with     high      Rated for 16 unit sources. RF (2829 to 1800 ohm), RSO       bias_startup rows with 16 units at all 18
+    20 unit sources at ss, 125 C and 2.25 V.                                   (518 to 260 ohm) and the collector chain (1517 to 765       points in signoff run; the datasheet's
+                                                                               ohm) are lower, so the shunt carries more current and       load table at 4, 16 and 20 units;
+                                                                               VBIAS hangs nearer its loop, and R3 (1164 to 1230 ohm)      tests/test_bias_startup.py runs the nine
+                                                                               re-centres the drop. A larger RC3A over R1 would flatten    tt points and fails a saturated device,
+                                                                               the drop further but brings the positive loop through       and a copy with RC3B four times longer
+                                                                               Q1 near one, which oscillated after the start-up ramp       must fail
+                                                                               in scratch runs.
 26  The stress bench reads only top-level devices, so a stack       high      Flatten every instance of the project's own subcircuits     the repair of the stress bench; pending
     yields an empty table and exits 0.                                         and fail a cell with no device to judge.                    row release:bench:stress_hierarchy
 27  Q3 of the bias reference comes within 100 mV of BVCEO on a      medium    Supply steps of 1 ns and a brown-out to 0.6 V in the        the repair of the stress bench; pending

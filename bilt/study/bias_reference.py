@@ -17,7 +17,10 @@ from bilt.template_doc import table
 
 CELL = "bilt_bias_reference"
 TYPICAL = ("tt", 25, 2.5)
-EXTREMES = [(corner, temp, vcc) for corner in ("tt", "ss") for temp in (-40, 125) for vcc in (2.25, 2.75)]
+POINTS = [TYPICAL] + [(corner, temp, vcc) for corner in ("tt", "ss") for temp in (-40, 25, 125) for vcc in (2.25, 2.5, 2.75)
+                      if (corner, temp, vcc) != TYPICAL]
+# unit counts of the load table besides the rated one
+LOADS = (4, 20)
 VDD = {"tt": 1.2, "ss": 1.08}
 # the hand figure leaves out the base current and the wiring, so it is held within 10 %,
 # which still fails a current that is doubled or halved
@@ -50,18 +53,21 @@ def point(args):
     with open(header, "w") as handle:
         handle.write(spice.header_text(corner, temp, vcc, VDD[corner]))
     figures = bias_startup.measure(netlist, header, os.path.join(folder, "startup"))
+    loads = {bias_reference.RATED_UNITS: figures}
+    for units in LOADS:
+        loads[units] = bias_startup.measure(netlist, header, os.path.join(folder, f"startup_{units}"), units)
     devices, _ = bias_startup.operating_point(netlist, header, os.path.join(folder, "op"))
     worst = stress.measure(CELL, os.path.join("views", "cdl", f"{CELL}.cdl"), bias_reference.PORTS,
                            bias_reference.STRESS, netlist, header, os.path.join(folder, "stress"))
-    return {"corner": corner, "temp": temp, "vcc": vcc, "figures": figures, "devices": devices, "stress": worst}
+    return {"corner": corner, "temp": temp, "vcc": vcc, "figures": figures, "loads": loads, "devices": devices,
+            "stress": worst}
 
 
 def measure(netlist, folder, workers=None):
     if not os.path.isfile(netlist):
         raise DatasheetError(f"no extracted netlist {netlist}; run make extract")
-    points = [TYPICAL] + EXTREMES
     jobs = [(os.path.abspath(netlist), corner, temp, vcc, os.path.join(folder, f"{corner}_{temp}_{vcc}"))
-            for corner, temp, vcc in points]
+            for corner, temp, vcc in POINTS]
     with ProcessPoolExecutor(max_workers=min(workers or os.cpu_count() or 1, len(jobs))) as pool:
         return list(pool.map(point, jobs))
 
@@ -73,6 +79,9 @@ def where(result):
 def document(results, run, width, height):
     typical = results[0]
     ohms = unit_ohms()
+    rated = bias_reference.RATED_UNITS
+    order = sorted((rated, *LOADS))
+    counts = ", ".join(str(units) for units in order[:-1]) + f" and {order[-1]}"
     hand_ma = typical["figures"]["drop_v"] / ohms * 1e3
     unit = bias_reference.UNIT
     npns = [item.name for item in bias_reference.DESIGN.npns]
@@ -117,9 +126,9 @@ def document(results, run, width, height):
         "Figures",
         "-------",
         "",
-        "Read at the end of the start-up testbench, which ramps VCC from 0 in 1 us with four unit sources",
-        "and 2 pF on VBIAS. The start-up time runs from the start of the ramp until the emitter drop stays",
-        "within 1 % of its final value. The supply current is the cell's own, without the unit sources.",
+        f"Read at the end of the start-up testbench, which ramps VCC from 0 in 1 us with the rated {rated} unit",
+        "sources and 2 pF on VBIAS. The start-up time runs from the start of the ramp until the emitter drop",
+        "stays within 1 % of its final value. The supply current is the cell's own, without the unit sources.",
         "",
     ]
     rows = []
@@ -134,14 +143,35 @@ def document(results, run, width, height):
         f"emitter drop over the resistor's value from the kit's sheet resistance and heads ({ohms:.1f} ohm),",
         f"gives {hand_ma:.4f} mA.",
         "",
+        "Load",
+        "----",
+        "",
+        f"The reference is rated for {rated} unit sources, and the rows bias_drop, bias_current and",
+        "bias_startup_time hold with that load. Each unit's base current flows through RSO and the shunt",
+        "loop's output resistance, so the drop falls as units are added, most at the slow corner and",
+        "125 C, where the current gain is least. The table gives the emitter drop and current of one unit",
+        f"with {counts} unit sources on VBIAS, from the same start-up testbench.",
+        "",
+    ]
+    rows = []
+    for result in results:
+        loads = result["loads"]
+        rows.append((where(result), *(f"{loads[units]['drop_v'] * 1e3:.1f}" for units in order),
+                     *(f"{loads[units]['iref_ma']:.4f}" for units in order)))
+    lines += table(("point", *(f"drop {units} (mV)" for units in order), *(f"current {units} (mA)" for units in order)), rows)
+    lines += [
+        "",
         "Devices",
         "-------",
         "",
-        "Collector to emitter voltage and collector to base voltage of each npn13G2 at the operating point,",
-        "in V. The collector to base voltage is the margin from saturation. Q1 is diode-connected, so its",
-        "margin is zero by construction. The last column is the largest collector to emitter voltage of any",
-        "device over every state of the stress testbench (operating points, VCC on with VDD at 0, and ramps",
-        "in both supply orders), against BVCEO of 1.4 V.",
+        "Collector to emitter voltage and collector to base voltage of each npn13G2 at the operating point",
+        "with the rated load, in V. The collector to base voltage is the margin from saturation, and the",
+        "study fails on a negative one. Q1 is diode-connected, so its margin is zero by construction. The",
+        "last column is the largest collector to emitter voltage of any device over every state of the",
+        "stress testbench (operating points, VCC on with VDD at 0, ramps in both supply orders, VCC steps",
+        "between 2.25 and 2.75 V in 1 ns and a brown-out to 0.6 V), against BVCEO of 1.4 V. Q3 comes",
+        "nearest to it while it carries little current, which is when VCC is below its range, and the",
+        "bleed RBL is sized to hold it under 1.3 V there.",
         "",
     ]
     rows = []
@@ -180,6 +210,8 @@ def main(argv=None):
         width, height = lef_size(os.path.join("views", "lef", f"{CELL}.lef"))
         typical = results[0]["figures"]
         failed = hand_check(typical["iref_ma"], typical["drop_v"], unit_ohms())
+        for result in results:
+            failed += [f"{where(result)}: {line}" for line in bias_startup.saturated(result["devices"])]
     except (DatasheetError, spice.SpiceError, bias_startup.BenchError, OSError) as error:
         print(f"bilt.study.bias_reference: {' '.join(str(error).split())}", file=sys.stderr)
         return 1
