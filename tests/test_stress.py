@@ -1,5 +1,6 @@
 import csv
 import os
+import tomllib
 
 import pytest
 
@@ -9,14 +10,15 @@ from bilt.slices import Port
 
 CASES = os.path.join(os.path.dirname(__file__), "cases", "stress")
 
-# the hand figures of stress_hand at tt, 25 C and vcc 2.5: the base sits 0.62 V below VCC and
-# a Vbe of 0.88 V at 1 mA leaves 1.0 V across the 1 kohm emitter resistor
+# the hand figures of stress_hand at tt, 25 C and vcc 2.5 peak at the top of the VCC step: the
+# base sits 0.62 V below VCC and a Vbe of 0.88 V leaves 1.25 V across the 1 kohm emitter resistor
 VCC = 2.5
-BASE = VCC - 0.62
+PEAK = stress.VCC_STRESS_HIGH
+BASE = PEAK - 0.62
 VBE = 0.88
 EMITTER = BASE - VBE
 IC = EMITTER / 1e3
-HAND = {"vce_max": VCC - EMITTER, "vcb_max": VCC - BASE, "ic_ratio_max": IC / 3.5e-3}
+HAND = {"vce_max": PEAK - EMITTER, "vcb_max": PEAK - BASE, "ic_ratio_max": IC / 3.5e-3}
 
 
 def case(name):
@@ -56,7 +58,27 @@ def cli(capsys, *argv):
 
 
 def printed(out):
-    return {name.strip(): float(value) for name, value in (line.split("=") for line in out.splitlines())}
+    """The figures of every cell, under the line that names it."""
+    cells = {}
+    for line in out.splitlines():
+        if "=" in line:
+            name, value = line.split("=")
+            cells[cell][name.strip()] = float(value)
+        else:
+            cell = line.strip()
+            cells[cell] = {}
+    return cells
+
+
+def limits():
+    """The max of every row of the cml_stress bench, by figure."""
+    with open(os.path.join(os.path.dirname(__file__), "..", "signoff", "slices.limits.toml"), "rb") as handle:
+        rows = tomllib.load(handle)["spec"]
+    return {row["figure"].split(".")[1]: row for row in rows if row["figure"].startswith("cml_stress.")}
+
+
+def worst_rows(folder, quantity):
+    return {row["device"]: row for row in table(folder, "stress_devices.csv") if row["quantity"] == quantity}
 
 
 @pytest.fixture(scope="module")
@@ -75,7 +97,7 @@ def test_hand_figures_from_the_command_line(capsys, tmp_path):
     code, out, err = cli(capsys, "stress_hand", "--cdl", case("stress_hand.cdl"), "--slice", case("stress_hand.py"),
                          "--corner", "tt", "--temp", "25", "--vcc", str(VCC), "--vdd", "1.2", "--dir", str(tmp_path))
     assert code == 0 and err == ""
-    figures = printed(out)
+    figures = printed(out)["stress_hand"]
     for name, value in HAND.items():
         assert figures[name] == pytest.approx(value, rel=0.1)
     assert figures["veb_reverse_max"] < 0.01
@@ -84,7 +106,8 @@ def test_hand_figures_from_the_command_line(capsys, tmp_path):
 def test_a_slice_without_stress_runs_the_supply_states_only(hand):
     _, folder = hand
     states = {row["state"]: row["run"] for row in table(folder, "stress_states.csv")}
-    assert states == {"dc": "yes", "vdd0": "yes", "vdd0_ramp": "yes", "vcc_first": "yes", "vdd_first": "yes", "toggle": "no"}
+    assert states == {"dc": "yes", "vdd0": "yes", "vdd0_ramp": "yes", "vcc_first": "yes", "vdd_first": "yes",
+                      "vcc_step": "yes", "brownout": "yes", "toggle": "no"}
 
 
 def test_the_extracted_netlist_is_probed_at_the_device_terminals(hand, tmp_path):
@@ -104,7 +127,7 @@ def test_ic_ratio_follows_nx_and_le(hand, tmp_path, old, new):
 
 def test_the_largest_device_is_picked_in_either_order(pair):
     figures, folder = pair
-    expected = {"vce_max": 1.9, "vcb_max": 2.5, "veb_reverse_max": 0.6, "ic_ratio_max": HAND["ic_ratio_max"],
+    expected = {"vce_max": 0.76 * PEAK, "vcb_max": PEAK, "veb_reverse_max": 0.24 * PEAK, "ic_ratio_max": HAND["ic_ratio_max"],
                 "thin_oxide_vmax": 1.5}
     for name, value in expected.items():
         assert figures[name] == pytest.approx(value, rel=0.1)

@@ -1,8 +1,10 @@
-"""Stress testbench of the HBT slices: python -m bilt.benches.stress NAME, described in the CML stress
-testbench document. It prints vce_max, vcb_max, veb_reverse_max, ic_ratio_max and
-thin_oxide_vmax for the cell, each only where the cell has such devices."""
+"""Stress testbench of the HBT slices and their columns: python -m bilt.benches.stress NAME ...,
+described in Testbenches, section CML stress testbench. For each cell it prints the cell's name
+and then vce_max, vcb_max, veb_reverse_max, ic_ratio_max and thin_oxide_vmax, each only where
+the cell has such devices."""
 
 import argparse
+import collections
 import csv
 import importlib
 import importlib.util
@@ -11,8 +13,10 @@ import math
 import os
 import re
 import sys
+import types
 from dataclasses import dataclass
 
+from bilt import column as columns
 from bilt import spice
 from bilt.spice import SpiceError
 
@@ -23,6 +27,19 @@ SUPPLIES = {"VCC": "vcc", "VDD": "vdd"}
 GROUND = "VSS"
 GROUND_NODES = ("0", "gnd")
 
+# kit devices are calls of the kit's own subcircuits and are never flattened
+KIT_DEVICES = frozenset(name.lower() for name in (
+    "npn13G2", "npn13G2_5t", "npn13G2l", "npn13G2l_5t", "npn13G2v", "npn13G2v_5t", "pnpMPA",
+    "sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos", "sg13_hv_svaricap",
+    "rppd", "rsil", "rhigh", "cap_cmim", "cap_rfcmim", "bondpad", "ntap1", "ptap1", "isolbox",
+    "dantenna", "dpantenna", "ddnwpsub", "dpwdnw", "schottky_nbl1", "nmoscl_2", "nmoscl_4",
+    "diodevdd_2kv", "diodevdd_4kv", "diodevss_2kv", "diodevss_4kv",
+))
+# terminals of the other elements that may stand inside a flattened instance
+TERMINALS = {"r": 2, "c": 2, "l": 2, "d": 2, "v": 2, "i": 2}
+# file-level lines that the testbench's copy of the cell keeps
+KEPT_OUTSIDE = (".param", ".global", ".model", ".func", ".include", ".inc", ".lib")
+
 ICMAX_A = 3.5e-3
 ICMAX_LE_UM = 0.9
 
@@ -30,6 +47,16 @@ RAMP_S = 1e-6
 HOLD_S = 4e-6
 RAMP_STEP_S = 10e-9
 PERIODS = 8
+
+# the stress points of the cml rows, between which vcc_step steps VCC
+VCC_STRESS_LOW = 2.25
+VCC_STRESS_HIGH = 2.75
+STEP_EDGE_S = 1e-9
+BROWNOUT_V = 0.6
+BROWNOUT_EDGE_S = 10e-9
+BROWNOUT_S = 1.5e-6
+LEAD_S = 100e-9
+EDGE_STEP_S = 10e-9
 FLOAT_OHM = "1g"
 
 FIGURES = (
@@ -40,6 +67,8 @@ FIGURES = (
     ("thin_oxide", "thin_oxide_vmax", "V"),
 )
 MOS_PAIRS = ("dg", "ds", "db", "gs", "gb", "sb")
+# a saturated npn13G2 carries most of its current from base to emitter, so both leads are read
+CURRENTS = {"ic": "collector", "ie": "emitter"}
 STRESS_KEYS = ("inputs", "fixture", "rate_ghz")
 
 class StressError(SpiceError):
@@ -113,49 +142,136 @@ def read_text(path):
         raise StressError(f"{path} cannot be read as a netlist: {error}") from None
 
 
+@dataclass(frozen=True)
+class Definition:
+    name: str
+    ports: tuple
+    header: str
+    body: tuple
+    parametrised: bool
+
+
+def definitions(lines, path):
+    """Every top-level .subckt of a file by lower-case name, and the lines outside them."""
+    found, outside, depth, start = {}, [], 0, None
+    for index, line in enumerate(lines):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            if len(words) < 2:
+                raise StressError(f"{path}: a .subckt line names no cell")
+            if depth == 0:
+                start = index
+            depth += 1
+        elif head == ".ends":
+            depth -= 1
+            if depth < 0:
+                raise StressError(f"{path}: an .ends line closes no .subckt")
+            if depth == 0:
+                words = lines[start].split()
+                ports = tuple(word for word in words[2:] if "=" not in word and word.lower() != "params:")
+                definition = Definition(words[1], ports, lines[start], tuple(lines[start + 1:index]),
+                                        len(ports) != len(words) - 2)
+                # a cell may come twice where signoff joins the schematics of several cells
+                if found.setdefault(words[1].lower(), definition) != definition:
+                    raise StressError(f"{path}: {words[1]} is defined twice, differently")
+        elif depth == 0:
+            outside.append(line)
+    if depth > 0:
+        raise StressError(f"{path}: .subckt {lines[start].split()[1]} has no .ends")
+    return found, outside
+
+
 class Netlist:
-    """One cell of a CDL or SPICE file: its ports, its npn13G2 and thin-oxide devices, and a copy for ngspice."""
+    """One cell of a CDL or SPICE file, flattened through every subcircuit that the file defines:
+    its ports, its npn13G2 and thin-oxide devices, and a copy for ngspice."""
 
     def __init__(self, path, name):
         self.path, self.name = path, name
-        self.lines = logical_lines(read_text(path), path)
-        self.start, self.end, self.ports = self.find(name)
-        self.devices = []
-        depth = 0
-        for index in range(self.start + 1, self.end):
-            head = self.lines[index].split()[0].lower()
-            depth += (head == ".subckt") - (head == ".ends")
-            if depth == 0 and (found := device(self.lines[index], index, path)):
-                self.devices.append(found)
-        names = [item.name.lower() for item in self.npns]
-        if len(set(names)) != len(names):
-            raise StressError(f"{path}: two npn13G2 devices of {name} have the same name")
+        self.cells, self.outside = definitions(logical_lines(read_text(path), path), path)
+        top = self.cells.get(name.lower())
+        if top is None:
+            raise StressError(f"{path}: no .subckt {name}")
+        self.header, self.ports = top.header, list(top.ports)
+        self.globals = {word.lower() for line in self.outside if line.split()[0].lower() == ".global" for word in line.split()[1:]}
+        self.body = []
+        self.expand(top, {}, "", "", ())
+        self.devices = [found for index, line in enumerate(self.body) if (found := device(line, index, path))]
+        names = collections.Counter(item.name.lower() for item in self.devices)
+        twice = sorted(item for item, count in names.items() if count > 1)
+        if twice:
+            raise StressError(f"{path}: two devices of {name} are named {twice[0]}")
 
-    def find(self, name):
-        found, depth, start, ports = None, 0, None, None
-        for index, line in enumerate(self.lines):
-            words = line.split()
-            head = words[0].lower()
+    def expand(self, cell, nets, devices, prefix, stack):
+        """Appends the lines of cell to the body. nets maps its ports to the caller's nets; devices and
+        prefix go before the names of its devices and inner nets, as the extraction names them."""
+
+        def net(node):
+            lowered = node.lower()
+            if lowered in nets:
+                return nets[lowered]
+            if not stack or lowered in GROUND_NODES or lowered in self.globals:
+                return node
+            return prefix + node
+
+        for line in cell.body:
+            head = line.split()[0].lower()
+            if head.startswith("*"):
+                continue
             if head == ".subckt":
-                if len(words) < 2:
-                    raise StressError(f"{self.path}: a .subckt line names no cell")
-                if depth == 0 and words[1].lower() == name.lower():
-                    if found is not None:
-                        raise StressError(f"{self.path}: {name} is defined twice")
-                    start = index
-                    ports = [word for word in words[2:] if "=" not in word and word.lower() != "params:"]
-                depth += 1
-            elif head == ".ends":
-                depth -= 1
-                if depth < 0:
-                    raise StressError(f"{self.path}: an .ends line closes no .subckt")
-                if depth == 0 and start is not None and found is None:
-                    found = (start, index, ports)
-        if start is None:
-            raise StressError(f"{self.path}: no .subckt {name}")
-        if found is None:
-            raise StressError(f"{self.path}: .subckt {name} has no .ends")
-        return found
+                raise StressError(f"{self.path}: {cell.name} holds a .subckt of its own")
+            if head.startswith("."):
+                if stack:
+                    raise StressError(f"{self.path}: cannot flatten the line '{line}' of {cell.name}")
+                self.body.append(line)
+                continue
+            words = tokens(line)
+            positional = list(itertools.takewhile(lambda word: "=" not in word, words))
+            letter = words[0][0].lower()
+            if letter == "x":
+                if len(positional) < 3:
+                    raise StressError(f"{self.path}: cannot read the line '{line}'")
+                called = positional[-1].lower()
+                if called in self.cells and called not in KIT_DEVICES:
+                    self.instance(cell, words, positional, net, devices, prefix, stack)
+                    continue
+                if called not in KIT_DEVICES:
+                    raise StressError(f"{self.path}: {words[0]} of {cell.name} calls {positional[-1]}, "
+                                      "which is neither a device of the kit nor a cell of the file")
+                count = len(positional) - 2
+            elif letter == "m":
+                count = 4
+            elif letter in TERMINALS:
+                count = TERMINALS[letter]
+            elif not stack:
+                count = 0
+            else:
+                raise StressError(f"{self.path}: cannot flatten the line '{line}' of {cell.name}")
+            if not stack:
+                self.body.append(line)
+                continue
+            if len(positional) < count + 1 + (letter == "m"):
+                raise StressError(f"{self.path}: cannot read the line '{line}' of {cell.name}")
+            # the kit's MOS models are subcircuits, so an inner MOS becomes a call named as the extraction names it
+            if letter == "x" or (letter == "m" and positional[5].lower().startswith("sg13_")):
+                renamed = devices + words[0]
+            else:
+                renamed = words[0][0] + devices + words[0]
+            self.body.append(" ".join([renamed, *map(net, words[1:count + 1]), *words[count + 1:]]))
+
+    def instance(self, cell, words, positional, net, devices, prefix, stack):
+        called = self.cells[positional[-1].lower()]
+        if called.parametrised or len(positional) != len(words):
+            raise StressError(f"{self.path}: {words[0]} of {cell.name} passes parameters to {called.name}, "
+                              "which the testbench does not flatten")
+        if called.name.lower() in (*stack, cell.name.lower()):
+            raise StressError(f"{self.path}: {called.name} calls itself through {words[0]} of {cell.name}")
+        given = positional[1:-1]
+        if len(given) != len(called.ports):
+            raise StressError(f"{self.path}: {words[0]} of {cell.name} gives {len(given)} nets to the "
+                              f"{len(called.ports)} ports of {called.name}")
+        nets = {port.lower(): net(node) for port, node in zip(called.ports, given)}
+        self.expand(called, nets, f"{devices}{words[0]}_", f"{prefix}{words[0].lower()}_", (*stack, cell.name.lower()))
 
     @property
     def npns(self):
@@ -176,18 +292,22 @@ class Netlist:
         return counts
 
     def spice(self):
-        """The file for ngspice: kit MOS as subcircuit calls, and a 0 V source on every npn13G2 collector of the cell."""
-        senses = {item.line: index for index, item in enumerate(self.npns)}
-        text = []
-        for index, line in enumerate(self.lines):
+        """The flat cell for ngspice: kit MOS as subcircuit calls, and a 0 V source on the collector and
+        on the emitter of every npn13G2."""
+        senses = {item.line: (index, item) for index, item in enumerate(self.npns)}
+        text = [line for line in self.outside if line.split()[0].lower() in KEPT_OUTSIDE]
+        text.append(self.header)
+        for index, line in enumerate(self.body):
             words = line.split()
             if line[0].lower() == "m" and len(words) > 5 and words[5].lower().startswith("sg13_"):
                 line = "X" + line
             if index in senses:
-                sense = senses[index]
-                text.append(f"Vstress_ic{sense} {words[1]} stress_ic{sense} 0")
-                line = " ".join([words[0], f"stress_ic{sense}", *words[2:]])
+                sense, item = senses[index]
+                collector, base, emitter, substrate = item.nodes
+                text += [f"Vstress_ic{sense} {collector} stress_ic{sense} 0", f"Vstress_ie{sense} {emitter} stress_ie{sense} 0"]
+                line = " ".join([item.name, f"stress_ic{sense}", base, f"stress_ie{sense}", substrate, *tokens(line)[5:]])
             text.append(line)
+        text.append(f".ends {self.name}")
         return "\n".join(text) + "\n"
 
 
@@ -357,7 +477,25 @@ def states(inputs, rate_ghz):
         State("vdd_first", f"VDD ramped in 1 us, VCC ramped at {second * 1e6:g} us", low, ramp("vcc", second), ramp("vdd", 0),
               zeros, step.format(stop=settled)),
     ]
+    stepped, stop = excursion(f"{VCC_STRESS_LOW:g}", f"{VCC_STRESS_HIGH:g}", STEP_EDGE_S)
+    run.append(State("vcc_step", f"VCC at {VCC_STRESS_LOW:g} V, stepped to {VCC_STRESS_HIGH:g} V and back, "
+                     f"each step in {STEP_EDGE_S * 1e9:g} ns, VDD on", low, stepped, "{vdd}", zeros, edges(stop)))
+    dropped, stop = excursion("{vcc}", f"{BROWNOUT_V:g}", BROWNOUT_EDGE_S, BROWNOUT_S)
+    run.append(State("brownout", f"VCC down to {BROWNOUT_V:g} V for {BROWNOUT_S * 1e6:g} us and back, "
+                     f"each edge in {BROWNOUT_EDGE_S * 1e9:g} ns, VDD on", low, dropped, "{vdd}", zeros, edges(stop)))
     return run, skipped
+
+
+def excursion(base, level, edge, held=HOLD_S):
+    """VCC at base, moved to level at LEAD_S in edge, held, moved back in edge, and the stop time
+    HOLD_S after that."""
+    times = (0, LEAD_S, LEAD_S + edge, LEAD_S + edge + held, LEAD_S + 2 * edge + held)
+    points = " ".join(f"{time:.9g} {value}" for time, value in zip(times, (base, base, level, level, base)))
+    return f"PWL({points})", times[-1] + HOLD_S
+
+
+def edges(stop):
+    return f"tran {EDGE_STEP_S:g} {stop:.9g} 0 {EDGE_STEP_S:g}"
 
 
 # testbench
@@ -381,6 +519,7 @@ def probes(netlist):
             (f"s{index}_vcb", f"vecmax({c} - {b})", item, "vcb"),
             (f"s{index}_veb", f"vecmax({e} - {b})", item, "veb_reverse"),
             (f"s{index}_ic", f"vecmax(abs(i(v.xdut.vstress_ic{index})))", item, "ic"),
+            (f"s{index}_ie", f"vecmax(abs(i(v.xdut.vstress_ie{index})))", item, "ie"),
         ]
     for index, item in enumerate(netlist.thin):
         terminals = dict(zip("dgsb", (node(name, ports) for name in item.nodes)))
@@ -440,9 +579,10 @@ def readings(measured, values, sizes, state):
     for vector, _, item, quantity in measured:
         value = values[vector]
         if item.model == NPN:
-            if quantity == "ic":
+            terminal = CURRENTS.get(quantity, "")
+            if terminal:
                 quantity, value = "ic_ratio", value / sizes[item.name.lower()].icmax_a
-            found.append(Reading(item.name, item.model, quantity, value, state))
+            found.append(Reading(item.name, item.model, quantity, value, state, terminal))
         elif item.name not in largest or value > largest[item.name].value:
             largest[item.name] = Reading(item.name, item.model, "thin_oxide", value, state, "-".join(quantity))
     return found + list(largest.values())
@@ -497,6 +637,8 @@ def measure(name, cdl, ports, stress=None, netlist=None, header=None, folder="."
     drawn = Netlist(cdl, name)
     if [port.lower() for port in drawn.ports] != [port.name.lower() for port in ports]:
         raise StressError(f"{cdl}: ports {' '.join(drawn.ports)} of {name} are not the slice's {' '.join(p.name for p in ports)}")
+    if not drawn.devices:
+        raise StressError(f"{cdl}: {name} has no npn13G2 or thin-oxide device to judge")
     sizes = npn_sizes(drawn)
     simulated = drawn if netlist is None else Netlist(netlist, name)
     if simulated is not drawn:
@@ -524,13 +666,15 @@ def measure(name, cdl, ports, stress=None, netlist=None, header=None, folder="."
 
 
 def slice_module(name, given=None):
-    """The module that describes the cell: given as a dotted name or a .py file, else that of bilt.cells."""
+    """What describes the cell: given as a dotted name or a .py file, else its slice or column in bilt.cells."""
     if given is None:
         from bilt import cells
         try:
             entry = cells.lookup(name)
         except KeyError:
             raise StressError(f"no cell named {name} in bilt.cells; name its module with --slice") from None
+        if isinstance(entry, columns.Column):
+            return column_slice(entry)
         if not hasattr(entry, "kind"):
             raise StressError(f"{name} is no slice of bilt.cells")
         return entry.kind
@@ -545,32 +689,91 @@ def slice_module(name, given=None):
         raise StressError(f"slice module {given} cannot be loaded: {error}") from None
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m bilt.benches.stress", description="npn13G2 and thin-oxide stress of one slice")
-    parser.add_argument("name")
-    parser.add_argument("--cdl", help="the schematic (default views/cdl/NAME.cdl)")
-    parser.add_argument("--netlist", help="the simulated netlist (default $SIGNOFF_NETLIST, else the CDL)")
-    parser.add_argument("--slice", help="module or .py file with PORTS and STRESS (default the cell's in bilt.cells)")
-    spice.corner_options(parser)
-    parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR, else build/stress/NAME)")
-    args = parser.parse_args(argv)
+def column_slice(column):
+    """PORTS and STRESS of a column, from those of its slots. A slot's own ports take the slot's
+    index in its inputs and fixture lines, and a line that two slots share is placed once."""
+    slots = [slice_module(slot) for slot in column.slots]
+    slot_ports = [getattr(module, "PORTS", None) for module in slots]
+    if not all(slot_ports):
+        raise StressError(f"a slot of {column.name} has no PORTS")
     try:
-        module = slice_module(args.name, args.slice)
-        ports = getattr(module, "PORTS", None)
-        if not ports:
-            raise StressError(f"slice module {module.__name__} has no PORTS")
-        folder = args.dir or os.environ.get("SIGNOFF_DIR") or os.path.join("build", "stress", args.name)
+        ports = columns.ports(column, slot_ports)
+    except columns.ColumnError as error:
+        raise StressError(str(error)) from None
+    keep = columns.shared(column)
+    inputs, fixture, elements, rates = {}, [], {}, set()
+    for index, (module, own_ports) in enumerate(zip(slots, slot_ports)):
+        description = getattr(module, "STRESS", None) or {}
+        unknown = sorted(set(description) - set(STRESS_KEYS))
+        if unknown:
+            raise StressError(f"STRESS of {module.__name__} has unknown keys {', '.join(unknown)}")
+        own = {port.name: columns.own_name(port.name, index) for port in own_ports if port.name not in keep}
+        for key, levels in dict(description.get("inputs", {})).items():
+            members = tuple(own.get(member, member) for member in ((key,) if isinstance(key, str) else key))
+            key = members[0] if len(members) == 1 else members
+            if inputs.setdefault(key, levels) != levels:
+                raise StressError(f"slots of {column.name} give the input {key} different levels")
+        lines = description.get("fixture", ())
+        for line in lines.splitlines() if isinstance(lines, str) else lines:
+            words = line.split()
+            if not words:
+                continue
+            nets = " ".join(words[1:])
+            for port, renamed in own.items():
+                nets = re.sub(rf"(?<![\w.]){re.escape(port)}(?!\w)", renamed, nets, flags=re.IGNORECASE)
+            # a line on a slot's own port is the slot's own, so its element takes the index too
+            own_line = nets != " ".join(words[1:]) and words[0][0] not in ".*"
+            element = columns.own_name(words[0], index) if own_line else words[0]
+            line = f"{element} {nets}".strip()
+            if line in fixture:
+                continue
+            element = element.lower()
+            if element[0] not in ".*" and elements.setdefault(element, line) != line:
+                raise StressError(f"slots of {column.name} both place {line.split()[0]} in their fixtures")
+            fixture.append(line)
+        if description.get("rate_ghz") is not None:
+            rates.add(description["rate_ghz"])
+    if len(rates) > 1:
+        raise StressError(f"the slots of {column.name} toggle at different rates")
+    stress = {"inputs": inputs, "fixture": fixture, **({"rate_ghz": rates.pop()} if rates else {})}
+    return types.SimpleNamespace(__name__=column.name, PORTS=ports, STRESS=stress)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m bilt.benches.stress",
+                                     description="npn13G2 and thin-oxide stress of slices and columns")
+    parser.add_argument("names", nargs="+", metavar="NAME")
+    parser.add_argument("--cdl", help="the schematic of every named cell (default views/cdl/NAME.cdl)")
+    parser.add_argument("--netlist", help="the simulated netlist of every named cell (default $SIGNOFF_NETLIST, else the CDL)")
+    parser.add_argument("--slice", help="module or .py file with PORTS and STRESS of a single cell (default the cell's in bilt.cells)")
+    spice.corner_options(parser)
+    parser.add_argument("--dir", help="run folder, with a folder for each cell (default $SIGNOFF_DIR, else build/stress)")
+    args = parser.parse_args(argv)
+    results = {}
+    try:
+        if args.slice and len(args.names) > 1:
+            raise StressError("--slice describes a single cell")
+        if len(set(args.names)) != len(args.names):
+            raise StressError("a cell is named twice")
+        folder = args.dir or os.environ.get("SIGNOFF_DIR") or os.path.join("build", "stress")
         os.makedirs(folder, exist_ok=True)
         header = spice.header_file(args, folder)
-        result = measure(args.name, args.cdl or os.path.join("views", "cdl", f"{args.name}.cdl"), ports,
-                         getattr(module, "STRESS", None), args.netlist or os.environ.get("SIGNOFF_NETLIST"),
-                         header, folder)
+        netlist = args.netlist or os.environ.get("SIGNOFF_NETLIST")
+        for name in args.names:
+            module = slice_module(name, args.slice)
+            ports = getattr(module, "PORTS", None)
+            if not ports:
+                raise StressError(f"slice module {module.__name__} has no PORTS")
+            results[name] = measure(name, args.cdl or os.path.join("views", "cdl", f"{name}.cdl"), ports,
+                                    getattr(module, "STRESS", None), netlist, header, os.path.join(folder, name))
     except (SpiceError, OSError) as error:
         print(f"bilt.benches.stress: {' '.join(str(error).split())}", file=sys.stderr)
         return 1
-    for _, figure, _ in FIGURES:
-        if figure in result:
-            print(f"{figure} = {result[figure]:.6g}")
+    for name, result in results.items():
+        print(name)
+        for _, figure, _ in FIGURES:
+            if figure in result:
+                print(f"{figure} = {result[figure]:.6g}")
     return 0
 
 
