@@ -1,14 +1,18 @@
 import csv
 import os
+import re
 import tomllib
+import types
 
 import pytest
 
 from bilt import spice
 from bilt.benches import stress
-from bilt.slices import Port
+from bilt.column import Column
+from bilt.slices import Port, bias_reference
 
-CASES = os.path.join(os.path.dirname(__file__), "cases", "stress")
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases", "stress")
 
 # the hand figures of stress_hand at tt, 25 C and vcc 2.5 peak at the top of the VCC step: the
 # base sits 0.62 V below VCC and a Vbe of 0.88 V leaves 1.25 V across the 1 kohm emitter resistor
@@ -72,7 +76,7 @@ def printed(out):
 
 def limits():
     """The max of every row of the cml_stress bench, by figure."""
-    with open(os.path.join(os.path.dirname(__file__), "..", "signoff", "slices.limits.toml"), "rb") as handle:
+    with open(os.path.join(ROOT, "signoff", "slices.limits.toml"), "rb") as handle:
         rows = tomllib.load(handle)["spec"]
     return {row["figure"].split(".")[1]: row for row in rows if row["figure"].startswith("cml_stress.")}
 
@@ -111,7 +115,7 @@ def test_a_slice_without_stress_runs_the_supply_states_only(hand):
 
 
 def test_the_extracted_netlist_is_probed_at_the_device_terminals(hand, tmp_path):
-    # 10 ohm in the extracted collector lead takes 10 mV off vce at 1 mA
+    # the 10 ohm of the extracted collector lead takes its drop off vce
     figures, _ = hand
     extracted = run(str(tmp_path), "stress_hand", case("stress_hand.cdl"), case("stress_hand.spice"))
     assert extracted["vce_max"] == pytest.approx(figures["vce_max"] - 10 * IC, abs=0.002)
@@ -151,6 +155,99 @@ def test_thin_oxide_vmax_is_printed_only_where_there_is_a_thin_oxide_device(hand
     assert "thin_oxide_vmax" in pair[0]
 
 
+@pytest.fixture(scope="module")
+def deep(tmp_path_factory):
+    folder = str(tmp_path_factory.mktemp("deep"))
+    return run(folder, "stress_deep", case("stress_deep.cdl")), folder
+
+
+def test_instances_are_flattened_with_the_names_of_the_extraction():
+    cell = stress.Netlist(case("stress_deep.cdl"), "stress_deep")
+    assert [(item.name, item.nodes) for item in cell.npns] == [("X1_xq1", ("VCC", "B", "x1_e", "VSS")),
+                                                               ("X2_X3_xq1", ("VCC", "B", "x2_x3_e", "VSS"))]
+    copy = cell.spice()
+    assert not re.search(r"stress_(stage|block)\s*$", copy, re.MULTILINE | re.IGNORECASE)
+    assert all(f"Vstress_{lead}{index} " in copy for lead in ("ic", "ie") for index in (0, 1))
+
+
+def test_an_npn_inside_an_instance_is_judged_at_every_depth(deep):
+    # both devices are off with the whole of VCC across them, at most 2.75 V on the VCC step
+    figures, folder = deep
+    assert figures["vce_max"] == pytest.approx(PEAK, abs=0.005)
+    assert figures["vce_max"] > limits()["vce_max"]["max"]
+    for row in worst_rows(folder, "vce").values():
+        assert float(row["worst"]) == pytest.approx(PEAK, abs=0.005) and row["state"] == "vcc_step"
+    assert set(worst_rows(folder, "vce")) == {"X1_xq1", "X2_X3_xq1"}
+
+
+def test_a_flat_netlist_with_the_extraction_names_matches_the_hierarchical_cdl(deep, tmp_path):
+    figures, _ = deep
+    extracted = run(str(tmp_path), "stress_deep", case("stress_deep.cdl"), case("stress_deep.spice"))
+    assert extracted == pytest.approx(figures, abs=0.001)
+
+
+def test_a_cell_without_a_device_to_judge_fails(capsys, tmp_path):
+    argv = ["stress_empty", "--cdl", case("stress_empty.cdl"), "--slice", case("stress_deep.py"), "--corner", "tt",
+            "--dir", str(tmp_path)]
+    code, out, err = cli(capsys, *argv)
+    assert code == 1 and out == "" and "no npn13G2 or thin-oxide device" in err
+
+
+@pytest.mark.parametrize("old, new, cause", [
+    ("X3 C B VSS stress_stage", "X3 C B VSS nokit", "calls nokit"),
+    ("X3 C B VSS stress_stage", "X3 C B stress_stage", "gives 2 nets"),
+    ("X3 C B VSS stress_stage", "X3 C B VSS stress_block", "calls itself"),
+    ("X3 C B VSS stress_stage", "X3 C B VSS stress_stage w=1u", "passes parameters"),
+    ("xq1 C B e VSS npn13G2", "xq1 C B npn13G2", "cannot read the device line"),
+    ("Re e VSS 1k", "Ee e VSS C VSS 1", "cannot flatten"),
+])
+def test_an_instance_that_cannot_be_flattened_fails(capsys, tmp_path, old, new, cause):
+    assert cause in failure(capsys, tmp_path, edited(tmp_path, "stress_deep.cdl", old, new), name="stress_deep")
+
+
+def test_a_column_takes_its_ports_and_stress_from_its_slots():
+    column = stress.slice_module("bilt_bias_over_taper4")
+    cdl = stress.Netlist(os.path.join(ROOT, "views", "cdl", "bilt_bias_over_taper4.cdl"), "bilt_bias_over_taper4")
+    assert [port.name for port in column.PORTS] == cdl.ports
+    assert column.STRESS["fixture"] == bias_reference.STRESS["fixture"] and not column.STRESS["inputs"]
+    assert [item.name for item in cdl.npns] == ["X1_xq1", "X1_xq2", "X1_xq3"]
+    assert cdl.fingers() == {"sg13_lv_nmos": 208, "sg13_lv_pmos": 208}
+
+
+def test_the_own_ports_of_a_slot_take_its_index(monkeypatch):
+    ports = (Port("IN", "input"), Port("LINE", "output"), Port("VDD", use="power"), Port("VSS", use="ground"))
+    slots = {
+        "a": types.SimpleNamespace(__name__="a", PORTS=ports, STRESS={
+            "inputs": {"IN": ("0", "vdd")}, "fixture": ["Cin IN VSS 1f", "Cline LINE VSS 2p"], "rate_ghz": 1.0}),
+        "b": types.SimpleNamespace(__name__="b", PORTS=ports, STRESS={"fixture": ["Cline LINE VSS 1p"]}),
+    }
+    monkeypatch.setattr(stress, "slice_module", lambda name, given=None: slots[name])
+    described = stress.column_slice(Column("stack", ("a", "a")))
+    assert described.STRESS == {"inputs": {"IN_0": ("0", "vdd"), "IN_1": ("0", "vdd")},
+                                "fixture": ["Cin_0 IN_0 VSS 1f", "Cline LINE VSS 2p", "Cin_1 IN_1 VSS 1f"], "rate_ghz": 1.0}
+    with pytest.raises(stress.StressError, match="both place Cline"):
+        stress.column_slice(Column("mixed", ("a", "b")))
+
+
+def test_several_cells_print_under_their_names(capsys, tmp_path):
+    cdl = os.path.join(ROOT, "views", "cdl", "bilt_bias_over_taper4.cdl")
+    code, out, err = cli(capsys, "bilt_bias_reference", "bilt_bias_over_taper4", "--cdl", cdl, "--corner", "tt",
+                         "--dir", str(tmp_path))
+    assert code == 0 and err == ""
+    assert out.splitlines()[0] == "bilt_bias_reference"
+    cells = printed(out)
+    assert list(cells) == ["bilt_bias_reference", "bilt_bias_over_taper4"]
+    assert "thin_oxide_vmax" in cells["bilt_bias_over_taper4"] and "thin_oxide_vmax" not in cells["bilt_bias_reference"]
+    for name in cells:
+        assert table(str(tmp_path / name), "stress_states.csv")
+
+
+def test_a_missing_second_cell_prints_nothing(capsys, tmp_path):
+    cdl = os.path.join(ROOT, "views", "cdl", "bilt_bias_over_taper4.cdl")
+    code, out, err = cli(capsys, "bilt_bias_reference", "bilt_taper3", "--cdl", cdl, "--corner", "tt", "--dir", str(tmp_path))
+    assert code == 1 and out == "" and "no .subckt bilt_taper3" in err
+
+
 @pytest.mark.parametrize("quantity, figure", [(quantity, figure) for quantity, figure, _ in stress.FIGURES])
 @pytest.mark.parametrize("values", [(2.0, 1.0), (1.0, 2.0)])
 def test_the_maximum_is_picked_in_either_order(quantity, figure, values):
@@ -166,8 +263,97 @@ def test_the_worst_state_is_named():
     assert [reading.state for reading in stress.worst(found)] == ["toggle"]
 
 
-def failure(capsys, tmp_path, cdl, netlist=None):
-    argv = ["stress_hand", "--cdl", cdl, "--slice", case("stress_hand.py"), "--corner", "tt", "--dir", str(tmp_path)]
+@pytest.mark.parametrize("values", [(1.0, 2.0), (2.0, 1.0)])
+def test_the_larger_of_two_states_is_picked_in_either_order(values):
+    states = ("vcc_step", "brownout")
+    found = [stress.Reading("a", "model", "vce", value, state) for state, value in zip(states, values)]
+    assert [(reading.value, reading.state) for reading in stress.worst(found)] == [(2.0, states[values.index(2.0)])]
+
+
+@pytest.mark.parametrize("currents", [(1e-3, 2e-3), (2e-3, 1e-3)])
+def test_the_larger_of_collector_and_emitter_current_is_read(currents):
+    item = stress.Device("xq1", stress.NPN, ("c", "b", "e", "s"), {}, 0)
+    measured = [("s0_ic", "", item, "ic"), ("s0_ie", "", item, "ie")]
+    found = stress.readings(measured, dict(zip(("s0_ic", "s0_ie"), currents)), {"xq1": stress.Npn(1, 0.9)}, "dc")
+    [chosen] = stress.worst(found)
+    assert chosen.value == pytest.approx(2e-3 / 3.5e-3) and chosen.terminals == ("collector", "emitter")[currents.index(2e-3)]
+
+
+def test_a_saturated_npn_is_held_by_its_emitter_current(tmp_path):
+    # the collector carries at most VCC over 10 kohm and the emitter at most that and the base current
+    module = stress.slice_module("stress_saturated", case("stress_saturated.py"))
+    figures = run(str(tmp_path), "stress_saturated", case("stress_saturated.cdl"))
+    collector = PEAK / module.COLLECTOR_OHM
+    assert 4 * collector / 3.5e-3 < figures["ic_ratio_max"] <= (module.BASE_A + collector) / 3.5e-3
+    assert worst_rows(str(tmp_path), "ic_ratio")["xq1"]["terminals"] == "emitter"
+
+
+def test_the_step_levels_are_the_stress_points_of_the_cml_rows():
+    points = {vcc for row in limits().values() for vcc in row["at"]["vcc"]}
+    assert (stress.VCC_STRESS_LOW, stress.VCC_STRESS_HIGH) == (min(points), max(points))
+
+
+def pwl(text):
+    numbers = [value for value in re.findall(r"[^\s()]+", text)[1:]]
+    return [float(time) for time in numbers[::2]], numbers[1::2]
+
+
+def test_the_supply_steps_keep_vdd_on_and_the_inputs_low():
+    run_states, _ = stress.states([stress.Input(("IN",), "(0)", "(v(vdd))")], 1.0)
+    steps = {state.name: state for state in run_states if state.name in ("vcc_step", "brownout")}
+    for state in steps.values():
+        assert state.vdd == "{vdd}" and state.selectors == ("0",)
+    times, levels = pwl(steps["vcc_step"].vcc)
+    assert levels == ["2.25", "2.25", "2.75", "2.75", "2.25"]
+    assert [round(later - earlier, 12) for earlier, later in zip(times[1:], times[2:])][::2] == [1e-9, 1e-9]
+    times, levels = pwl(steps["brownout"].vcc)
+    assert levels == ["{vcc}", "{vcc}", "0.6", "0.6", "{vcc}"]
+    assert 1e-6 <= times[3] - times[2] <= 2e-6 and times[2] - times[1] == pytest.approx(10e-9)
+
+
+def test_the_step_resolves_the_peak_after_a_fast_edge(tmp_path, monkeypatch):
+    # the feed rings after the 1 ns edge; a 2x error in the overshoot must not pass
+    coarse = run(str(tmp_path / "coarse"), "stress_edge", case("stress_edge.cdl"))
+    monkeypatch.setattr(stress, "EDGE_STEP_S", stress.EDGE_STEP_S / 100)
+    fine = run(str(tmp_path / "fine"), "stress_edge", case("stress_edge.cdl"))
+    overshoot = fine["vce_max"] - PEAK
+    assert overshoot > 0.1
+    assert coarse["vce_max"] == pytest.approx(fine["vce_max"], abs=0.1 * overshoot)
+
+
+# each case drives stress_limit in proportion to VCC, so that its figure passes the row's limit by
+# 2 % on the top of the VCC step and stays under it in every other state; the terminals it does not
+# drive are held at VSS through 1 kohm, because junction leakage moves a node on the 1 Gohm tie
+JUST_PAST = 1.02
+LIMIT_CASES = {
+    "vce_max": lambda level: {"C": f"Bc C VSS V = {level / PEAK:.6g} * v(VCC)"},
+    "vcb_max": lambda level: {"C": f"Bc C VSS V = {level / PEAK:.6g} * v(VCC)"},
+    "veb_reverse_max": lambda level: {"E": f"Be E VSS V = {level / PEAK:.6g} * v(VCC)"},
+    "ic_ratio_max": lambda level: {"B": "Vb B VSS 1.2", "C": "Vc C VSS 1.5",
+                                   "E": f"Be E VSS I = {level * 3.5e-3 / PEAK:.6g} * v(VCC)"},
+    "thin_oxide_vmax": lambda level: {"D": f"Bd D VSS V = {level / PEAK:.6g} * v(VCC)"},
+}
+
+
+def limit_fixture(figure, level):
+    driven = LIMIT_CASES[figure](level)
+    return list(driven.values()) + [f"Rtie{node} {node} VSS 1k" for node in "CBED" if node not in driven]
+
+
+@pytest.mark.parametrize("figure", LIMIT_CASES)
+def test_a_figure_just_past_its_limit_is_the_worst(tmp_path, figure):
+    limit = limits()[figure]["max"]
+    module = stress.slice_module("stress_limit", case("stress_limit.py"))
+    figures = stress.measure("stress_limit", case("stress_limit.cdl"), module.PORTS,
+                             {"fixture": limit_fixture(figure, limit * JUST_PAST)}, None, header(str(tmp_path)), str(tmp_path))
+    assert figures[figure] == pytest.approx(limit * JUST_PAST, rel=0.002) and figures[figure] > limit
+    quantity = next(quantity for quantity, name, _ in stress.FIGURES if name == figure)
+    [row] = worst_rows(str(tmp_path), quantity).values()
+    assert row["state"] == "vcc_step"
+
+
+def failure(capsys, tmp_path, cdl, netlist=None, name="stress_hand"):
+    argv = [name, "--cdl", cdl, "--slice", case(f"{name}.py"), "--corner", "tt", "--dir", str(tmp_path)]
     code, out, err = cli(capsys, *argv, *(["--netlist", netlist] if netlist else []))
     assert code == 1 and out == ""
     assert err.startswith("bilt.benches.stress: ") and err.count("\n") == 1
@@ -233,6 +419,11 @@ def test_ports_that_nothing_drives_are_tied_to_vss():
     inputs, fixture, _ = stress.checked(ports, {"inputs": {("IN_P", "IN_N"): ("vcc-0.3", "vcc")},
                                                 "fixture": ["Cload LINE VSS 2p"]})
     assert stress.floating(ports, inputs, fixture) == ["VBIAS"]
+
+
+def test_garbled_ngspice_output_fails_the_command(capsys, tmp_path, monkeypatch):
+    monkeypatch.setattr(stress.spice, "run", lambda text, folder: "s0_vce = 1.0\ns0_vcb = garbled\n")
+    assert "printed no s0_vcb" in failure(capsys, tmp_path, case("stress_hand.cdl"))
 
 
 @pytest.mark.parametrize("output", ["s0_vcb = 1.0\n", "s0_vce = nan\n", "Error: s0_vce not found\n"])
