@@ -10,11 +10,11 @@ measurement or an unreadable netlist ends the command with a message and prints 
 CML stress testbench
 --------------------
 
-``python -m bilt.benches.stress NAME`` (bench ``cml_stress``) holds one HBT slice against the npn13G2 and
-thin-oxide limits of the process. It reads the slice's CDL for its devices, with Nx and le of
-every npn13G2, and checks that the simulated netlist holds the same npn13G2 devices by name and as
-many thin-oxide gate fingers. It then runs every state below and measures every device at every
-time point.
+``python -m bilt.benches.stress NAME ...`` (bench ``cml_stress``) holds HBT slices and their
+columns against the npn13G2 and thin-oxide limits of the process. For every named cell it reads the
+cell's CDL for its devices, with Nx and le of every npn13G2, and checks that the simulated netlist
+holds the same npn13G2 devices by name and as many thin-oxide gate fingers. It then runs every
+state below and measures every device at every time point.
 
 =============  ===========================================================================
 State          Supplies and inputs
@@ -26,11 +26,24 @@ toggle         VCC and VDD on, every input a square wave at the slice's rate wit
 vdd0_ramp      VCC ramped from 0 in 1 us with VDD at 0, run to 5 us
 vcc_first      VCC ramped from 0 in 1 us, VDD ramped from 5 us to 6 us, run to 10 us
 vdd_first      VDD ramped first and VCC second, on the same times as vcc_first
+vcc_step       VCC at 2.25 V, stepped to 2.75 V in 1 ns at 0.1 us, held for 4 us, stepped
+               back to 2.25 V in 1 ns and run for 4 us more, with VDD on
+brownout       VCC at its value, down to 0.6 V in 10 ns at 0.1 us, held for 1.5 us, back up
+               in 10 ns and run for 4 us more, with VDD on
 =============  ===========================================================================
 
-The toggle state runs only for a slice with inputs and a rate. The ramps hold every input at its
-low level. Input levels follow the supply nodes, so an input that a VDD circuit drives is at 0
-while VDD is off.
+The toggle state runs only for a slice with inputs and a rate. The ramps and the two VCC steps
+hold every input at its low level. Input levels follow the supply nodes, so an input that a VDD
+circuit drives is at 0 while VDD is off. The levels of vcc_step are the lowest and the highest
+stress points of the CML rows, whatever VCC the corner gives, and both steps start from the
+operating point at that level.
+
+The ramps and both steps run with a largest time step of 10 ns, which leaves the 1 ns edges to the
+time points that ngspice places at the corners of the supply waveform and to its truncation error
+control. On a test cell whose collector feed rings at about 500 MHz after the 1 ns step, the peak
+collector to emitter voltage with this step lies within 3 % of the overshoot found with a largest
+step of 0.1 ns, and the test suite holds it within 10 %. On the extracted bilt_bias_reference at
+tt, 25 C and 2.5 V the two steps give vce_max within 1 mV of each other.
 
 ==================  ========  ====================================================================
 Figure              Unit      Quantity, the largest over devices, states and time
@@ -38,16 +51,51 @@ Figure              Unit      Quantity, the largest over devices, states and tim
 vce_max             V         npn13G2 collector to emitter voltage
 vcb_max             V         npn13G2 collector to base voltage
 veb_reverse_max     V         npn13G2 reverse emitter to base voltage, v(e) - v(b)
-ic_ratio_max        x ICMAX   npn13G2 peak collector current, either direction, over
-                              3.5 mA x Nx x le / 0.9 um, with Nx and le of the CDL
+ic_ratio_max        x ICMAX   npn13G2 peak collector or emitter current, whichever is larger, in
+                              either direction, over 3.5 mA x Nx x le / 0.9 um, with Nx and le of
+                              the CDL
 thin_oxide_vmax     V         largest voltage between two terminals of an sg13_lv_nmos or pmos
 ==================  ========  ====================================================================
 
-A figure whose devices the cell does not have is not printed, so its row stays open. The
-collector current is read from a 0 V source in series with each collector, in the testbench's own
-copy of the netlist, because the VBIC instance current leaves out the charge currents and reads a
-few percent low on fast edges. The run folder keeps ``stress_devices.csv``, with the worst value
-of every device and quantity and the state that gave it, and ``stress_states.csv``.
+A figure whose devices the cell does not have is not printed, so its row stays open, and a cell
+with no npn13G2 and no thin-oxide device fails the run. The collector and emitter currents are
+read from 0 V sources in series with every collector and every emitter, in the testbench's own copy
+of the netlist, because the VBIC instance current leaves out the charge currents and reads a few
+percent low on fast edges. The emitter current is read as well because a saturated device carries
+most of its current from base to emitter, so its collector current understates the stress. The run
+folder keeps ``stress_devices.csv``, with the worst value of every device and quantity, the state
+that gave it and the lead that carried the worst current, and ``stress_states.csv``, which lists
+every state and whether it ran.
+
+Hierarchy
+~~~~~~~~~
+
+Every instance of a subcircuit that the same file defines is flattened, at any depth, in the CDL
+and in the simulated netlist alike. The copy of the cell that ngspice runs is the flattened one, so
+every probe and current sense reaches every device. An inner device or net is named as the
+extraction names it, by the instance name, an underscore and its own name: device xq1 and net b1
+of instance X1 are X1_xq1 and x1_b1. A deeper level adds its instance name in the same way, so xq1
+of X2 inside X1 is X1_X2_xq1. Calls of kit devices (npn13G2, rppd, sg13_lv_nmos, sg13_lv_pmos and
+the kit's other devices) are never flattened. The run fails on a call of a subcircuit that is
+neither defined in the file nor a kit device, on an instance with parameters or one that calls
+itself, and on any element other than R, C, L, D, V, I, M and X inside an instance.
+
+Columns and several cells
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A column of ``bilt.cells`` is described by its slots. Its ports are those that ``bilt.column``
+gives it, and its ``STRESS`` holds every slot's inputs and every slot's fixture lines, a line that
+two slots share only once. A slot's own ports take the slot's index in its inputs and fixture lines,
+as in the column's netlist (IN of the first slot is IN_0), and a fixture line on an own port takes
+the index in its element name too. bilt_bias_over_taper4 therefore carries the bias reference's
+load on VBIAS, and its taper's devices give it a thin_oxide_vmax.
+
+Several cells can be named in one run, and signoff's netlist then holds all of them. Each cell has
+its own folder in the run folder. For each cell the command prints a line with the cell's name and
+then its figures, and a failure in any cell prints no figure at all.
+
+Slice description
+~~~~~~~~~~~~~~~~~
 
 A slice module describes its testbench in ``STRESS``:
 

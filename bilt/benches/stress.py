@@ -56,6 +56,9 @@ BROWNOUT_V = 0.6
 BROWNOUT_EDGE_S = 10e-9
 BROWNOUT_S = 1.5e-6
 LEAD_S = 100e-9
+# ten times the 1 ns edge: ngspice steps onto every corner of the supply waveform and its error
+# control resolves the response after it, so the peak lies within a few percent of that of a step
+# a hundred times finer
 EDGE_STEP_S = 10e-9
 FLOAT_OHM = "1g"
 
