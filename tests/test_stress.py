@@ -294,8 +294,8 @@ def test_the_step_levels_are_the_stress_points_of_the_cml_rows():
 
 
 def pwl(text):
-    numbers = [value for value in re.findall(r"[^\s()]+", text)[1:]]
-    return [float(time) for time in numbers[::2]], numbers[1::2]
+    words = text.removeprefix("PWL(").removesuffix(")").split()
+    return [float(time) for time in words[::2]], words[1::2]
 
 
 def test_the_supply_steps_keep_vdd_on_and_the_inputs_low():
@@ -307,14 +307,16 @@ def test_the_supply_steps_keep_vdd_on_and_the_inputs_low():
     assert levels == ["2.25", "2.25", "2.75", "2.75", "2.25"]
     assert [round(later - earlier, 12) for earlier, later in zip(times[1:], times[2:])][::2] == [1e-9, 1e-9]
     times, levels = pwl(steps["brownout"].vcc)
-    assert levels == ["{vcc}", "{vcc}", "0.6", "0.6", "{vcc}"]
-    assert 1e-6 <= times[3] - times[2] <= 2e-6 and times[2] - times[1] == pytest.approx(10e-9)
+    low = [time for time, level in zip(times, levels) if level == "0.6"]
+    assert levels[:2] == ["{vcc}", "{vcc}"] and levels[-1] == "{vcc}" and len(low) == 2
+    assert 1e-6 <= low[1] - low[0] <= 2e-6
+    assert low[0] - times[1] == pytest.approx(10e-9) and times[-1] - low[1] == pytest.approx(10e-9)
 
 
 def test_the_step_resolves_the_peak_after_a_fast_edge(tmp_path, monkeypatch):
     # the feed rings after the 1 ns edge; a 2x error in the overshoot must not pass
     coarse = run(str(tmp_path / "coarse"), "stress_edge", case("stress_edge.cdl"))
-    monkeypatch.setattr(stress, "EDGE_STEP_S", stress.EDGE_STEP_S / 100)
+    monkeypatch.setattr(stress, "LARGEST_STEP_S", stress.LARGEST_STEP_S / 100)
     fine = run(str(tmp_path / "fine"), "stress_edge", case("stress_edge.cdl"))
     overshoot = fine["vce_max"] - PEAK
     assert overshoot > 0.1

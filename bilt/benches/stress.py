@@ -56,10 +56,7 @@ BROWNOUT_V = 0.6
 BROWNOUT_EDGE_S = 10e-9
 BROWNOUT_S = 1.5e-6
 LEAD_S = 100e-9
-# ten times the 1 ns edge: ngspice steps onto every corner of the supply waveform and its error
-# control resolves the response after it, so the peak lies within a few percent of that of a step
-# a hundred times finer
-EDGE_STEP_S = 10e-9
+LARGEST_STEP_S = RAMP_STEP_S
 FLOAT_OHM = "1g"
 
 FIGURES = (
@@ -492,13 +489,29 @@ def states(inputs, rate_ghz):
 def excursion(base, level, edge, held=HOLD_S):
     """VCC at base, moved to level at LEAD_S in edge, held, moved back in edge, and the stop time
     HOLD_S after that."""
-    times = (0, LEAD_S, LEAD_S + edge, LEAD_S + edge + held, LEAD_S + 2 * edge + held)
-    points = " ".join(f"{time:.9g} {value}" for time, value in zip(times, (base, base, level, level, base)))
-    return f"PWL({points})", times[-1] + HOLD_S
+    # an edge gets a corner every STEP_EDGE_S, because ngspice cuts its step at every corner: with
+    # only the two ends of the 10 ns brownout edge, the extracted bilt_bias_over_taper4 at ss and
+    # 125 C stopped on a time step too small, where the falling collector supply drives the unit
+    # sources on VBIAS into saturation
+    count = max(1, round(edge / STEP_EDGE_S))
+    shares = [step / count for step in range(count + 1)]
+    corners = [(0, base)]
+    corners += [(LEAD_S + edge * share, between(base, level, share)) for share in shares]
+    corners += [(LEAD_S + edge + held + edge * share, between(level, base, share)) for share in shares]
+    points = " ".join(f"{time:.9g} {value}" for time, value in corners)
+    return f"PWL({points})", corners[-1][0] + HOLD_S
+
+
+def between(origin, target, share):
+    """A level share of the way from origin to target, where either may be a {vcc} expression."""
+    if share in (0, 1):
+        return (origin, target)[round(share)]
+    first, second = (value.strip("{}") for value in (origin, target))
+    return f"{{{first}+({second}-{first})*{share:g}}}"
 
 
 def edges(stop):
-    return f"tran {EDGE_STEP_S:g} {stop:.9g} 0 {EDGE_STEP_S:g}"
+    return f"tran {LARGEST_STEP_S:g} {stop:.9g} 0 {LARGEST_STEP_S:g}"
 
 
 # testbench
