@@ -38,12 +38,17 @@ circuit drives is at 0 while VDD is off. The levels of vcc_step are the lowest a
 stress points of the CML rows, whatever VCC the corner gives, and both steps start from the
 operating point at that level.
 
-The ramps and both steps run with a largest time step of 10 ns, which leaves the 1 ns edges to the
-time points that ngspice places at the corners of the supply waveform and to its truncation error
-control. On a test cell whose collector feed rings at about 500 MHz after the 1 ns step, the peak
-collector to emitter voltage with this step lies within 3 % of the overshoot found with a largest
-step of 0.1 ns, and the test suite holds it within 10 %. On the extracted bilt_bias_reference at
-tt, 25 C and 2.5 V the two steps give vce_max within 1 mV of each other.
+The ramps and both VCC steps run with a largest time step of 10 ns. The 1 ns edges of vcc_step are
+resolved by the time points that ngspice places at the corners of the supply waveform and by its
+truncation error control. Each brownout edge has a corner every 1 ns, because with only its two
+ends the extracted bilt_bias_over_taper4 at ss, 125 C and 2.25 V stopped on a time step too small,
+where the falling collector supply drives the unit sources on VBIAS into saturation faster than
+VBIAS falls. With them it runs at both corners and every temperature and stress point of the CML
+rows. On a test cell whose collector feed rings at about 500 MHz after the 1 ns step, the
+peak collector to emitter voltage with this step lies within 3 % of the overshoot found with a
+largest step of 0.1 ns, and the test suite holds it within 10 %. On the extracted
+bilt_bias_reference at tt, 25 C and 2.5 V, vce_max lies within 0.1 mV of its value with a largest
+step of 0.1 ns.
 
 ==================  ========  ====================================================================
 Figure              Unit      Quantity, the largest over devices, states and time
