@@ -489,10 +489,10 @@ def states(inputs, rate_ghz):
 def excursion(base, level, edge, held=HOLD_S):
     """VCC at base, moved to level at LEAD_S in edge, held, moved back in edge, and the stop time
     HOLD_S after that."""
-    # an edge gets a corner every STEP_EDGE_S, because ngspice cuts its step at every corner: with
+    # an edge gets a corner every STEP_EDGE_S, because ngspice cuts its step at every corner. With
     # only the two ends of the 10 ns brownout edge, the extracted bilt_bias_over_taper4 at ss and
-    # 125 C stopped on a time step too small, where the falling collector supply drives the unit
-    # sources on VBIAS into saturation
+    # 125 C stopped on a time step too small, as the falling collector supply drives the unit
+    # sources on VBIAS into saturation.
     count = max(1, round(edge / STEP_EDGE_S))
     shares = [step / count for step in range(count + 1)]
     corners = [(0, base)]
