@@ -115,8 +115,8 @@ rate_ghz     frequency of the square wave of the toggle state, in GHz
 A level is an expression of vcc, vdd and numbers in volts, such as ``vcc-0.3``, clamped at 0 V. A
 pair is high when P is at its high level and N at its low level. VCC and VDD follow the
 parameters vcc and vdd and VSS is ground. Every port that is neither a supply, an input nor named
-in the fixture is tied to VSS through 1 Gohm. The bias reference loads VBIAS with four unit
-sources and 2 pF.
+in the fixture is tied to VSS through 1 Gohm. The bias reference loads VBIAS with its rated 16
+unit sources and 2 pF.
 
 Bias reference start-up testbench
 ---------------------------------

@@ -177,10 +177,18 @@ reviewers, and changed the plan.
                                                                                the drop further but brings the positive loop through       and a copy with RC3B four times longer
                                                                                Q1 near one, which oscillated after the start-up ramp       must fail
                                                                                in scratch runs.
-26  The stress bench reads only top-level devices, so a stack       high      Flatten every instance of the project's own subcircuits     the repair of the stress bench; pending
-    yields an empty table and exits 0.                                         and fail a cell with no device to judge.                    row release:bench:stress_hierarchy
-27  Q3 of the bias reference comes within 100 mV of BVCEO on a      medium    Supply steps of 1 ns and a brown-out to 0.6 V in the        the repair of the stress bench; pending
-    1 ns supply step and on recovery from a 0.6 V dip.                         stress bench.                                               row release:bench:stress_supply_steps
+26  The stress bench reads only top-level devices, so a stack       high      The bench flattens every instance of a subcircuit that      cml_stress runs bilt_bias_reference and
+    yields an empty table and exits 0.                                         the same file defines, at any depth, names inner devices    bilt_bias_over_taper4 in signoff run;
+                                                                               as the extraction does (X1_xq3), fails a cell with no       tests/test_stress.py holds an npn13G2 at
+                                                                               device to judge, and takes columns and several cells in     2.75 V inside an instance and at depth
+                                                                               one run.                                                    two, and an empty cell that must fail
+27  Q3 of the bias reference comes within 100 mV of BVCEO on a      medium    The stress bench steps VCC between 2.25 and 2.75 V in 1 ns  cml_stress rows over both new states in
+    1 ns supply step and on recovery from a 0.6 V dip.                         and takes it to 0.6 V and back in 10 ns. In scratch runs    signoff run (largest vce_max 1.277 V, ss,
+                                                                               of the re-centred reference without a bleed, Q3 reached     -40 C, 2.75 V); tests/test_stress.py
+                                                                               1.32 V in a DC sweep of VCC at ss and -40 C, where it       compares a step's peak with a run of a
+                                                                               carries little current below the supply range, so the       hundred times smaller largest step
+                                                                               bleed RBL holds a standing current in its collector
+                                                                               chain.
 28  One TopVia1 cut removed from the bias reference's lower VSS     medium    Every landing has its full via arrays, tested in the        tests/test_vias.py
     landing passed every check.                                                built GDS of every product slice.
 29  Two test runs at once race on the file that the kit's PCell     low       Each process loads the PCells through a temporary folder    tests/test_devices.py
@@ -189,8 +197,11 @@ reviewers, and changed the plan.
     clamped receiver's current through beta.                                   current, receivers as its mirror outputs.                   clamp_out_errors); pending
 31  Clamped receivers below saturation cannot pull a CMOS stage     high      Soft saturation, bounded at 0.5 V forward base to           the clamped-line step (row
     under 0.5 V.                                                               collector.                                                  clamp_vbc_forward); pending
-32  A pull-up left on lifts LINE to 0.9 to 1.1 V and saturates      high      The pull-up turns off at the clamp; the stress bench        the clamped-line step and the stress
-    every receiver, while the bench reads only collector current.             reads the larger of collector and emitter current.          bench repair; pending
+32  A pull-up left on lifts LINE to 0.9 to 1.1 V and saturates      high      The pull-up turns off at the clamp; the stress bench        stress bench: tests/test_stress.py drives
+    every receiver, while the bench reads only collector current.             reads the larger of collector and emitter current, built    a device into saturation and must report
+                                                                               with the stress bench repair.                               its emitter current; the pull-up and the
+                                                                                                                                           1 us high state come with the
+                                                                                                                                           clamped-line step, pending
 33  No switch gated from the 1.2 V domain can steer a VBIAS tail.   high      sg13_hv_nmos switches with resistor loads from VCC in       the input slice step; pending
                                                                                the input slice.
 34  A thin-oxide device and one npn13G2 cannot share a stack from   high      Thick-oxide switches on the VCC side; a locked row at       the input slice step (row
