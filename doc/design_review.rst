@@ -106,9 +106,10 @@ Case  Failing case                                                Handling
 ====  ==========================================================  ===================================================================
 1     VCC on with VDD at 0 leaves the receiver's level shift      built for the bias reference: the stress bench (bilt.benches.stress) runs
       without current, so a thin-oxide gate sees about 2.2 V.     VCC on with VDD at 0 and ramps in both supply orders on every HBT
-                                                                  slice, as cml_stress in signoff run; the receiver, where the
-                                                                  thin-oxide stress arises, is not built yet and stays on the pending
-                                                                  list
+                                                                  slice, as cml_stress in signoff run. The row cml_thin_oxide is
+                                                                  judged on the taper of bilt_bias_over_taper4 (1.2 V at tt), and
+                                                                  the receiver, where the thin-oxide stress arises, is not built
+                                                                  yet and stays on the pending list as release:bilt_cml_receiver
 2     Every row at -40 C is an upper limit, so a stuck CML        partly built: the bias reference's rows bias_drop and bias_current
       circuit passes cold.                                        have lower bounds and run at both corners and every stress point,
                                                                   including -40 C and 2.25 V, and a test fails a starved copy; the
