@@ -82,3 +82,34 @@ Consequences for later slices:
 - A slice whose devices draw from the Metal1 rails (the kit's sg13g2_buf_16 in the wrapper feeds
   its sources from its own rails) adds rail-to-bus stacks along those rails, spaced so that no
   rail segment carries more than 0.44 mA and no cut more than 0.4 mA.
+
+Extraction of the HBT stack
+---------------------------
+
+The plan extracts with ``parasitics = "rc"`` every cell whose speed depends on wide supply and
+output wiring, the columns among them. bilt_bias_over_taper4 is a stack that ``bilt/column.py``
+builds, but it exists to prove the abutment of an HBT slice on a CMOS slice in the kit's DRC and
+LVS, and it carries the cml_stress rows over its devices. No delay, rate or current of it is
+measured. It is extracted with capacitance only, set in its ``[[cell]]`` entry of
+``signoff/slices.toml``. The tapers, bilt_taper4_stack and every product column keep rc.
+
+With rc its extracted netlist holds 5330 lines against 1086, and one corner and stress point of
+the stress testbench took 220 to 240 s against 53 to 55 s (four runs at once on eight cores), so
+the 18 points would add about an hour of CPU time to each CI run. The taper of the stack has IN
+tied to VSS through 1 Gohm in every state of the testbench, so its wiring carries only the
+charge of the supply steps. Both extractions were run on the current layout at two points, with the same testbench:
+
+===================  =================  =================  =================  =================
+Figure               tt, 25 C, 2.5 V    tt, 25 C, 2.5 V    ss, -40 C, 2.75 V  ss, -40 C, 2.75 V
+                     rc                 c                  rc                 c
+===================  =================  =================  =================  =================
+vce_max (V)          1.19774            1.20923            1.26615            1.27661
+vcb_max (V)          0.434287           0.444007           0.434069           0.442381
+veb_reverse_max (V)  4.3e-04            1.1e-06            3.2e-05            1.9e-06
+ic_ratio_max         0.14377            0.146371           0.121747           0.123731
+thin_oxide_vmax (V)  1.20023            1.2                1.08032            1.08001
+===================  =================  =================  =================  =================
+
+Capacitance only reads vce_max and vcb_max 8 to 12 mV higher and ic_ratio_max about 2 % higher,
+and thin_oxide_vmax and veb_reverse_max lower by at most 0.43 mV, each far from its limit
+(1.32 V and 1.0 V).
