@@ -97,7 +97,8 @@ With rc its extracted netlist holds 5330 lines against 1086, and one corner and 
 the stress testbench took 220 to 240 s against 53 to 55 s (four runs at once on eight cores), so
 the 18 points would add about an hour of CPU time to each CI run. The taper of the stack has IN
 tied to VSS through 1 Gohm in every state of the testbench, so its wiring carries only the
-charge of the supply steps. Both extractions were run on the current layout at two points, with the same testbench:
+charge of the supply steps. Both extractions were run on the current layout at two points, with
+the same testbench:
 
 ===================  =================  =================  =================  =================
 Figure               tt, 25 C, 2.5 V    tt, 25 C, 2.5 V    ss, -40 C, 2.75 V  ss, -40 C, 2.75 V
