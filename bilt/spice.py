@@ -67,6 +67,13 @@ def header_file(args, folder):
     return header
 
 
+def bench_folder(args, default):
+    """A testbench's run folder (--dir, else $SIGNOFF_DIR, else default), made, and its header."""
+    folder = os.path.abspath(args.dir or os.environ.get("SIGNOFF_DIR") or default)
+    os.makedirs(folder, exist_ok=True)
+    return folder, header_file(args, folder)
+
+
 def run(text, folder):
     """Runs one deck in its own folder and returns ngspice's output; an error line or exit fails."""
     os.makedirs(folder, exist_ok=True)

@@ -150,10 +150,8 @@ def main(argv=None):
     spice.corner_options(parser)
     parser.add_argument("--dir", help="default $SIGNOFF_DIR, else build/bias_startup")
     args = parser.parse_args(argv)
-    folder = os.path.abspath(args.dir or os.environ.get("SIGNOFF_DIR") or os.path.join("build", "bias_startup"))
     try:
-        os.makedirs(folder, exist_ok=True)
-        header = spice.header_file(args, folder)
+        folder, header = spice.bench_folder(args, os.path.join("build", "bias_startup"))
         netlist = args.netlist or os.environ.get("SIGNOFF_NETLIST") or os.path.join("views", "cdl", "bilt_bias_reference.cdl")
         result = measure(netlist, header, folder, args.units)
     except (BenchError, spice.SpiceError, OSError) as error:

@@ -771,9 +771,7 @@ def main(argv=None):
             raise StressError("--slice describes a single cell")
         if len(set(args.names)) != len(args.names):
             raise StressError("a cell is named twice")
-        folder = args.dir or os.environ.get("SIGNOFF_DIR") or os.path.join("build", "stress")
-        os.makedirs(folder, exist_ok=True)
-        header = spice.header_file(args, folder)
+        folder, header = spice.bench_folder(args, os.path.join("build", "stress"))
         netlist = args.netlist or os.environ.get("SIGNOFF_NETLIST")
         for name in args.names:
             module = slice_module(name, args.slice)

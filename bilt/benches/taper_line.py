@@ -199,10 +199,8 @@ def main(argv=None):
     spice.corner_options(parser)
     parser.add_argument("--dir", help="default $SIGNOFF_DIR, else build/taper_line")
     args = parser.parse_args(argv)
-    folder = os.path.abspath(args.dir or os.environ.get("SIGNOFF_DIR") or os.path.join("build", "taper_line"))
     try:
-        os.makedirs(folder, exist_ok=True)
-        header = spice.header_file(args, folder)
+        folder, header = spice.bench_folder(args, os.path.join("build", "taper_line"))
         results = measure_all(netlists_from(args.netlist), header, folder, args.shorted)
     except (BenchError, spice.SpiceError, OSError) as error:
         print(f"bilt.benches.taper_line: {' '.join(str(error).split())}", file=sys.stderr)
