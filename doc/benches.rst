@@ -93,7 +93,9 @@ gives it, and its ``STRESS`` holds every slot's inputs and every slot's fixture 
 two slots share only once. A slot's own ports take the slot's index in its inputs and fixture lines,
 as in the column's netlist (IN of the first slot is IN_0), and a fixture line on an own port takes
 the index in its element name too. bilt_bias_over_taper4 therefore carries the bias reference's
-load on VBIAS, and its taper's devices give it a thin_oxide_vmax.
+load on VBIAS, and its taper's devices give it a thin_oxide_vmax. The taper's ``STRESS`` drives IN
+between 0 and VDD and toggles it at 1.5 GHz, below the slowest taper's rate into 2 pF at ss, so
+that the stack's toggle state switches the taper beside the bias reference.
 
 Several cells can be named in one run, and signoff's netlist then holds all of them. Each cell has
 its own folder in the run folder. For each cell the command prints a line with the cell's name and

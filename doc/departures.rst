@@ -87,18 +87,21 @@ Extraction of the HBT stack
 ---------------------------
 
 The plan extracts with ``parasitics = "rc"`` every cell whose speed depends on wide supply and
-output wiring, the columns among them. bilt_bias_over_taper4 is a stack that ``bilt/column.py``
-builds, but it exists to prove the abutment of an HBT slice on a CMOS slice in the kit's DRC and
-LVS, and it carries the cml_stress rows over its devices. No delay, rate or current of it is
-measured. It is extracted with capacitance only, set in its ``[[cell]]`` entry of
+output wiring, the columns among them, and lets a cell with npn13G2 devices keep capacitance only
+where signoff advises it, with a note in its datasheet. Signoff advises it for cells without MOS
+devices, and bilt_bias_over_taper4 has the 416 thin-oxide devices of its taper, so neither rule
+covers it. The stack is built by ``bilt/column.py`` to prove the abutment of an HBT slice on a
+CMOS slice in the kit's DRC and LVS, and it carries the cml_stress rows over its devices. No
+delay, rate or current of it is measured and it has no datasheet, so this section stands in for
+the note. It is extracted with capacitance only, set in its ``[[cell]]`` entry of
 ``signoff/slices.toml``. The tapers, bilt_taper4_stack and every product column keep rc.
 
 With rc its extracted netlist holds 5330 lines against 1086, and one corner and stress point of
-the stress testbench took 220 to 240 s against 53 to 55 s (four runs at once on eight cores), so
-the 18 points would add about an hour of CPU time to each CI run. The taper of the stack has IN
-tied to VSS through 1 Gohm in every state of the testbench, so its wiring carries only the
-charge of the supply steps. Both extractions were run on the current layout at two points, with
-the same testbench:
+the stress testbench took 239 to 376 s against 85 to 92 s (four runs at once on eight cores), so
+the 18 points would add more than an hour of CPU time to each CI run. The taper's IN (IN_0 of
+the stack) is driven low and high in the DC states, held low in the ramps and supply steps, and
+toggled at 1.5 GHz in the toggle state, as the taper's STRESS gives. Both extractions were run on
+the current layout at two points, the second of which gives the largest vce_max of all 18:
 
 ===================  =================  =================  =================  =================
 Figure               tt, 25 C, 2.5 V    tt, 25 C, 2.5 V    ss, -40 C, 2.75 V  ss, -40 C, 2.75 V
@@ -106,11 +109,20 @@ Figure               tt, 25 C, 2.5 V    tt, 25 C, 2.5 V    ss, -40 C, 2.75 V  ss
 ===================  =================  =================  =================  =================
 vce_max (V)          1.19774            1.20923            1.26615            1.27661
 vcb_max (V)          0.434287           0.444007           0.434069           0.442381
-veb_reverse_max (V)  4.3e-04            1.1e-06            3.2e-05            1.9e-06
-ic_ratio_max         0.14377            0.146371           0.121747           0.123731
-thin_oxide_vmax (V)  1.20023            1.2                1.08032            1.08001
+veb_reverse_max (V)  8.7e-06            1.0e-06            1.3e-04            1.1e-04
+ic_ratio_max         0.14377            0.146371           0.138218           0.123731
+thin_oxide_vmax (V)  1.24932            1.24125            1.16604            1.16242
 ===================  =================  =================  =================  =================
 
-Capacitance only reads vce_max and vcb_max 8 to 12 mV higher and ic_ratio_max about 2 % higher,
-and thin_oxide_vmax and veb_reverse_max lower by at most 0.43 mV, each far from its limit
-(1.32 V and 1.0 V).
+Capacitance only reads vce_max and vcb_max 8 to 12 mV higher, and at ss, -40 C and 2.75 V Q3
+stays 123 mV under BVCEO against 134 mV with rc. It reads thin_oxide_vmax up to 8 mV lower and
+ic_ratio_max up to 10 % lower, both in the toggle state. With rc the taper's switching current
+moves the VSS wiring under the resistors of the bias reference, which lifts Q3's emitter current
+to 0.138 of ICMAX, and the unloaded LINE's edges put 1.249 V across thin oxide. Both figures stay
+far from their limits (1.0 and 1.32 V), and the difference would change no verdict here. A cell
+whose stress figures lie within 10 % or 10 mV of a limit must be judged with rc.
+
+Signoff's rc extraction gives the wires of an npn13G2 no resistance (its terminals sit on the
+unsplit nodes of their nets), so this comparison shows the wiring of the resistors and of the
+taper only. The CML and clamped columns, whose followers and clamp carry their current on such
+wires, stand on the pending list for it.

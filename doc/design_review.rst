@@ -242,3 +242,39 @@ at tt, under 17 fF), the drain capacitance that the joined pads add (LINE 138.9 
 fF), every via cut under 0.13 mA and every TopVia1 cut under 0.95 mA at 3.765 GHz, the largest
 rail current of bilt_taper3 (0.25 mA at 2.31 GHz, its highest full-swing rate), and the unit
 inverter's drift check (Cin 8.353 fF, gamma 3.070).
+
+Review of the stack extraction departure
+----------------------------------------
+
+One reviewer, given only the plan, the issue and the extraction of the HBT stack departure,
+ran the stress testbench on the rc and c extractions of bilt_bias_over_taper4 from commit
+2ce5e7f in scratch runs of 2026-12-23, which are not kept, at ss, 125 C, 2.25 V, at tt, -40 C,
+2.25 V and at ss, -40 C, 2.25 V. It did not run the departure's own rc points, a toggle state,
+DRC, LVS or the full sign-off.
+
+==  ==============================================================  ========  ==========================================================  ==========================================
+#   Failing case                                                    Severity  Fix or reason for none                                      Cover
+==  ==============================================================  ========  ==========================================================  ==========================================
+S1  The departure said the taper's IN was held at VSS, but through  medium    The taper's STRESS drives IN between 0 and VDD and          tests/test_stress.py (the stack takes the
+    1 Gohm it followed the VDD ramp to 0.607 V (tt, -40 C), the                toggles it at 1.5 GHz, so the stack has DC states with      taper's input as IN_0); cml_stress in
+    first stage drew 0.174 mA, and rc read a reverse Veb of                    IN at both levels and a toggle state.                       signoff run
+    0.283 mV against 1.1 uV with c.
+S2  Signoff's rc extraction gives npn13G2 wires no resistance, so   medium    The departure states the limit; the CML and clamped         pending row
+    the comparison covers only the resistor and taper wiring, and              columns stand on the pending list for it.                   release:tool:npn13g2_wire_resistance
+    the CML and clamped columns would meet the rc rule in name
+    only.
+S3  The stack was never toggled, so no current flowed in the        low       As S1. Compared again with the toggle state, c reads        the departure's table, from runs with the
+    taper's wiring in any state.                                               ic_ratio_max up to 10 % and thin_oxide_vmax up to 8 mV      toggle state at two points
+                                                                               lower than rc, far from both limits; the departure
+                                                                               requires rc for a cell near a limit.
+S4  The departure cited the rule for cells with MOS, not the        low       The departure names the plan's rule for npn13G2 cells and   the departure
+    plan's rule that a cell with npn13G2 keeps c where signoff                 stands in for the datasheet note.
+    advises it, with a datasheet note.
+S5  The configuration's comment gave 3 to 8 minutes a point for     low       The comment gives the measured times.                       signoff/slices.toml
+    rc, the departure 220 to 240 s.
+==  ==============================================================  ========  ==========================================================  ==========================================
+
+Held in the same runs: with capacitance only, vce_max, vcb_max and ic_ratio_max read 8 to 10 mV
+and 0.8 to 1.9 % higher than rc without the toggle state, for each of Q1, Q2 and Q3, and the
+worst vce_max of all 18 points (1.277 V, ss, -40 C, 2.75 V) leaves 23 mV to the 1.3 V that the
+issue asks of Q3.

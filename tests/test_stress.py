@@ -9,7 +9,7 @@ import pytest
 from bilt import spice
 from bilt.benches import stress
 from bilt.column import Column
-from bilt.slices import Port, bias_reference
+from bilt.slices import Port, bias_reference, taper
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases", "stress")
@@ -209,7 +209,9 @@ def test_a_column_takes_its_ports_and_stress_from_its_slots():
     column = stress.slice_module("bilt_bias_over_taper4")
     cdl = stress.Netlist(os.path.join(ROOT, "views", "cdl", "bilt_bias_over_taper4.cdl"), "bilt_bias_over_taper4")
     assert [port.name for port in column.PORTS] == cdl.ports
-    assert column.STRESS["fixture"] == bias_reference.STRESS["fixture"] and not column.STRESS["inputs"]
+    assert column.STRESS["fixture"] == bias_reference.STRESS["fixture"]
+    assert column.STRESS["inputs"] == {"IN_0": taper.STRESS["inputs"]["IN"]}
+    assert column.STRESS["rate_ghz"] == taper.STRESS["rate_ghz"]
     assert [item.name for item in cdl.npns] == ["X1_xq1", "X1_xq2", "X1_xq3"]
     assert cdl.fingers() == {"sg13_lv_nmos": 208, "sg13_lv_pmos": 208}
 

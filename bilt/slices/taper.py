@@ -18,6 +18,10 @@ PORTS = (
     Port("VBIAS", use="analog"),
 )
 
+# the stress testbench drives IN between the rails, and toggles it below the slowest taper's
+# rate into 2 pF at ss (bilt_taper3, 1.53 GHz)
+STRESS = {"inputs": {"IN": ("0", "vdd")}, "rate_ghz": 1.5}
+
 STAGE_GAP = 1.44
 LANDING = 0.50
 
