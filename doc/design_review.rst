@@ -276,5 +276,4 @@ S5  The configuration's comment gave 3 to 8 minutes a point for     low       Th
 
 Held in the same runs: with capacitance only, vce_max, vcb_max and ic_ratio_max read 8 to 10 mV
 and 0.8 to 1.9 % higher than rc without the toggle state, for each of Q1, Q2 and Q3, and the
-worst vce_max of all 18 points (1.277 V, ss, -40 C, 2.75 V) leaves 23 mV to the 1.3 V that the
-issue asks of Q3.
+worst vce_max of all 18 points (1.277 V, ss, -40 C, 2.75 V) leaves Q3 123 mV under BVCEO.
