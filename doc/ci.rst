@@ -76,23 +76,23 @@ study    2.34 min         12.56 min
 check    2.54 min         11.34 min
 =======  ===============  ==============
 
-A sixth run, of commit cc98441 (the bias reference rated for 16 unit sources and the stress
+A sixth run, of commit 60d068c (the bias reference rated for 16 unit sources and the stress
 bench's hierarchy, columns and supply steps), used all eight cores in a fresh clone with an empty
-HOME while a review shared the machine with two ngspice runs, so its times are upper bounds. It
-passed 427 tests, ended in SIGNOFF OPEN with the cml_thick_oxide, cml_swing and clamp rows open,
-and exited 0. The study stage now writes the bias reference's datasheet at all 18 points, each
-with the stress testbench and the start-up testbench at 4, 16 and 20 unit sources. The check
-stage runs cml_stress over bilt_bias_reference and bilt_bias_over_taper4 with the two new supply
-states. The spec item took 305 s and the logic item 258 s. The two stages together now take
-about 52 CPU minutes, which two cores would need at least 26 minutes of wall time for, inside
-the 60 minutes that a CI run may take. This run was not repeated on two cores.
+HOME and no other work on the machine. It passed 427 tests, ended in SIGNOFF OPEN with the
+cml_thick_oxide, cml_swing and clamp rows open, and exited 0. The study stage now writes the
+bias reference's datasheet at all 18 points, each with the stress testbench and the start-up
+testbench at 4, 16 and 20 unit sources. The check stage runs cml_stress over
+bilt_bias_reference and bilt_bias_over_taper4, whose taper now toggles, with the two new supply
+states. The spec item took 364 s and the logic item 313 s. The two stages together now take
+about 68 CPU minutes, which two cores would need at least 34 minutes of wall time for, inside the
+60 minutes that a CI run may take. This run was not repeated on two cores.
 
 =======  ===============  ==============
 stage    8 cores, wall    8 cores, CPU
 =======  ===============  ==============
-venv     0.15 min         0.14 min
-cells    0.02 min         0.02 min
-extract  0.10 min         0.20 min
-study    4.13 min         19.67 min
-check    6.11 min         32.02 min
+venv     0.21 min         0.20 min
+cells    0.03 min         0.03 min
+extract  0.14 min         0.25 min
+study    4.16 min         23.22 min
+check    7.42 min         44.28 min
 =======  ===============  ==============
