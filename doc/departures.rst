@@ -100,8 +100,10 @@ With rc its extracted netlist holds 5330 lines against 1086, and one corner and 
 the stress testbench took 239 to 376 s against 85 to 92 s (four runs at once on eight cores), so
 the 18 points would add more than an hour of CPU time to each CI run. The taper's IN (IN_0 of
 the stack) is driven low and high in the DC states, held low in the ramps and supply steps, and
-toggled at 1.5 GHz in the toggle state, as the taper's STRESS gives. Both extractions were run on
-the current layout at two points, the second of which gives the largest vce_max of all 18:
+toggled at 1.5 GHz in the toggle state, as the taper's STRESS gives. Both extractions of the
+layout of commit 2ce5e7f were run with the testbench of commit 8540893, in scratch runs of
+2026-12-23 that are not kept, at two points, the second of which gives the largest vce_max of
+all 18:
 
 ===================  =================  =================  =================  =================
 Figure               tt, 25 C, 2.5 V    tt, 25 C, 2.5 V    ss, -40 C, 2.75 V  ss, -40 C, 2.75 V
