@@ -1,7 +1,7 @@
 import pytest
 
 from bilt.slices import bias_reference
-from bilt.study import bias_reference as datasheet
+from bilt.study import bias_reference as datasheet, off_ratio
 
 
 def test_the_hand_resistor_is_the_units_design_value():
@@ -33,3 +33,14 @@ def test_a_lef_without_size_fails(tmp_path):
 def test_a_missing_netlist_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="no extracted netlist"):
         datasheet.measure(str(tmp_path / "none.spice"), str(tmp_path))
+
+
+@pytest.mark.parametrize("measured, expected", [(1.0, 0.0), (1.0, -1.0), (float("nan"), 1.0)])
+def test_a_ratio_that_cannot_be_formed_is_off(measured, expected):
+    assert off_ratio(measured, expected, 0.1) is not None
+
+
+def test_a_ratio_just_inside_its_tolerance_passes_and_just_past_it_fails():
+    assert off_ratio(1.0999, 1.0, 0.1) is None and off_ratio(0.9001, 1.0, 0.1) is None
+    assert off_ratio(1.1001, 1.0, 0.1) == pytest.approx(1.1001)
+    assert off_ratio(0.8999, 1.0, 0.1) == pytest.approx(0.8999)

@@ -12,7 +12,7 @@ from concurrent.futures import ProcessPoolExecutor
 from bilt import spice
 from bilt.benches import bias_startup, stress
 from bilt.slices import bias_reference
-from bilt.study import runs
+from bilt.study import off_ratio, runs
 from bilt.template_doc import table
 
 CELL = "bilt_bias_reference"
@@ -40,8 +40,8 @@ def unit_ohms():
 def hand_check(iref_ma, drop_v, ohms, tolerance=HAND_TOLERANCE):
     """Lines naming a reference current that lies more than tolerance from the emitter drop over R."""
     hand = drop_v / ohms * 1e3
-    ratio = iref_ma / hand if hand > 0 else float("nan")
-    if abs(ratio - 1) <= tolerance:
+    ratio = off_ratio(iref_ma, hand, tolerance)
+    if ratio is None:
         return []
     return [f"hand: the unit carries {iref_ma:.4f} mA, {ratio:.3f} times the drop over R ({hand:.4f} mA)"]
 

@@ -14,7 +14,7 @@ from concurrent.futures import ProcessPoolExecutor
 from bilt import sizing, spice, template
 from bilt.benches import taper_line
 from bilt.slices import taper
-from bilt.study import runs
+from bilt.study import off_ratio, runs
 from bilt.template_doc import table
 
 CELLS = {"bilt_taper3": 3, "bilt_taper4": 4}
@@ -210,8 +210,8 @@ def supply_hand_ma(count, vdd, ghz=SUPPLY_GHZ):
 
 
 def supply_check(cell, measured_ma, hand_ma, tolerance=SUPPLY_TOLERANCE):
-    ratio = measured_ma / hand_ma if hand_ma > 0 else float("nan")
-    if abs(ratio - 1) <= tolerance:
+    ratio = off_ratio(measured_ma, hand_ma, tolerance)
+    if ratio is None:
         return []
     return [f"supply: {cell} draws {measured_ma:.3f} mA at {SUPPLY_GHZ * 1e3:g} MHz, {ratio:.3f} times the "
             f"switched charge ({hand_ma:.3f} mA), outside {tolerance:.0%}"]
@@ -228,8 +228,8 @@ def pulse_passes(values, vdd):
 
 
 def toggle_check(cell, rate_ghz, pulse_ghz, tolerance=TOGGLE_TOLERANCE):
-    ratio = rate_ghz / pulse_ghz if pulse_ghz > 0 else float("nan")
-    if abs(ratio - 1) <= tolerance:
+    ratio = off_ratio(rate_ghz, pulse_ghz, tolerance)
+    if ratio is None:
         return []
     return [f"toggle: {cell} toggles up to {rate_ghz:.3f} GHz, {ratio:.3f} times the rate of its shortest "
             f"single pulse ({pulse_ghz:.3f} GHz), outside {tolerance:.0%}"]
