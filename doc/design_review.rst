@@ -170,26 +170,26 @@ reviewers, and changed the plan.
                                                                                Via4 array (the supply buses and source stacks              datasheets of both tapers give the delay
                                                                                departure).                                                 with shorted supplies beside it, and make
                                                                                                                                            study fails past 5 %
-25  VBIAS sags under a column's load: 0.474 V and 0.775 mA with     high      Rated for 16 unit sources. RF (2829 to 1800 ohm), RSO       bias_startup rows with 16 units at all 18
-    20 unit sources at ss, 125 C and 2.25 V.                                   (518 to 260 ohm) and the collector chain (1517 to 765       points in signoff run; the datasheet's
-                                                                               ohm) are lower, so the shunt carries more current and       load table at 4, 16 and 20 units;
-                                                                               VBIAS hangs nearer its loop, and R3 (1164 to 1230 ohm)      tests/test_bias_startup.py runs the nine
-                                                                               re-centres the drop. A larger RC3A over R1 would flatten    tt points and fails a saturated device,
-                                                                               the drop further but brings the positive loop through       and a copy with RC3B four times longer
-                                                                               Q1 near one, which oscillated after the start-up ramp       must fail
-                                                                               in scratch runs.
+25  VBIAS sags under a column's load: 0.474 V and 0.775 mA with     high      Rated for 16 unit sources. RF (2829 to 1800 ohm), RSO (518  bias_startup rows with 16 units at all 18
+    20 unit sources at ss, 125 C and 2.25 V.                                  to 260 ohm) and the collector chain (1517 to 765 ohm) are   points in signoff run; the datasheet's
+                                                                              lower, so the shunt carries more current and VBIAS hangs    load table at 4, 16 and 20 units;
+                                                                              nearer its loop, and R3 (1164 to 1230 ohm) re-centres the   tests/test_bias_startup.py runs the nine
+                                                                              drop. A larger RC3A over R1 would flatten the drop further  tt points and fails a saturated device,
+                                                                              but brings the positive loop through Q1 near one, which     and a copy with RC3B four times longer
+                                                                              oscillated after the start-up ramp in schematic scratch     must fail
+                                                                              runs of 2026-12-23, not kept.
 26  The stress bench reads only top-level devices, so a stack       high      The bench flattens every instance of a subcircuit that      cml_stress runs bilt_bias_reference and
     yields an empty table and exits 0.                                         the same file defines, at any depth, names inner devices    bilt_bias_over_taper4 in signoff run;
                                                                                as the extraction does (X1_xq3), fails a cell with no       tests/test_stress.py holds an npn13G2 at
                                                                                device to judge, and takes columns and several cells in     2.75 V inside an instance and at depth
                                                                                one run.                                                    two, and an empty cell that must fail
 27  Q3 of the bias reference comes within 100 mV of BVCEO on a      medium    The stress bench steps VCC between 2.25 and 2.75 V in 1 ns  cml_stress rows over both new states in
-    1 ns supply step and on recovery from a 0.6 V dip.                         and takes it to 0.6 V and back in 10 ns. In scratch runs    signoff run (largest vce_max 1.277 V, ss,
-                                                                               of the re-centred reference without a bleed, Q3 reached     -40 C, 2.75 V); tests/test_stress.py
-                                                                               1.32 V in a DC sweep of VCC at ss and -40 C, where it       compares a step's peak with a run of a
-                                                                               carries little current below the supply range, so the       hundred times smaller largest step
-                                                                               bleed RBL holds a standing current in its collector
-                                                                               chain.
+    1 ns supply step and on recovery from a 0.6 V dip.                        and takes it to 0.6 V and back in 10 ns. In schematic       signoff run (largest vce_max 1.277 V, ss,
+                                                                              scratch runs of 2026-12-23 (not kept) of the re-centred     -40 C, 2.75 V, in the CI run of commit
+                                                                              reference without a bleed, Q3 reached 1.32 V in a DC sweep  60d068c); tests/test_stress.py compares a
+                                                                              of VCC at ss and -40 C, where it carries little current     step's peak with a run of a hundred times
+                                                                              below the supply range, so the bleed RBL holds a standing   smaller largest step
+                                                                              current in its collector chain.
 28  One TopVia1 cut removed from the bias reference's lower VSS     medium    Every landing has its full via arrays, tested in the        tests/test_vias.py
     landing passed every check.                                                built GDS of every product slice.
 29  Two test runs at once race on the file that the kit's PCell     low       Each process loads the PCells through a temporary folder    tests/test_devices.py
@@ -200,9 +200,9 @@ reviewers, and changed the plan.
     under 0.5 V.                                                               collector.                                                  clamp_vbc_forward); pending
 32  A pull-up left on lifts LINE to 0.9 to 1.1 V and saturates      high      The pull-up turns off at the clamp; the stress bench        stress bench: tests/test_stress.py drives
     every receiver, while the bench reads only collector current.             reads the larger of collector and emitter current, built    a device into saturation and must report
-                                                                               with the stress bench repair.                               its emitter current; the pull-up and the
-                                                                                                                                           1 us high state come with the
-                                                                                                                                           clamped-line step, pending
+                                                                              with the stress bench repair.                               its emitter current; the pull-up and the
+                                                                                                                                          1 us high state come with the
+                                                                                                                                          clamped-line step, pending
 33  No switch gated from the 1.2 V domain can steer a VBIAS tail.   high      sg13_hv_nmos switches with resistor loads from VCC in       the input slice step; pending
                                                                                the input slice.
 34  A thin-oxide device and one npn13G2 cannot share a stack from   high      Thick-oxide switches on the VCC side; a locked row at       the input slice step (row
