@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from types import ModuleType
 
 from bilt.column import Column
-from bilt.slices import bias_reference, taper
+from bilt.slices import bias_reference, cml_buffer, taper
 
 
 @dataclass(frozen=True)
@@ -25,6 +25,9 @@ PRODUCT = (
     Slice("bilt_bias_reference", bias_reference, bias_reference.DESIGN),
     # an hbt slice above a cmos slice, for the kit's drc and lvs of their abutment
     Column("bilt_bias_over_taper4", ("bilt_taper4", "bilt_bias_reference")),
+    Slice("bilt_cml_buffer", cml_buffer, cml_buffer.DESIGN),
+    # the line buffer under a slice with a cmos section, for the drc and lvs of their abutment
+    Column("bilt_cml_under_taper4", ("bilt_cml_buffer", "bilt_taper4")),
 )
 SWEEP = (
     Slice("bilt_unit_inv", taper, taper.unit()),
