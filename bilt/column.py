@@ -44,10 +44,13 @@ def own_name(name, index):
 
 def ports(column, slot_ports):
     """Ports of the column: the channel's and the joined ones in the first slot's order, then
-    every slot's own ports, each named with the slot's index."""
+    every slot's own ports, each named with the slot's index. A shared port is an output where
+    any slot drives it."""
     first = slot_ports[0]
     keep = shared(column)
-    chosen = [port for port in first if port.name in keep]
+    # a channel port that some slot drives is an output of the column, whichever slot is first
+    driven = {port.name: port for others in slot_ports for port in others if port.direction == "output"}
+    chosen = [driven.get(port.name, port) for port in first if port.name in keep]
     for index, others in enumerate(slot_ports[1:], start=1):
         names = set(port_names(others))
         lost = [port.name for port in chosen if port.name not in names]
