@@ -9,7 +9,7 @@ import pytest
 from bilt import spice
 from bilt.benches import stress
 from bilt.column import Column
-from bilt.slices import Port, bias_reference, taper
+from bilt.slices import Port, bias_reference, cml_buffer, taper
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases", "stress")
@@ -23,6 +23,9 @@ VBE = 0.88
 EMITTER = BASE - VBE
 IC = EMITTER / 1e3
 HAND = {"vce_max": PEAK - EMITTER, "vcb_max": PEAK - BASE, "ic_ratio_max": IC / 3.5e-3}
+
+
+BUFFER = os.path.join(ROOT, "tests", "cases", "cml_buffer", "bilt_cml_buffer.cdl")
 
 
 def case(name):
@@ -184,6 +187,57 @@ def test_a_flat_netlist_with_the_extraction_names_matches_the_hierarchical_cdl(d
     figures, _ = deep
     extracted = run(str(tmp_path), "stress_deep", case("stress_deep.cdl"), case("stress_deep.spice"))
     assert extracted == pytest.approx(figures, abs=0.001)
+
+
+def test_a_fixture_cell_is_included_and_not_judged(tmp_path):
+    # the feed's own npn13G2 holds the whole of VCC, far above the fed device
+    figures = run(str(tmp_path), "stress_fed", case("stress_fed.cdl"))
+    for name, value in HAND.items():
+        assert figures[name] == pytest.approx(value, rel=0.1)
+    assert set(worst_rows(str(tmp_path), "vce")) == {"xq1"}
+    included = (tmp_path / "fixture.spice").read_text()
+    assert re.findall(r"^\.subckt (\S+)", included, re.MULTILINE | re.IGNORECASE) == ["stress_feed", "stress_feed_stage"]
+    assert "stress_feed" not in (tmp_path / "dut.spice").read_text()
+    for state in table(str(tmp_path), "stress_states.csv"):
+        if state["run"] == "yes":
+            assert f".include {tmp_path / 'fixture.spice'}" in (tmp_path / state["state"] / "deck.sp").read_text()
+
+
+def test_a_fixture_subcircuit_that_the_file_does_not_define_fails(capsys, tmp_path):
+    cdl = edited(tmp_path, "stress_fed.cdl", "stress_feed VCC B VSS", "stress_other VCC B VSS")
+    err = failure(capsys, tmp_path, cdl, name="stress_fed")
+    assert "calls stress_feed, which is neither a device of the kit nor a cell of" in err
+
+
+@pytest.mark.parametrize("fixture, cause", [
+    ("Xfeed VCC B E VSS stress_fed", "instantiates stress_fed, the cell under test"),
+    ("Xfeed VCC VSS B stress_feed", "in another order"),
+    ("Xfeed VCC B stress_feed", "gives 2 nets to the 3 ports"),
+])
+def test_a_fixture_instance_that_cannot_be_placed_fails(tmp_path, fixture, cause):
+    module = stress.slice_module("stress_fed", case("stress_fed.py"))
+    with pytest.raises(stress.StressError, match=cause):
+        stress.measure("stress_fed", case("stress_fed.cdl"), module.PORTS, {"fixture": [fixture]}, None,
+                       header(str(tmp_path)), str(tmp_path))
+
+
+def test_a_fixture_cell_that_instantiates_the_cell_under_test_fails(capsys, tmp_path):
+    cdl = edited(tmp_path, "stress_fed.cdl", "X1 VCC VSS VSS stress_feed_stage", "X1 VCC VSS VSS VSS stress_fed")
+    assert "X1 of stress_feed instantiates stress_fed, the cell under test" in failure(capsys, tmp_path, cdl, name="stress_fed")
+
+
+def test_the_cml_buffer_runs_with_the_bias_reference_as_its_fixture(capsys, tmp_path):
+    cdl = tmp_path / "bilt_cml_buffer.cdl"
+    with open(BUFFER) as buffer, open(os.path.join(ROOT, "views", "cdl", "bilt_bias_reference.cdl")) as reference:
+        cdl.write_text(buffer.read() + reference.read())
+    code, out, err = cli(capsys, "bilt_cml_buffer", "--cdl", str(cdl), "--slice", "bilt.slices.cml_buffer", "--corner", "tt",
+                         "--temp", "25", "--vcc", str(VCC), "--vdd", "1.2", "--dir", str(tmp_path / "run"))
+    assert code == 0 and err == ""
+    figures = printed(out)["bilt_cml_buffer"]
+    assert list(figures) == ["vce_max", "vcb_max", "veb_reverse_max", "ic_ratio_max"]
+    assert figures["vce_max"] < limits()["vce_max"]["max"] == 1.4
+    devices = {row["device"] for row in table(str(tmp_path / "run" / "bilt_cml_buffer"), "stress_devices.csv")}
+    assert devices == {f"x{npn.name.lower()}" for npn in cml_buffer.DESIGN.npns()}
 
 
 def test_a_cell_without_a_device_to_judge_fails(capsys, tmp_path):
@@ -402,9 +456,10 @@ def test_a_netlist_that_differs_from_the_cdl_fails(capsys, tmp_path, old, new, c
 
 
 def test_an_ngspice_error_fails(tmp_path):
+    # the kit's rppd has three terminals, so only ngspice can find the fault
     ports = (Port("VCC", use="power"), Port("B", "input"), Port("E", "output"), Port("VSS", use="ground"))
     with pytest.raises(spice.SpiceError, match="ngspice failed"):
-        stress.measure("stress_hand", case("stress_hand.cdl"), ports, {"fixture": ["Xbad B E nosuch"]},
+        stress.measure("stress_hand", case("stress_hand.cdl"), ports, {"fixture": ["Xbad B E rppd"]},
                        header=header(str(tmp_path)), folder=str(tmp_path))
 
 

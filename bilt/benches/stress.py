@@ -298,9 +298,7 @@ class Netlist:
         text = [line for line in self.outside if line.split()[0].lower() in KEPT_OUTSIDE]
         text.append(self.header)
         for index, line in enumerate(self.body):
-            words = line.split()
-            if line[0].lower() == "m" and len(words) > 5 and words[5].lower().startswith("sg13_"):
-                line = "X" + line
+            line = kit_call(line)
             if index in senses:
                 sense, item = senses[index]
                 collector, base, emitter, substrate = item.nodes
@@ -309,6 +307,58 @@ class Netlist:
             text.append(line)
         text.append(f".ends {self.name}")
         return "\n".join(text) + "\n"
+
+
+    def fixture(self, fixture):
+        """The subcircuits of the file that the fixture lines call, and every one that they call in
+        turn, unflattened, in the order of the file and for ngspice."""
+        wanted, queue = set(), []
+        for line in fixture:
+            if line[0].lower() == "x":
+                queue += self.called(line, f"fixture line '{line}'", check_order=True)
+        while queue:
+            called = queue.pop()
+            if called not in wanted:
+                wanted.add(called)
+                queue += [name for line in self.cells[called].body if line[0].lower() == "x"
+                          for name in self.called(line, f"{line.split()[0]} of {self.cells[called].name}")]
+        text = []
+        for key, cell in self.cells.items():
+            if key in wanted:
+                text += [cell.header, *map(kit_call, cell.body), f".ends {cell.name}"]
+        return "\n".join(text) + "\n" if text else ""
+
+    def called(self, line, where, check_order=False):
+        """The lower-case name of the cell of the file that an instance line calls, in a list, or an
+        empty list for a kit device."""
+        words = tokens(line)
+        positional = list(itertools.takewhile(lambda word: "=" not in word, words))
+        if len(positional) < 2:
+            raise StressError(f"{self.path}: cannot read {where}")
+        called = positional[-1].lower()
+        if called in KIT_DEVICES:
+            return []
+        if called == self.name.lower():
+            raise StressError(f"{where} instantiates {self.name}, the cell under test")
+        if called not in self.cells:
+            raise StressError(f"{where} calls {positional[-1]}, which is neither a device of the kit nor a cell of {self.path}")
+        given, ports = [word.lower() for word in positional[1:-1]], [port.lower() for port in self.cells[called].ports]
+        if len(given) != len(ports):
+            raise StressError(f"{where} gives {len(given)} nets to the {len(ports)} ports of {positional[-1]}")
+        # a fixture line is written in the port order of the schematic, which an extracted netlist
+        # need not keep
+        if check_order and sorted(given) == sorted(ports) and given != ports:
+            raise StressError(f"{where} names the ports of {positional[-1]} in another order than {self.path}, "
+                              f"which has {' '.join(self.cells[called].ports)}")
+        return [called]
+
+
+def kit_call(line):
+    """The line with a kit MOS device written as the call of the kit's subcircuit."""
+    words = line.split()
+    if line[0].lower() == "m" and len(words) > 5 and words[5].lower().startswith("sg13_"):
+        return "X" + line
+    return line
 
 
 @dataclass(frozen=True)
@@ -557,9 +607,11 @@ def source_lines(ports, inputs, fixture, state):
     return lines + fixture
 
 
-def deck(name, netlist, header, dut, ports, inputs, fixture, state):
+def deck(name, netlist, header, dut, ports, inputs, fixture, state, cells=None):
     measured, saved = probes(netlist)
     lines = [f"* stress of {name}, state {state.name}", f".include {header}", f".include {dut}"]
+    if cells:
+        lines.append(f".include {cells}")
     lines += source_lines(ports, inputs, fixture, state)
     lines.append(f"Xdut {' '.join(netlist.ports)} {name}")
     lines += [".control", "set num_threads=1", "save " + (" ".join(saved) or "all"), state.analysis]
@@ -662,6 +714,7 @@ def measure(name, cdl, ports, stress=None, netlist=None, header=None, folder="."
         if sorted(port.lower() for port in simulated.ports) != sorted(port.lower() for port in drawn.ports):
             raise StressError(f"{netlist}: ports {' '.join(simulated.ports)} of {name} are not those of the CDL")
     inputs, fixture, rate = checked(ports, stress)
+    subcircuits = simulated.fixture(fixture)
     if header is None:
         raise StressError("no header of models and parameters")
     folder = os.path.abspath(folder)
@@ -669,10 +722,15 @@ def measure(name, cdl, ports, stress=None, netlist=None, header=None, folder="."
     dut = os.path.join(folder, "dut.spice")
     with open(dut, "w") as handle:
         handle.write(simulated.spice())
+    cells = None
+    if subcircuits:
+        cells = os.path.join(folder, "fixture.spice")
+        with open(cells, "w") as handle:
+            handle.write(subcircuits)
     run, skipped = states(inputs, rate)
     found = []
     for state in run:
-        text, measured = deck(name, simulated, os.path.abspath(header), dut, ports, inputs, fixture, state)
+        text, measured = deck(name, simulated, os.path.abspath(header), dut, ports, inputs, fixture, state, cells)
         where = os.path.join(folder, state.name)
         values = printed(spice.run(text, where), [vector for vector, _, _, _ in measured], where)
         found += readings(measured, values, sizes, state.name)
