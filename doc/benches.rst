@@ -101,6 +101,21 @@ Several cells can be named in one run, and signoff's netlist then holds all of t
 its own folder in the run folder. For each cell the command prints a line with the cell's name and
 then its figures, and a failure in any cell prints no figure at all.
 
+Fixture cells
+~~~~~~~~~~~~~
+
+A fixture line can instantiate a subcircuit that the simulated netlist defines (the CDL when no
+netlist is given), as bilt_cml_buffer takes VBIAS from bilt_bias_reference. That subcircuit, and
+every subcircuit of the file that it instantiates in turn, is written unflattened into
+``fixture.spice`` beside ``dut.spice``, and every state's deck includes it. Its devices are not
+judged, because each of the library's cells has a stress run of its own.
+
+The run fails on a fixture line that calls a subcircuit which is neither a kit device nor defined
+in the file, on a fixture that instantiates the cell under test at any depth, and on a line whose
+nets do not match the subcircuit's ports in number. A line that names exactly the subcircuit's
+ports in another order fails as well. Fixture lines are written in the port order of the
+schematic, and an extracted netlist need not keep it.
+
 Slice description
 ~~~~~~~~~~~~~~~~~
 
@@ -167,3 +182,48 @@ With ``--shorted`` every resistor between two VDD nodes or two VSS nodes of the 
 netlist is set to 1 mohm, which gives the delay without the supply wiring. The rows
 ``taper_delay`` (at most 360 ps at every corner) and ``taper_delay_tt`` (at most 240 ps at tt)
 hold the printed delays.
+
+CML line testbench
+------------------
+
+``python -m bilt.benches.cml_line`` (bench ``cml_line``) runs bilt_cml_buffer with VBIAS from
+bilt_bias_reference, both from one netlist (signoff's, or ``--netlist``), else from the two
+extracted netlists in ``build/extracted``. Each of LINE_P and LINE_N carries 2 pF to VSS, LINE is
+tied to VSS and VDD is at its value. The reference is placed with the buffer's own fixture line,
+wired by port name. VCC ramps from 0 in 1 us and the reference starts by itself. IN_P and IN_N are
+complementary collector levels, VCC - 0.3 V and VCC, with IN_P low at first. From 5 us the pair
+toggles three times, each edge a straight ramp of 50 ps from 10 % to 90 %, and every hold lasts
+5 ns. Hold 0 is the one before the first edge.
+
+======================  ====  ===============================================================
+Figure                  Unit  Quantity
+======================  ====  ===============================================================
+swing_mv                mV    the smaller settled single-ended swing of LINE_P and LINE_N
+swing_max_mv            mV    the larger of the two
+swing_hand_mv           mV    tail current times the drawn load RL, the tail current being the
+                              emitter drop of QT (net te) at the end of holds 0 and 1 over
+                              the drawn RT
+line_p_rise_delay_ps    ps    IN_P at its midpoint to LINE_P at the midpoint of its own settled
+                              levels, the larger of its two rising edges
+line_p_fall_delay_ps    ps    the same on the falling edges of LINE_P
+line_n_rise_delay_ps    ps    the same for LINE_N, from IN_N
+line_n_fall_delay_ps    ps    the same for LINE_N, from IN_N
+======================  ====  ===============================================================
+
+A wire's level in a hold is read at the end of the hold, and its swing is its lower high level less
+its higher low level. A wire must move by at most 1 mV over the last 1 ns of every hold, its two
+holds at one level must agree within 2 mV, and each of its high levels must lie above each of its
+low levels. Otherwise the run fails, as it does on a missing subcircuit or port, on a buffer
+without the net te and on any ngspice error. The row ``cml_swing`` holds swing_mv at 250 mV or more
+and ``cml_swing_max`` holds swing_max_mv at 350 mV or less, at both corners and every temperature
+and stress point.
+
+From one hold before the first edge to the end of the run, the selector source that moves both
+inputs has a corner every 20 ps. ngspice cuts its step at every corner. Without the corners the
+largest step of 2 ns left the trapezoidal rule ringing on the wires, and the swing at tt, 25 C and
+2.5 V read 3 mV low.
+
+``hand_check`` holds a swing within 25 % of swing_hand_mv. The hand figure leaves out the
+followers' base current in the load and the pair's alpha, and 25 % still fails a swing that is
+doubled or halved. The row's load includes one receiver on each wire, which is added to the
+testbench once bilt_cml_receiver exists.

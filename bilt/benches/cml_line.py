@@ -45,8 +45,8 @@ HAND_TOLERANCE = 0.25
 
 # wires and the input that each follows
 WIRES = {"p": "IN_P", "n": "IN_N"}
-# holds, counted from the first, in which IN_P is high
-P_HIGH = (1, 3)
+FIGURES = ("swing_mv", "swing_max_mv", "swing_hand_mv", "line_p_rise_delay_ps", "line_p_fall_delay_ps",
+           "line_n_rise_delay_ps", "line_n_fall_delay_ps")
 
 # the receiver on each wire is placed here once bilt_cml_receiver exists, as the row cml_swing
 # asks for one receiver beside the 2 pF
@@ -220,8 +220,8 @@ def figures(values, design=cml_buffer.DESIGN):
             moved = (top - bottom) * 1e3
             if moved > QUIET_MV:
                 raise BenchError(f"{name} moves by {moved:.2f} mV over the last {QUIET_NS:g} ns of hold {hold}, not settled")
-        high = [level for hold, level in enumerate(levels) if (hold in P_HIGH) == (wire == "p")]
-        low = [level for hold, level in enumerate(levels) if (hold in P_HIGH) != (wire == "p")]
+        # IN_P rises on the first edge, so it is high in the odd holds
+        high, low = (levels[1::2], levels[0::2]) if wire == "p" else (levels[0::2], levels[1::2])
         if min(high) <= max(low):
             raise BenchError(f"{name} does not follow {source}: it settles at {', '.join(f'{level:.4f}' for level in high)} V "
                              f"with {source} high and at {', '.join(f'{level:.4f}' for level in low)} V with it low")
@@ -248,9 +248,6 @@ def measure(netlists, header, folder):
     text, names = deck(ports, [os.path.abspath(path) for path in netlists], os.path.abspath(header))
     return figures(spice.parse(spice.run(text, folder), names))
 
-
-FIGURES = ("swing_mv", "swing_max_mv", "swing_hand_mv", "line_p_rise_delay_ps", "line_p_fall_delay_ps",
-           "line_n_rise_delay_ps", "line_n_fall_delay_ps")
 
 
 def main(argv=None):

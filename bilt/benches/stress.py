@@ -308,20 +308,17 @@ class Netlist:
         text.append(f".ends {self.name}")
         return "\n".join(text) + "\n"
 
-
     def fixture(self, fixture):
         """The subcircuits of the file that the fixture lines call, and every one that they call in
         turn, unflattened, in the order of the file and for ngspice."""
-        wanted, queue = set(), []
-        for line in fixture:
-            if line[0].lower() == "x":
-                queue += self.called(line, f"fixture line '{line}'", check_order=True)
+        wanted = set()
+        queue = [self.called(line, f"fixture line '{line}'", check_order=True) for line in fixture if line[0].lower() == "x"]
         while queue:
             called = queue.pop()
-            if called not in wanted:
+            if called is not None and called not in wanted:
                 wanted.add(called)
-                queue += [name for line in self.cells[called].body if line[0].lower() == "x"
-                          for name in self.called(line, f"{line.split()[0]} of {self.cells[called].name}")]
+                cell = self.cells[called]
+                queue += [self.called(line, f"{line.split()[0]} of {cell.name}") for line in cell.body if line[0].lower() == "x"]
         text = []
         for key, cell in self.cells.items():
             if key in wanted:
@@ -329,15 +326,14 @@ class Netlist:
         return "\n".join(text) + "\n" if text else ""
 
     def called(self, line, where, check_order=False):
-        """The lower-case name of the cell of the file that an instance line calls, in a list, or an
-        empty list for a kit device."""
+        """The lower-case name of the cell of the file that an instance line calls, or None for a kit device."""
         words = tokens(line)
         positional = list(itertools.takewhile(lambda word: "=" not in word, words))
         if len(positional) < 2:
             raise StressError(f"{self.path}: cannot read {where}")
         called = positional[-1].lower()
         if called in KIT_DEVICES:
-            return []
+            return None
         if called == self.name.lower():
             raise StressError(f"{where} instantiates {self.name}, the cell under test")
         if called not in self.cells:
@@ -350,7 +346,7 @@ class Netlist:
         if check_order and sorted(given) == sorted(ports) and given != ports:
             raise StressError(f"{where} names the ports of {positional[-1]} in another order than {self.path}, "
                               f"which has {' '.join(self.cells[called].ports)}")
-        return [called]
+        return called
 
 
 def kit_call(line):
