@@ -37,6 +37,8 @@ SWING_MAX_MV = 350.0
 @dataclass(frozen=True)
 class Design:
     tail: float = 550.0
+    # narrower than the unit source's, so that a tail resistor drawn longer still fits one segment
+    tail_width: float = 1.5
     tail_collector: float = 100.0
     load: float = 310.0
     followers: int = 8
@@ -48,7 +50,7 @@ class Design:
     def resistors(self):
         w = self.width
         found = [
-            Resistor("RT", "te", "VSS", self.tail, w),
+            Resistor("RT", "te", "VSS", self.tail, self.tail_width),
             Resistor("RTC", "tail", "tc", self.tail_collector, w),
             Resistor("RLP", "VCC", "cp", self.load, w),
             Resistor("RLN", "VCC", "cn", self.load, w),
@@ -223,7 +225,7 @@ def layout_widths(design):
     places["RTC"] = t.snap(places["QP"] + RESISTOR_OFFSET)
     places["QT"] = t.snap(places["RTC"] + design.width + DEVICE_GAP + t.NPN_HALF_WIDTH)
     places["RT"] = t.snap(places["QT"] + RESISTOR_OFFSET)
-    hbt_end = t.snap(places["RT"] + design.width + 1.50)
+    hbt_end = t.snap(places["RT"] + design.tail_width + 1.50)
     return places, hbt_end
 
 
@@ -377,14 +379,13 @@ def draw(layout, name, design):
     canvas.metal("Metal2", qt, LINK[0], rt_top[2], LINK[1])
     canvas.metal("Metal2", rt_top[0], LINK[0], rt_top[2], rt_top[3])
     drawer.via1((rt_top[0] + rt_top[2]) / 2, sum(rt_top[1::2]) / 2, 2)
-    canvas.metal("Metal1", rt_bottom[0], 0.0, rt_bottom[2], rt_bottom[3])
-    drawer.vss_tie(rt_bottom[0], rt_bottom[2])
+    drawer.vss_down(rt_bottom)
 
     # implants: psd from the lower rail's taps to the rings of the npn13G2 devices, and one
     # psd and extraction-block box over both loads
     first = places["QFP0"] - t.NPN_HALF_WIDTH
     last = places["QT"] + t.NPN_HALF_WIDTH
-    canvas.box(layers.PSD, first, -0.18, last, 0.30)
+    canvas.box(layers.PSD, first, -0.18, sections.tie_x + 1.80 + t.TAP_WIDTH, 0.30)
     # and across the upper rail, so that the psd of the rail taps of a slice above merges with the rings
     canvas.box(layers.PSD, first, t.NPN_ORIGIN_Y + 3.70, last, t.HEIGHT + 0.18)
     top = SEGMENT_BOTTOM + res("RLP").segment_length

@@ -59,7 +59,7 @@ xr4_13 r4_13 VSS VSS rppd w=0.5u l=3.56u
 xr3_0 e2 VSS VSS rppd w=0.5u l=2.14u
 .ENDS
 .SUBCKT bilt_bias_over_taper4 LINE LINE_P LINE_N VDD VSS VCC VBIAS IN_0
-*.PININFO LINE:O LINE_P:B LINE_N:B VDD:B VSS:B VCC:B VBIAS:B IN_0:I
+*.PININFO LINE:O LINE_P:B LINE_N:B VDD:B VSS:B VCC:B VBIAS:O IN_0:I
 X0 IN_0 LINE LINE_P LINE_N VDD VSS VCC VBIAS bilt_taper4
 X1 VBIAS LINE LINE_P LINE_N VDD VSS VCC bilt_bias_reference
 .ENDS

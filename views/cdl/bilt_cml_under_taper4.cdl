@@ -19,7 +19,7 @@ xqfn4 VCC cn LINE_N VSS npn13G2 Nx=1 le=0.9u
 xqfn5 VCC cn LINE_N VSS npn13G2 Nx=1 le=0.9u
 xqfn6 VCC cn LINE_N VSS npn13G2 Nx=1 le=0.9u
 xqfn7 VCC cn LINE_N VSS npn13G2 Nx=1 le=0.9u
-xrt te VSS VSS rppd w=2u l=3.98u
+xrt te VSS VSS rppd w=1.5u l=2.92u
 xrtc tail tc VSS rppd w=2u l=0.5u
 xrlp VCC cp VSS rppd w=2u l=2.12u
 xrln VCC cn VSS rppd w=2u l=2.12u
@@ -60,7 +60,7 @@ MN3U LINE n3 VSS VSS sg13_lv_nmos w=58.035u l=0.13u ng=73
 MP3U LINE n3 VDD VDD sg13_lv_pmos w=87.235u l=0.13u ng=73
 .ENDS
 .SUBCKT bilt_cml_under_taper4 LINE_P LINE_N LINE VBIAS VDD VSS VCC IN_P_0 IN_N_0 IN_1
-*.PININFO LINE_P:O LINE_N:O LINE:B VBIAS:B VDD:B VSS:B VCC:B IN_P_0:I IN_N_0:I IN_1:I
+*.PININFO LINE_P:O LINE_N:O LINE:O VBIAS:B VDD:B VSS:B VCC:B IN_P_0:I IN_N_0:I IN_1:I
 X0 IN_P_0 IN_N_0 LINE_P LINE_N LINE VBIAS VDD VSS VCC bilt_cml_buffer
 X1 IN_1 LINE LINE_P LINE_N VDD VSS VCC VBIAS bilt_taper4
 .ENDS

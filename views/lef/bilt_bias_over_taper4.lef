@@ -68,7 +68,7 @@ MACRO bilt_bias_over_taper4
     END
   END VCC
   PIN VBIAS
-    DIRECTION INOUT ;
+    DIRECTION OUTPUT ;
     USE ANALOG ;
     PORT
       LAYER Metal5 ;

@@ -5,7 +5,7 @@ MACRO bilt_cml_buffer
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN bilt_cml_buffer 0 0 ;
-  SIZE 185.280 BY 7.560 ;
+  SIZE 184.800 BY 7.560 ;
   PIN IN_P
     DIRECTION INPUT ;
     USE SIGNAL ;
@@ -60,7 +60,7 @@ MACRO bilt_cml_buffer
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 180.540 3.560 185.280 4.000 ;
+        RECT 180.040 3.560 184.800 4.000 ;
     END
     PORT
       LAYER TopMetal1 ;
@@ -73,8 +73,8 @@ MACRO bilt_cml_buffer
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 0.000 185.280 0.220 ;
-        RECT 0.000 7.340 185.280 7.560 ;
+        RECT 0.000 0.000 184.800 0.220 ;
+        RECT 0.000 7.340 184.800 7.560 ;
     END
     PORT
       LAYER TopMetal1 ;
@@ -91,20 +91,20 @@ MACRO bilt_cml_buffer
   END VCC
   OBS
     LAYER Metal1 ;
-      RECT 6.720 0.220 181.980 3.560 ;
-      RECT 6.720 3.560 180.540 4.000 ;
-      RECT 6.720 4.000 181.980 7.340 ;
+      RECT 6.720 0.220 181.480 3.560 ;
+      RECT 6.720 3.560 180.040 4.000 ;
+      RECT 6.720 4.000 181.480 7.340 ;
     LAYER Metal2 ;
       RECT 9.970 0.000 155.740 0.600 ;
       RECT 9.970 0.600 163.340 7.560 ;
       RECT 156.040 0.000 163.040 0.600 ;
-      RECT 163.340 0.000 183.780 7.560 ;
+      RECT 163.340 0.000 183.280 7.560 ;
     LAYER Metal3 ;
-      RECT 0.480 0.000 183.780 7.560 ;
+      RECT 0.480 0.000 183.280 7.560 ;
     LAYER Metal4 ;
-      RECT 0.480 0.000 185.280 7.560 ;
+      RECT 0.480 0.000 184.800 7.560 ;
     LAYER Metal5 ;
-      RECT 1.440 0.000 185.280 7.560 ;
+      RECT 1.440 0.000 184.800 7.560 ;
   END
 END bilt_cml_buffer
 END LIBRARY

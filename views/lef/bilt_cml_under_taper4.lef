@@ -5,7 +5,7 @@ MACRO bilt_cml_under_taper4
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN bilt_cml_under_taper4 0 0 ;
-  SIZE 185.280 BY 15.120 ;
+  SIZE 184.800 BY 15.120 ;
   PIN LINE_P
     DIRECTION OUTPUT ;
     USE SIGNAL ;
@@ -23,7 +23,7 @@ MACRO bilt_cml_under_taper4
     END
   END LINE_N
   PIN LINE
-    DIRECTION INOUT ;
+    DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
@@ -45,7 +45,7 @@ MACRO bilt_cml_under_taper4
     PORT
       LAYER Metal1 ;
         RECT 0.000 11.120 72.960 11.560 ;
-        RECT 180.540 3.560 185.280 4.000 ;
+        RECT 180.040 3.560 184.800 4.000 ;
     END
     PORT
       LAYER TopMetal1 ;
@@ -58,8 +58,8 @@ MACRO bilt_cml_under_taper4
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 0.000 185.280 0.220 ;
-        RECT 0.000 7.340 185.280 7.780 ;
+        RECT 0.000 0.000 184.800 0.220 ;
+        RECT 0.000 7.340 184.800 7.780 ;
         RECT 0.000 14.900 72.960 15.120 ;
     END
     PORT
@@ -101,26 +101,26 @@ MACRO bilt_cml_under_taper4
   END IN_1
   OBS
     LAYER Metal1 ;
-      RECT 6.720 0.220 181.980 3.560 ;
-      RECT 6.720 3.560 180.540 4.000 ;
-      RECT 6.720 4.000 181.980 7.340 ;
-      RECT 6.720 7.780 181.980 11.120 ;
+      RECT 6.720 0.220 181.480 3.560 ;
+      RECT 6.720 3.560 180.040 4.000 ;
+      RECT 6.720 4.000 181.480 7.340 ;
+      RECT 6.720 7.780 181.480 11.120 ;
       RECT 6.720 11.560 72.960 14.900 ;
-      RECT 72.960 11.120 181.980 14.900 ;
+      RECT 72.960 11.120 181.480 14.900 ;
     LAYER Metal2 ;
       RECT 9.760 0.000 155.740 0.600 ;
       RECT 9.760 0.600 163.340 9.050 ;
       RECT 9.760 9.050 72.130 13.630 ;
-      RECT 9.760 13.630 183.780 15.120 ;
-      RECT 72.430 9.050 183.780 13.630 ;
+      RECT 9.760 13.630 183.280 15.120 ;
+      RECT 72.430 9.050 183.280 13.630 ;
       RECT 156.040 0.000 163.040 0.600 ;
-      RECT 163.340 0.000 183.780 9.050 ;
+      RECT 163.340 0.000 183.280 9.050 ;
     LAYER Metal3 ;
-      RECT 0.480 0.000 183.780 15.120 ;
+      RECT 0.480 0.000 183.280 15.120 ;
     LAYER Metal4 ;
-      RECT 0.480 0.000 185.280 15.120 ;
+      RECT 0.480 0.000 184.800 15.120 ;
     LAYER Metal5 ;
-      RECT 1.440 0.000 185.280 15.120 ;
+      RECT 1.440 0.000 184.800 15.120 ;
   END
 END bilt_cml_under_taper4
 END LIBRARY

@@ -24,8 +24,20 @@ xrt te VSS VSS rppd w=2u l=3.98u
 xrtc tail tc VSS rppd w=2u l=0.5u
 xrlp VCC cp VSS rppd w=2u l=2.12u
 xrln VCC cn VSS rppd w=2u l=2.12u
-xrpp0 LINE_P VSS VSS rppd w=2u l=3.13u
-xrpp1 LINE_P VSS VSS rppd w=2u l=3.13u
-xrpn0 LINE_N VSS VSS rppd w=2u l=3.13u
-xrpn1 LINE_N VSS VSS rppd w=2u l=3.13u
+xrpp0 LINE_P VSS VSS rppd w=0.5u l=3.19u
+xrpp1 LINE_P VSS VSS rppd w=0.5u l=3.19u
+xrpp2 LINE_P VSS VSS rppd w=0.5u l=3.19u
+xrpp3 LINE_P VSS VSS rppd w=0.5u l=3.19u
+xrpp4 LINE_P VSS VSS rppd w=0.5u l=3.19u
+xrpp5 LINE_P VSS VSS rppd w=0.5u l=3.19u
+xrpp6 LINE_P VSS VSS rppd w=0.5u l=3.19u
+xrpp7 LINE_P VSS VSS rppd w=0.5u l=3.19u
+xrpn0 LINE_N VSS VSS rppd w=0.5u l=3.19u
+xrpn1 LINE_N VSS VSS rppd w=0.5u l=3.19u
+xrpn2 LINE_N VSS VSS rppd w=0.5u l=3.19u
+xrpn3 LINE_N VSS VSS rppd w=0.5u l=3.19u
+xrpn4 LINE_N VSS VSS rppd w=0.5u l=3.19u
+xrpn5 LINE_N VSS VSS rppd w=0.5u l=3.19u
+xrpn6 LINE_N VSS VSS rppd w=0.5u l=3.19u
+xrpn7 LINE_N VSS VSS rppd w=0.5u l=3.19u
 .ENDS
