@@ -128,3 +128,54 @@ Signoff's rc extraction gives the wires of an npn13G2 no resistance (its termina
 unsplit nodes of their nets), so this comparison shows the wiring of the resistors and of the
 taper only. The CML and clamped columns, whose followers and clamp carry their current on such
 wires, stand on the pending list for it.
+
+bilt_cml_under_taper4 is extracted with capacitance only for the same reason. It proves the
+abutment of the line buffer under a CMOS slice in the kit's DRC and LVS and runs logic, and no
+stress, delay or current figure is taken from it.
+
+Supply wiring of the line buffer
+--------------------------------
+
+The plan's HBT section carries VCC on a Metal3 track 1.44 um wide (y 0.60 to 2.04) and adds a
+Metal4 and Metal5 VCC bus over the section where the current needs it, keeps the template's VSS
+buses (1.56 um on Metal4 and Metal5 at each edge), and crosses VDD on Metal3 between the VCC and
+VBIAS tracks (y 2.40 to 5.28), with a channel stack from each strap onto its Metal3 track. The
+line buffer draws 11.2 to 17.8 mA from VCC over the stress points, and the same current leaves
+through VSS. Between the VSS buses and under the VDD channel stack, Metal4 and Metal5 leave a
+neck of 0.62 um where the bus would join the channel, and 3 TopVia1 cuts (4.2 mA) land the VCC
+strap on the track. The buffer therefore draws its own supply wiring from the template's
+straps, tracks and rails, which keep their positions, so that it abuts every other slice.
+
+===========  =========================  ============  ==============================  ==========
+Net          Layers                     y (um)        x (um)                          Carries
+===========  =========================  ============  ==============================  ==========
+VCC          Metal3 plate               1.43 to 5.40  VCC strap edge to section end   7.9 mA
+VCC          Metal4, Metal5 band        2.24 to 5.32  VCC strap edge to section end   12.3 mA
+VCC          TopVia1 landing, 15 cuts   1.43 to 5.40  under the VCC strap             21.0 mA
+VSS, lower   Metal4, Metal5 bus         0.00 to 2.00  rail tie to outline             8.0 mA
+VSS, upper   Metal4, Metal5 bus         5.56 to 7.56  rail tie to outline             8.0 mA
+VSS          TopVia1 landing, 12 cuts   each bus      under the VSS strap             16.8 mA
+VDD          Metal3 crossing            0.57 to 1.19  VDD strap edge to the tie       ntap1 only
+VBIAS        Metal3 track               5.64 to 6.24  as the template                 as before
+===========  =========================  ============  ==============================  ==========
+
+The plate, the band and the landings have full Via3, Via4 and TopVia1 arrays over their whole
+overlaps, one array a layer pair, so that every landing check of the project holds. The VSS
+buses are drawn alike on both layers, so that an abutting slice's bus and the buffer's form one
+double, and their Via4 rows under the strap keep the 0.48 um pitch of the template's rows
+(0.30 um from each edge), so that two abutting arrays are full together. Each follower has its
+own pull-down (1760 ohm, 0.5 um wide) beside it, so LINE_P and LINE_N carry no DC along the
+slice. The pull-downs of LINE_P return to the upper bus through a stack above the VBIAS track,
+those of LINE_N to the lower bus through a stack beside the lower rail, each about 7 mA at the
+typical corner. VDD feeds only the ntap1 of the tie section, so its crossing runs below the VCC
+plate and its channel stack is 0.62 um tall there. The Metal3 VCC track of the template is part
+of the plate.
+
+Two changes to the circuit come with it. RTC (100 ohm) in the tail's collector keeps QT under
+BVCEO: the plan's level table puts the pair's emitters at VCC - s/2 - Vbe, but in either static
+state they sit one Vbe under VCC, which leaves QT at 1.37 V from collector to emitter at 2.75 V
+and 125 C (tt, schematic) without RTC and at 1.27 V with it. At 2.25 V and -40 C its
+base-collector junction is then forward biased by up to 0.26 V, which at that temperature draws
+no measurable base current. The tail resistor RT is 1.5 um wide where the unit source's is 2 um,
+so that it can be drawn longer in one segment. Both are in the line buffer's datasheet with their
+measured values.

@@ -448,7 +448,8 @@ def test_a_device_line_that_cannot_be_read_fails(capsys, tmp_path):
     assert "cannot read the device line" in err
 
 
-@pytest.mark.parametrize("old, new, cause", [("Xq1", "Xq2", "npn13G2 xq2"), ("nx=1", "nx=2", "Nx 2"),
+@pytest.mark.parametrize("old, new, cause", [("Xq1 VCC__t1 B__t1 E", "Xq2 VCC__t1 E B__t1", "npn13G2 Xq2"),
+                                             ("nx=1", "nx=2", "Nx 2"),
                                              ("Rw0", "X0 VSS VSS VSS VSS sg13_lv_nmos w=1u l=0.13u\nRw0", "sg13_lv_nmos")])
 def test_a_netlist_that_differs_from_the_cdl_fails(capsys, tmp_path, old, new, cause):
     err = failure(capsys, tmp_path, case("stress_hand.cdl"), edited(tmp_path, "stress_hand.spice", old, new))
@@ -495,3 +496,18 @@ def test_ports_other_than_the_slice_declares_fail(tmp_path):
     ports = (Port("VCC", use="power"), Port("E", "output"), Port("B", "input"), Port("VSS", use="ground"))
     with pytest.raises(stress.StressError, match="not the slice's"):
         stress.measure("stress_hand", case("stress_hand.cdl"), ports, header=header(str(tmp_path)), folder=str(tmp_path))
+
+
+
+def test_devices_that_the_extraction_renamed_are_matched_on_their_nets(tmp_path):
+    cdl = stress.Netlist(case("stress_hand.cdl"), "stress_hand")
+    simulated = stress.Netlist(edited(tmp_path, "stress_hand.spice", "Xq1 ", "X20 "), "stress_hand")
+    assert stress.matched(cdl, simulated) == {"x20": "xq1"}
+
+
+def test_a_cdl_device_that_nothing_matches_fails(tmp_path):
+    cdl = stress.Netlist(edited(tmp_path, "stress_hand.cdl", "xq1 VCC B E VSS npn13G2 Nx=1 le=0.9u",
+                                "xq1 VCC B E VSS npn13G2 Nx=1 le=0.9u\nxq2 VCC B E VSS npn13G2 Nx=1 le=0.9u"), "stress_hand")
+    simulated = stress.Netlist(case("stress_hand.spice"), "stress_hand")
+    with pytest.raises(stress.StressError, match="no npn13G2 for xq2"):
+        stress.matched(cdl, simulated)

@@ -382,24 +382,59 @@ def npn_sizes(cdl):
     return sizes
 
 
-def compare(cdl, simulated, sizes):
-    """Fails where the simulated netlist does not hold the CDL's npn13G2 devices and thin-oxide fingers."""
-    drawn = sorted(item.name.lower() for item in cdl.npns)
-    found = sorted(item.name.lower() for item in simulated.npns)
-    if drawn != found:
-        raise StressError(f"{simulated.path} has npn13G2 {' '.join(found) or 'none'}, the CDL {' '.join(drawn) or 'none'}")
+def matched(cdl, simulated):
+    """The CDL name of every simulated npn13G2, by lower-case name.
+
+    A device keeps its CDL name where the extraction kept it. Devices that the extraction named
+    afresh, such as repeated followers in parallel, are matched to the remaining CDL devices on the
+    same collector, base, emitter and substrate nets, which makes them interchangeable.
+    """
+    names = {item.name.lower() for item in cdl.npns}
+    mapping, left = {}, []
     for item in simulated.npns:
+        if item.name.lower() in names and item.name.lower() not in mapping.values():
+            mapping[item.name.lower()] = item.name.lower()
+        else:
+            left.append(item)
+    # an rc extraction names the pieces of net N as N__*
+    def nets(item):
+        return tuple(node.split("__")[0].lower() for node in item.nodes)
+
+    free = {}
+    for item in cdl.npns:
+        if item.name.lower() not in mapping.values():
+            free.setdefault(nets(item), []).append(item.name.lower())
+    for item in left:
+        pool = free.get(nets(item))
+        if not pool:
+            drawn = sorted(name for group in free.values() for name in group)
+            raise StressError(f"{simulated.path}: npn13G2 {item.name} on {' '.join(item.nodes)} matches none of the "
+                              f"CDL's remaining devices {' '.join(drawn) or 'none'}")
+        mapping[item.name.lower()] = pool.pop(0)
+    unmatched = sorted(name for group in free.values() for name in group)
+    if unmatched:
+        raise StressError(f"{simulated.path} has no npn13G2 for {' '.join(unmatched)} of the CDL")
+    return mapping
+
+
+def compare(cdl, simulated, sizes):
+    """Fails where the simulated netlist does not hold the CDL's npn13G2 devices and thin-oxide
+    fingers; returns the sizes of the simulated devices, by their lower-case names."""
+    mapping = matched(cdl, simulated)
+    for item in simulated.npns:
+        size = sizes[mapping[item.name.lower()]]
         if "nx" in item.params:
             try:
                 nx = number(item.params["nx"])
             except ValueError:
                 raise StressError(f"{simulated.path}: cannot read Nx of {item.name}") from None
-            if nx != sizes[item.name.lower()].nx:
-                raise StressError(f"{simulated.path}: {item.name} has Nx {nx:g}, the CDL {sizes[item.name.lower()].nx:g}")
+            if nx != size.nx:
+                raise StressError(f"{simulated.path}: {item.name} has Nx {nx:g}, the CDL {size.nx:g}")
     drawn, found = cdl.fingers(), simulated.fingers()
     for model in THIN_OXIDE:
         if drawn[model] != found[model]:
             raise StressError(f"{simulated.path} has {found[model]} {model} fingers, the CDL {drawn[model]}")
+    return {name: sizes[cdl_name] for name, cdl_name in mapping.items()}
 
 
 # slice description
@@ -706,7 +741,7 @@ def measure(name, cdl, ports, stress=None, netlist=None, header=None, folder="."
     sizes = npn_sizes(drawn)
     simulated = drawn if netlist is None else Netlist(netlist, name)
     if simulated is not drawn:
-        compare(drawn, simulated, sizes)
+        sizes = compare(drawn, simulated, sizes)
         if sorted(port.lower() for port in simulated.ports) != sorted(port.lower() for port in drawn.ports):
             raise StressError(f"{netlist}: ports {' '.join(simulated.ports)} of {name} are not those of the CDL")
     inputs, fixture, rate = checked(ports, stress)
