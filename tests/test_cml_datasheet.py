@@ -1,0 +1,518 @@
+import math
+import os
+
+import pytest
+
+from bilt import spice
+from bilt.slices import cml_buffer
+from bilt.study import cml_buffer as datasheet
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases", "cml_buffer")
+VCC = 2.5
+LOW_V = 1.32
+HIGH_V = 1.62
+
+
+# synthetic operating points
+
+def state_levels(line_p, line_n, drop=0.56, vcc_ma=14.4, **devices):
+    found = {"in_p": VCC, "in_n": VCC - 0.3, "cp": 2.5, "cn": 2.18, "tail": 1.62, "te": drop, "line_p": line_p,
+             "line_n": line_n, "vbias": 1.44, "i_vcc": vcc_ma * 1e-3, "i_vbias": 1.6e-6, "i_vdd": 0.0}
+    for name in ("qt", "qp", "qn", *(f"qf{side}{index}" for side in "pn" for index in range(8))):
+        vce, vcb = devices.get(name, (0.9, 0.3))
+        found[f"{name}_vce"], found[f"{name}_vcb"] = vce, vcb
+    return found
+
+
+def levels(swing_p=0.30, swing_n=0.30, drop=0.56, **devices):
+    return {"high": state_levels(LOW_V + swing_p, LOW_V, drop, **devices),
+            "low": state_levels(LOW_V, LOW_V + swing_n, drop, **devices)}
+
+
+def hand_swing(drop=0.56):
+    return datasheet.hand_swing_v(drop)
+
+
+# hand figures
+
+def test_the_drawn_resistors_are_the_design_values():
+    design = cml_buffer.DESIGN
+    assert datasheet.drawn_ohms(design.resistor("RT")) == pytest.approx(design.tail, rel=0.01)
+    assert datasheet.drawn_ohms(design.resistor("RLP")) == pytest.approx(design.load, rel=0.01)
+    assert datasheet.pulldown_ohms("LINE_P") == pytest.approx(design.pulldown / design.pulldown_segments, rel=0.01)
+    assert datasheet.pulldown_ohms("LINE_N") == pytest.approx(design.pulldown / design.pulldown_segments, rel=0.01)
+
+
+def test_the_hand_swing_is_the_tail_current_times_the_load():
+    assert datasheet.hand_swing_v(0.55) == pytest.approx(0.55 / 550.0 * 310.0, rel=0.01)
+
+
+def test_the_static_sum_is_the_tail_and_both_pull_downs():
+    assert datasheet.hand_supply_ma(0.55, 1.3, 1.6) == pytest.approx((0.55 / 550 + 2.9 / 220) * 1e3, rel=0.01)
+
+
+def test_each_wire_swings_by_its_own_levels():
+    found = levels(swing_p=0.31, swing_n=0.29)
+    assert datasheet.swing_v(found, "LINE_P") == pytest.approx(0.31)
+    assert datasheet.swing_v(found, "LINE_N") == pytest.approx(0.29)
+
+
+def test_a_wire_that_follows_the_wrong_input_swings_negative():
+    found = levels()
+    found["high"]["line_p"], found["low"]["line_p"] = found["low"]["line_p"], found["high"]["line_p"]
+    assert datasheet.swing_v(found, "LINE_P") < 0
+    assert len(datasheet.swing_check(datasheet.TYPICAL, found)) == 1
+
+
+def test_the_thresholds_are_shares_of_the_wires_own_swing():
+    low, high = datasheet.thresholds(levels(swing_p=0.30), "LINE_P")
+    assert low == pytest.approx(LOW_V + 0.03) and high == pytest.approx(LOW_V + 0.27)
+
+
+# swing check
+
+@pytest.mark.parametrize("wire", datasheet.WIRES)
+@pytest.mark.parametrize("ratio", [0.851, 1.0, 1.149])
+def test_a_swing_just_inside_the_tolerance_passes(wire, ratio):
+    swings = {"swing_p": hand_swing(), "swing_n": hand_swing()}
+    swings["swing_p" if wire == "LINE_P" else "swing_n"] = ratio * hand_swing()
+    assert datasheet.swing_check(datasheet.TYPICAL, levels(**swings)) == []
+
+
+@pytest.mark.parametrize("wire", datasheet.WIRES)
+@pytest.mark.parametrize("ratio", [0.849, 1.151, 0.5, 2.0])
+def test_a_swing_just_past_the_tolerance_fails(wire, ratio):
+    swings = {"swing_p": hand_swing(), "swing_n": hand_swing()}
+    swings["swing_p" if wire == "LINE_P" else "swing_n"] = ratio * hand_swing()
+    lines = datasheet.swing_check(datasheet.TYPICAL, levels(**swings))
+    assert len(lines) == 1 and wire in lines[0] and "tail current times the load" in lines[0]
+
+
+def test_a_dead_tail_fails_the_swing_check():
+    assert datasheet.swing_check(datasheet.TYPICAL, levels(drop=0.0)) != []
+
+
+# supply check
+
+@pytest.mark.parametrize("ratio", [0.901, 1.0, 1.099])
+def test_a_current_just_inside_the_supply_tolerance_passes(ratio):
+    assert datasheet.supply_check("at tt", ratio * 14.0, 14.0) == []
+
+
+@pytest.mark.parametrize("ratio", [0.899, 1.101, 0.5, 2.0])
+def test_a_current_just_past_the_supply_tolerance_fails(ratio):
+    lines = datasheet.supply_check("at tt", ratio * 14.0, 14.0)
+    assert len(lines) == 1 and "static sum" in lines[0]
+
+
+def test_the_toggling_sum_takes_each_wire_at_its_mean_level():
+    found = levels()
+    middle = LOW_V + 0.15
+    assert datasheet.mean_hand_ma(found) == pytest.approx(datasheet.hand_supply_ma(0.56, middle, middle))
+
+
+# toggle rate against a single pulse
+
+@pytest.mark.parametrize("ratio", [0.801, 1.0, 1.199])
+def test_a_rate_just_inside_the_pulse_tolerance_passes(ratio):
+    assert datasheet.toggle_check("LINE_P", ratio * 5.0, 5.0) == []
+
+
+@pytest.mark.parametrize("ratio", [0.799, 1.201, 0.5, 2.0])
+def test_a_rate_just_past_the_pulse_tolerance_fails(ratio):
+    lines = datasheet.toggle_check("LINE_N", ratio * 5.0, 5.0)
+    assert len(lines) == 1 and "single pulse" in lines[0] and "LINE_N" in lines[0]
+
+
+LOW, HIGH = LOW_V + 0.03, LOW_V + 0.27
+
+
+@pytest.mark.parametrize("values, passed", [
+    ({"first": HIGH_V, "top": HIGH_V, "bottom": LOW - 0.001, "final": HIGH + 0.001}, True),
+    ({"first": HIGH_V, "top": HIGH_V, "bottom": LOW + 0.001, "final": HIGH_V}, False),
+    ({"first": HIGH_V, "top": HIGH_V, "bottom": LOW_V, "final": HIGH - 0.001}, False),
+    ({"first": LOW_V, "top": HIGH + 0.001, "bottom": LOW_V, "final": LOW - 0.001}, True),
+    ({"first": LOW_V, "top": HIGH - 0.001, "bottom": LOW_V, "final": LOW_V}, False),
+])
+def test_a_pulse_passes_when_the_wire_crosses_the_far_threshold_and_returns(values, passed):
+    assert datasheet.pulse_passes(values, LOW, HIGH) is passed
+
+
+def test_a_pulse_from_an_unsettled_wire_fails():
+    with pytest.raises(datasheet.DatasheetError, match="not settled"):
+        datasheet.pulse_passes({"first": 1.47, "top": HIGH_V, "bottom": LOW_V, "final": LOW_V}, LOW, HIGH)
+
+
+def test_the_pulse_starts_each_wire_high():
+    for wire, settled in (("LINE_P", "1"), ("LINE_N", "0")):
+        deck = datasheet.pulse_deck(dummy_dut(), os.path.join(ROOT, "views", "cdl", "bilt_bias_reference.cdl"), "header.spice", VCC, 1.2, 5.0, wire)
+        source = next(line for line in deck.splitlines() if line.startswith("Vsel"))
+        assert source.startswith(f"Vsel sel 0 PWL(0 {settled} ")
+
+
+# counting with the wire's own thresholds
+
+def cml_square(ghz, delay_ps, low=LOW_V, high=HIGH_V, edge_ps=60.0, step_ps=5.0):
+    half = 500.0 / ghz
+    first = datasheet.START_NS * 1e3 + delay_ps
+    end = (datasheet.START_NS + datasheet.PERIODS / ghz) * 1e3
+    times, values = [], []
+    for index in range(int(end / step_ps) + 1):
+        time = index * step_ps
+        since = time - first
+        if since < -edge_ps / 2:
+            value = low
+        else:
+            edge = math.floor((since + edge_ps / 2) / half)
+            phase = since - edge * half
+            target, previous = (high, low) if edge % 2 == 0 else (low, high)
+            share = min(1.0, (phase + edge_ps / 2) / edge_ps)
+            value = previous + (target - previous) * share
+        times.append(time * 1e-12)
+        values.append(value)
+    return times, values
+
+
+def toggle_rows(ghz, delay_ps, **levels_given):
+    times, values = cml_square(ghz, delay_ps, **levels_given)
+    return [[time, value, time, LOW_V + HIGH_V - value] for time, value in zip(times, values)]
+
+
+@pytest.mark.parametrize("wire", datasheet.WIRES)
+@pytest.mark.parametrize("delay_ps", [0.0, 40.0, 80.0, 120.0])
+def test_a_full_cml_swing_counts_eight(wire, delay_ps):
+    rows = toggle_rows(4.0, delay_ps)
+    assert datasheet.wire_toggles(rows, wire, levels(), 4.0) == 8
+
+
+@pytest.mark.parametrize("wire", datasheet.WIRES)
+def test_a_swing_short_of_90_percent_of_its_own_levels_counts_fewer(wire):
+    rows = toggle_rows(4.0, 40.0, high=LOW_V + 0.26)
+    assert datasheet.wire_toggles(rows, wire, levels(), 4.0) < 8
+
+
+# delay from the waveform against .meas
+
+def delay_rows(p_rise, p_fall, n_rise, n_fall, inverted=False):
+    """Rows of the delay testbench's waveform: IN_P up at 1 ns and down at 4 ns, the wires after it."""
+    full = 62.5
+    edges = [(1000.0 + full / 2, True), (4000.0 + full / 2, False)]
+
+    def wire(rising_with_input, rise, fall):
+        changes = []
+        for middle, up in edges:
+            rising = up == rising_with_input
+            changes.append((middle + (rise if rising else fall), rising))
+        return changes
+
+    def level(time, changes, initial, low, high, length=60.0):
+        value = initial
+        for middle, rising in changes:
+            if time >= middle - length / 2:
+                share = min(1.0, (time - middle + length / 2) / length)
+                value = share if rising else 1 - share
+        return low + (high - low) * value
+
+    line_p = wire(not inverted, p_rise, p_fall)
+    line_n = wire(inverted, n_rise, n_fall)
+    rows = []
+    for index in range(int(7000 / 5.0) + 1):
+        time = index * 5.0
+        seconds = time * 1e-12
+        rows.append([seconds, level(time, [(m, r) for m, r in edges], 0.0, VCC - 0.3, VCC, full),
+                     seconds, level(time, line_p, 1.0 if inverted else 0.0, LOW_V, HIGH_V),
+                     seconds, level(time, line_n, 0.0 if inverted else 1.0, LOW_V, HIGH_V)])
+    return rows
+
+
+def edges(p_rise, p_fall, n_rise, n_fall):
+    return {"LINE_P": {"rise": p_rise, "fall": p_fall}, "LINE_N": {"rise": n_rise, "fall": n_fall}}
+
+
+def test_the_waveform_gives_the_delay_of_each_named_edge():
+    traced = datasheet.trace_delays(delay_rows(25.0, 44.0, 24.0, 45.0), VCC)
+    expected = edges(25.0, 44.0, 24.0, 45.0)
+    for wire in datasheet.WIRES:
+        for edge in datasheet.EDGES:
+            assert traced[wire][edge] == pytest.approx(expected[wire][edge], abs=0.01)
+
+
+@pytest.mark.parametrize("wire", datasheet.WIRES)
+@pytest.mark.parametrize("edge", datasheet.EDGES)
+@pytest.mark.parametrize("gap", [0.49, -0.49])
+def test_a_meas_delay_just_inside_the_trace_tolerance_passes(wire, edge, gap):
+    measured = edges(25.0, 44.0, 24.0, 45.0)
+    measured[wire][edge] += gap
+    assert datasheet.trace_check("tt", measured, edges(25.0, 44.0, 24.0, 45.0)) == []
+
+
+@pytest.mark.parametrize("wire", datasheet.WIRES)
+@pytest.mark.parametrize("edge", datasheet.EDGES)
+@pytest.mark.parametrize("gap", [0.51, -0.51])
+def test_a_meas_delay_just_past_the_trace_tolerance_fails(wire, edge, gap):
+    measured = edges(25.0, 44.0, 24.0, 45.0)
+    measured[wire][edge] += gap
+    lines = datasheet.trace_check("tt", measured, edges(25.0, 44.0, 24.0, 45.0))
+    assert len(lines) == 1 and f"{wire} {edge} delay" in lines[0]
+
+
+@pytest.mark.parametrize("factor", [0.5, 2.0])
+def test_a_doubled_or_halved_delay_fails(factor):
+    measured = edges(25.0, 44.0 * factor, 24.0, 45.0)
+    assert len(datasheet.trace_check("tt", measured, edges(25.0, 44.0, 24.0, 45.0))) == 1
+
+
+def test_a_swapped_edge_fails_the_trace_check():
+    traced = datasheet.trace_delays(delay_rows(25.0, 44.0, 24.0, 45.0), VCC)
+    lines = datasheet.trace_check("tt", edges(44.0, 25.0, 24.0, 45.0), traced)
+    assert any("LINE_P rise" in line for line in lines) and any("LINE_P fall" in line for line in lines)
+
+
+def test_an_inverted_wire_is_named_by_its_own_direction():
+    traced = datasheet.trace_delays(delay_rows(25.0, 44.0, 24.0, 45.0, inverted=True), VCC)
+    assert traced["LINE_P"]["rise"] == pytest.approx(25.0, abs=0.01)
+    assert traced["LINE_P"]["fall"] == pytest.approx(44.0, abs=0.01)
+
+
+def test_a_wire_that_never_settles_fails():
+    rows = delay_rows(25.0, 44.0, 24.0, 45.0)
+    for row in rows:
+        if row[0] > 6.5e-9:
+            row[3] = LOW_V + 0.15
+    with pytest.raises(datasheet.DatasheetError, match="LINE_P is not settled"):
+        datasheet.trace_delays(rows, VCC)
+
+
+def test_a_flat_wire_fails():
+    rows = [[row[0], row[1], row[2], LOW_V, row[4], row[5]] for row in delay_rows(25.0, 44.0, 24.0, 45.0)]
+    with pytest.raises(datasheet.DatasheetError, match="LINE_P"):
+        datasheet.trace_delays(rows, VCC)
+
+
+def test_meas_pairs_line_n_with_the_opposite_input_edge():
+    output = "in_rise = 1.03e-9\nin_fall = 4.03e-9\np_rise = 1.055e-9\np_fall = 4.074e-9\nn_rise = 4.054e-9\nn_fall = 1.075e-9\n"
+    found = datasheet.delay_figures(output)
+    assert found["LINE_P"]["rise"] == pytest.approx(25.0) and found["LINE_P"]["fall"] == pytest.approx(44.0)
+    assert found["LINE_N"]["rise"] == pytest.approx(24.0) and found["LINE_N"]["fall"] == pytest.approx(45.0)
+
+
+@pytest.mark.parametrize("output", ["", "in_rise = 1e-9\n", "in_rise = 1e-9\nin_fall = x\n"])
+def test_a_garbled_delay_run_fails(output):
+    with pytest.raises(spice.SpiceError, match="printed no"):
+        datasheet.delay_figures(output)
+
+
+# picks
+
+def rates(p, n):
+    return {"LINE_P": {"rate_ghz": p}, "LINE_N": {"rate_ghz": n}}
+
+
+def test_the_least_rate_is_the_slower_wire_in_either_order():
+    assert datasheet.least_rate(rates(5.3, 5.2)) == "LINE_N"
+    assert datasheet.least_rate(rates(5.2, 5.3)) == "LINE_P"
+
+
+def test_the_faster_cell_is_found_in_either_order():
+    assert datasheet.faster(("a", 5.0), ("b", 3.0)) == (("a", 5.0), ("b", 3.0))
+    assert datasheet.faster(("a", 3.0), ("b", 5.0)) == (("b", 5.0), ("a", 3.0))
+
+
+def test_the_verdict_names_the_faster_cell_in_either_order():
+    buffer_first = datasheet.speed_verdict("tt", 5.0, 600.0, 3.0, 550.0)
+    taper_first = datasheet.speed_verdict("tt", 3.0, 600.0, 5.0, 550.0)
+    assert buffer_first.startswith("At tt, bilt_cml_buffer toggles faster") and "1.67 times the rate" in buffer_first
+    assert taper_first.startswith("At tt, bilt_taper4 toggles faster") and "1.67 times the rate" in taper_first
+
+
+def test_the_verdict_per_area_can_differ_from_the_rate():
+    text = datasheet.speed_verdict("ss", 4.0, 1000.0, 3.5, 550.0)
+    assert "bilt_cml_buffer toggles faster" in text and "Per area, bilt_taper4 gives" in text
+
+
+def test_the_worst_follower_is_the_greatest_in_either_order():
+    assert datasheet.worst_follower({"qfp0": 0.8, "qfn0": 0.9}) == ("qfn0", 0.9)
+    assert datasheet.worst_follower({"qfp0": 0.9, "qfn0": 0.8}) == ("qfp0", 0.9)
+
+
+def test_no_follower_reading_fails():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.worst_follower({})
+
+
+def test_the_winner_has_the_greatest_least_rate_in_either_order():
+    assert datasheet.winner({"a": [5.0, 4.0], "b": [6.0, 3.0]}) == "a"
+    assert datasheet.winner({"b": [6.0, 3.0], "a": [5.0, 4.0]}) == "a"
+
+
+@pytest.mark.parametrize("first, second", [((1.2, 0.1), (0.9, 0.3)), ((0.9, 0.3), (1.2, 0.1))])
+def test_a_follower_group_gives_its_greatest_vce_and_least_vcb_in_either_order(first, second):
+    found = state_levels(1.6, 1.3, qfp0=first, qfp5=second)
+    assert datasheet.group_figures(found, "qfp") == (1.2, 0.1)
+
+
+def test_a_missing_group_fails():
+    found = {key: value for key, value in state_levels(1.6, 1.3).items() if not key.startswith("qt")}
+    with pytest.raises(datasheet.DatasheetError, match="no npn13G2"):
+        datasheet.group_figures(found, ("qt",))
+
+
+def test_negative_margins_name_the_on_side():
+    found = levels()
+    found["high"]["qp_vcb"] = -0.31
+    found["low"]["qn_vcb"] = -0.32
+    negative = datasheet.negative_margins({datasheet.TYPICAL: found})
+    assert set(negative) == {("QP", "high"), ("QN", "low")}
+    assert negative[("QN", "low")][1] == pytest.approx(-0.32)
+
+
+# variants
+
+def comparison_entry(ratio=0.8, thick=2.7, swing=0.31, vce=0.9):
+    found = {"toggle": {}, "levels": {}, "delay": {}, "follower": {}}
+    for point in datasheet.EXTREMES:
+        entry = levels(swing_p=swing, swing_n=swing, qt=(vce, 0.3))
+        entry["high"]["mline_p_thick_ds"] = thick
+        found["levels"][point] = entry
+        found["follower"][point] = {"ratios": {"qfp0": ratio, "qfn0": ratio / 2}, "thick_v": thick}
+    return found
+
+
+def test_a_variant_inside_every_limit_breaks_none():
+    assert datasheet.limit_breaks(comparison_entry()) == []
+
+
+@pytest.mark.parametrize("given, phrase", [
+    ({"ratio": 1.01}, "times ICMAX"),
+    ({"thick": 3.64}, "sg13_hv_nmos sees"),
+    ({"vce": 1.41}, "collector to emitter"),
+    ({"swing": 0.249}, "less than the stated 250 mV"),
+])
+def test_a_variant_past_a_limit_is_named(given, phrase):
+    broken = datasheet.limit_breaks(comparison_entry(**given))
+    assert broken and all(phrase in line for line in broken)
+
+
+def test_the_follower_limit_is_read_at_the_high_supply_only():
+    broken = datasheet.limit_breaks(comparison_entry(ratio=1.01))
+    assert len(broken) == len([point for point in datasheet.EXTREMES if point[2] == datasheet.HIGH_VCC])
+
+
+def test_the_active_variants_replace_every_pull_down_resistor():
+    for variant in datasheet.VARIANTS[1:]:
+        lines = variant.circuit()
+        assert not any(line.startswith(("xrpp", "xrpn")) for line in lines)
+        assert len([line for line in lines if datasheet.NMOS_MODEL in line]) == 2
+    assert datasheet.DRAWN.circuit() == cml_buffer.circuit(cml_buffer.DESIGN)
+
+
+def test_the_nmos_matches_the_area_of_the_resistors_it_replaces():
+    areas = datasheet.drawn_areas()
+    assert areas["nmos"] == pytest.approx(areas["rppd"], rel=0.02)
+
+
+# inputs
+
+def dummy_dut():
+    return datasheet.Dut("dut.spice", tuple(port.name for port in cml_buffer.PORTS), (), (), {})
+
+
+def test_the_committed_views_and_the_cases_give_the_outline_and_inputs():
+    size, pins = datasheet.lef_pins(os.path.join(CASES, "pins.lef"))
+    assert size == (70.08, 7.56)
+    assert pins["IN_P"] == [("Metal2", (0.38, 1.49, 0.68, 6.07))]
+
+
+@pytest.mark.parametrize("case, message", [("garbled_rect.lef", "cannot read"), ("no_in_n.lef", "no rectangle of pin IN_N")])
+def test_a_garbled_or_incomplete_lef_fails(case, message):
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.lef_pins(os.path.join(CASES, case))
+
+
+def test_a_lef_without_size_fails(tmp_path):
+    path = tmp_path / "cell.lef"
+    path.write_text("MACRO cell\nEND cell\n")
+    with pytest.raises(datasheet.DatasheetError, match="no SIZE"):
+        datasheet.lef_pins(str(path))
+
+
+def test_a_missing_netlist_fails(tmp_path):
+    netlists = {cell: str(tmp_path / f"{cell}.spice") for cell in (datasheet.CELL, datasheet.BIAS, datasheet.TAPER)}
+    with pytest.raises(datasheet.DatasheetError, match="no extracted netlist"):
+        datasheet.measure(netlists, str(tmp_path))
+
+
+def test_a_missing_lef_fails_the_generator_with_a_message(tmp_path, capsys):
+    code = datasheet.main(["--lef", str(tmp_path / "none.lef"), "--doc", str(tmp_path / "doc.rst"), "--run", "test"])
+    assert code == 1
+    assert capsys.readouterr().err.startswith("bilt.study.cml_buffer:")
+    assert not (tmp_path / "doc.rst").exists()
+
+
+def test_a_netlist_without_the_buffer_fails(tmp_path):
+    path = tmp_path / "bilt_cml_buffer.spice"
+    path.write_text(".subckt other A B\n.ends\n")
+    with pytest.raises(spice.SpiceError, match="no .subckt bilt_cml_buffer"):
+        datasheet.prepare(str(path), datasheet.cdl.subckt(datasheet.CELL, cml_buffer.PORTS, datasheet.DRAWN.circuit()),
+                          str(tmp_path / "dut"))
+
+
+@pytest.mark.parametrize("output", ["", "high_in_p = 2.5\n", "high_in_p = nan\n"])
+def test_a_garbled_operating_point_fails(output):
+    with pytest.raises(spice.SpiceError):
+        datasheet.levels_figures(output, {"in_p": "v(in_p)"})
+
+
+# generator
+
+def built(swing_factor=1.0):
+    typical = levels(swing_p=hand_swing() * 0.96 * swing_factor, swing_n=hand_swing() * 0.96)
+    for state in datasheet.STATES:
+        found = typical[state]
+        found["i_vcc"] = datasheet.hand_supply_ma(found["te"], found["line_p"], found["line_n"]) * 1e-3
+    toggle = {wire: {"rate_ghz": 5.0, "failed_ghz": 5.03, "trials": [], "supply_ma": datasheet.mean_hand_ma(typical)}
+              for wire in datasheet.WIRES}
+    delay = {"meas": edges(25.0, 44.0, 24.0, 45.0), "traced": edges(25.0, 44.0, 24.0, 45.0)}
+    follower = {"ratios": {"qfp0": 0.8, "qfn0": 0.81}, "thick_v": None}
+    variant = comparison_entry()
+    for point in datasheet.COMPARISON_POINTS:
+        variant["toggle"][point] = toggle
+        variant["delay"][point] = delay
+    return {
+        "levels": {point: typical for point in datasheet.LEVEL_POINTS},
+        "delay": {corner: delay for corner in datasheet.SPEED_POINTS},
+        "toggle": {corner: toggle for corner in datasheet.SPEED_POINTS},
+        "pulse": {wire: {"rate_ghz": 5.2, "failed_ghz": 5.23, "trials": []} for wire in datasheet.WIRES},
+        "taper": {corner: {"rate_ghz": 3.45, "failed_ghz": 3.48, "trials": [], "supply_ma": 11.0}
+                  for corner in datasheet.SPEED_POINTS},
+        "follower": {point: follower for point in datasheet.EXTREMES},
+        "comparison": {variant_given.name: variant for variant_given in datasheet.VARIANTS},
+    }
+
+
+def generate(tmp_path, monkeypatch, results):
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setattr(datasheet, "measure", lambda netlists, folder, workers=3: results)
+    monkeypatch.setattr(datasheet, "drawn_areas", lambda: {"rppd": 20.88, "nmos": 20.97})
+    doc = tmp_path / "bilt_cml_buffer.rst"
+    code = datasheet.main(["--lef", os.path.join(CASES, "pins.lef"), "--doc", str(doc), "--run", "abc1234-2026-12-23"])
+    return code, doc
+
+
+def test_the_generator_writes_the_datasheet_naming_the_run(tmp_path, monkeypatch, capsys):
+    code, doc = generate(tmp_path, monkeypatch, built())
+    assert code == 0
+    text = doc.read_text()
+    assert "``python -m bilt.study.cml_buffer``" in text and "run abc1234-2026-12-23" in text
+    assert "529.8 um2" in text and "Pull-down variants (schematic)" in text
+    assert "bilt_cml_buffer toggles faster" in text
+    assert "from run abc1234-2026-12-23" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("factor", [0.5, 2.0])
+def test_a_doubled_or_halved_swing_fails_the_generator(tmp_path, monkeypatch, capsys, factor):
+    code, doc = generate(tmp_path, monkeypatch, built(swing_factor=factor))
+    assert code == 1
+    assert "swing: LINE_P" in capsys.readouterr().err
+    assert not doc.exists()
