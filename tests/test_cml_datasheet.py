@@ -40,8 +40,8 @@ def test_the_drawn_resistors_are_the_design_values():
     design = cml_buffer.DESIGN
     assert datasheet.drawn_ohms(design.resistor("RT")) == pytest.approx(design.tail, rel=0.01)
     assert datasheet.drawn_ohms(design.resistor("RLP")) == pytest.approx(design.load, rel=0.01)
-    assert datasheet.pulldown_ohms("LINE_P") == pytest.approx(design.pulldown / design.pulldown_segments, rel=0.01)
-    assert datasheet.pulldown_ohms("LINE_N") == pytest.approx(design.pulldown / design.pulldown_segments, rel=0.01)
+    assert datasheet.pulldown_ohms("LINE_P") == pytest.approx(design.pulldown / design.followers, rel=0.01)
+    assert datasheet.pulldown_ohms("LINE_N") == pytest.approx(design.pulldown / design.followers, rel=0.01)
 
 
 def test_the_hand_swing_is_the_tail_current_times_the_load():
@@ -456,6 +456,31 @@ def test_a_netlist_without_the_buffer_fails(tmp_path):
     with pytest.raises(spice.SpiceError, match="no .subckt bilt_cml_buffer"):
         datasheet.prepare(str(path), datasheet.cdl.subckt(datasheet.CELL, cml_buffer.PORTS, datasheet.DRAWN.circuit()),
                           str(tmp_path / "dut"))
+
+
+def schematic_text():
+    return datasheet.cdl.subckt(datasheet.CELL, cml_buffer.PORTS, datasheet.DRAWN.circuit())
+
+
+def test_extracted_followers_are_matched_by_their_nets(tmp_path):
+    text = schematic_text().replace("xqfp3 ", "X23 ").replace("xqfn0 ", "X31 ")
+    path = tmp_path / "extracted.spice"
+    path.write_text(text)
+    dut = datasheet.prepare(str(path), schematic_text(), str(tmp_path / "dut"))
+    names = {role: found for role, _, _, _, _, found in dut.npns}
+    assert names["qfp3"] == "X23" and names["qfn0"] == "X31"
+    assert dut.nodes == {"cp": "cp", "cn": "cn", "tail": "tail", "te": "te"}
+
+
+@pytest.mark.parametrize("change, message", [
+    (("xqfp3 VCC cp LINE_P", "xqfp3 VCC cn LINE_P"), "is no npn13G2 of the schematic"),
+    (("xqt tc VBIAS te VSS npn13G2 Nx=1 le=0.9u\n", ""), "no npn13G2 for xqt"),
+])
+def test_an_extracted_npn_that_matches_no_schematic_device_fails(tmp_path, change, message):
+    path = tmp_path / "extracted.spice"
+    path.write_text(schematic_text().replace(*change))
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.prepare(str(path), schematic_text(), str(tmp_path / "dut"))
 
 
 @pytest.mark.parametrize("output", ["", "high_in_p = 2.5\n", "high_in_p = nan\n"])

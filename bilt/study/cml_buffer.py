@@ -84,7 +84,7 @@ WORKERS = 3
 
 NMOS_MODEL = "sg13_hv_nmos"
 NMOS_PCELL = "nmosHV"
-NMOS_WIDTH_UM = 16.0
+NMOS_WIDTH_UM = 26.0
 NMOS_LENGTH_UM = 0.45
 NMOS_FINGERS = 4
 
@@ -92,7 +92,7 @@ NMOS_FINGERS = 4
 @dataclass(frozen=True)
 class Variant:
     name: str
-    # gate net of each wire's sg13_hv_nmos, or none for the rppd pull-downs
+    # gate net of each wire's sg13_hv_nmos, or none for the drawn rppd pull-downs
     gates: tuple = ()
 
     def circuit(self):
@@ -308,29 +308,40 @@ def thick_devices(netlist):
     return tuple(found)
 
 
+def roles(drawn, simulated, path):
+    """The schematic name of every npn13G2 of the simulated netlist, matched by its collector, base
+    and emitter nets, and the ICMAX of each by that name."""
+    sizes = stress.npn_sizes(drawn)
+    free = {}
+    for item in drawn.npns:
+        free.setdefault(tuple(node.lower() for node in item.nodes[:3]), []).append(item.name)
+    names = {}
+    for item in simulated.npns:
+        nets = tuple(node.lower() for node in item.nodes[:3])
+        if not free.get(nets):
+            raise DatasheetError(f"{path}: {item.name} ({' '.join(item.nodes[:3])}) is no npn13G2 of the schematic")
+        names[item.name] = free[nets].pop(0)
+    left = sorted(name for group in free.values() for name in group)
+    if left:
+        raise DatasheetError(f"{path} has no npn13G2 for {', '.join(left)} of the schematic")
+    return {found: (drawn_name.lower().lstrip("x"), sizes[drawn_name.lower()].icmax_a) for found, drawn_name in names.items()}
+
+
 def prepare(netlist_path, cdl_text, folder):
-    """The flat buffer of netlist_path, checked against the schematic, written into folder."""
+    """The flat buffer of netlist_path, matched to the schematic, written into folder."""
     os.makedirs(folder, exist_ok=True)
     schematic = os.path.join(folder, "schematic.cdl")
     with open(schematic, "w") as handle:
         handle.write(cdl_text)
     drawn = stress.Netlist(schematic, CELL)
     simulated = stress.Netlist(netlist_path, CELL)
-    sizes = stress.npn_sizes(drawn)
-    stress.compare(drawn, simulated, sizes)
     if sorted(port.lower() for port in simulated.ports) != sorted(port.name.lower() for port in cml_buffer.PORTS):
         raise DatasheetError(f"{netlist_path}: ports {' '.join(simulated.ports)} are not those of {CELL}")
-    by_name = {item.name.lower().lstrip("x"): item for item in simulated.npns}
-    try:
-        nodes = {
-            "cp": by_name["qfp0"].nodes[1],
-            "cn": by_name["qfn0"].nodes[1],
-            "tail": by_name["qp"].nodes[2],
-            "te": by_name["qt"].nodes[2],
-        }
-    except KeyError as error:
-        raise DatasheetError(f"{netlist_path} has no npn13G2 named {error.args[0]}") from None
-    npns = tuple((item.name.lower().lstrip("x"), *item.nodes[:3], sizes[item.name.lower()].icmax_a) for item in simulated.npns)
+    matched = roles(drawn, simulated, netlist_path)
+    by_role = {matched[item.name][0]: item for item in simulated.npns}
+    nodes = {"cp": by_role["qfp0"].nodes[1], "cn": by_role["qfn0"].nodes[1], "tail": by_role["qp"].nodes[2],
+             "te": by_role["qt"].nodes[2]}
+    npns = tuple((*matched[item.name], *item.nodes[:3], item.name) for item in simulated.npns)
     path = os.path.join(folder, "dut.spice")
     with open(path, "w") as handle:
         handle.write(simulated.spice())
@@ -393,7 +404,7 @@ def level_expressions(dut):
     nets = {"in_p": "IN_P", "in_n": "IN_N", "line_p": "LINE_P", "line_n": "LINE_N", "vbias": "VBIAS", **dut.nodes}
     found = {name: probe(nets[name], dut.ports) for name in LEVELS}
     found.update(i_vcc="i(vsense_vcc)", i_vbias="i(vsense_vbias)", i_vdd="-i(vvdd)")
-    for name, c, b, e, _ in dut.npns:
+    for name, _, c, b, e, _ in dut.npns:
         c, b, e = (probe(node, dut.ports) for node in (c, b, e))
         found[f"{name}_vce"] = f"{c} - {e}"
         found[f"{name}_vcb"] = f"{c} - {b}"
@@ -574,11 +585,11 @@ def follower_deck(dut, bias, header, vcc, vdd):
 
 def follower_figures(output, names, dut):
     values = spice.parse(output, names)
-    limits = {name: icmax for name, *_rest, icmax in dut.npns}
     ratios = {}
-    for name in limits:
+    for name, icmax, *_nodes, found in dut.npns:
         if name.startswith("qf"):
-            ratios[name] = max(values[f"{name}_ic"], values[f"{name}_ie"]) / limits[name]
+            label = name.upper() if found.lower().lstrip("x") == name else f"{name.upper()} ({found})"
+            ratios[label] = max(values[f"{name}_ic"], values[f"{name}_ie"]) / icmax
     thick = max((values[f"{name.lower()}_{pair}"] for name, *_rest in dut.thick for pair in PAIRS), default=None)
     return {"ratios": ratios, "thick_v": thick}
 
@@ -856,7 +867,7 @@ def document(results, run, size, pins, areas):
     taper_size, _ = taper_study.lef_pins(os.path.join("views", "lef", f"{TAPER}.lef"))
     taper_area = taper_size[0] * taper_size[1]
     design = cml_buffer.DESIGN
-    low, high = TOGGLE_BOUNDS_GHZ
+    pulldowns = [item for item in pulldown_resistors() if item.a == WIRES[0]]
     lines = heading(CELL, "=")
     lines += paragraph(f"Generated by ``python -m bilt.study.cml_buffer`` (``make study``) from the extracted netlists of "
                        f"the buffer, of {BIAS} and of {TAPER} (``signoff extract``). Every figure below comes from run "
@@ -865,8 +876,9 @@ def document(results, run, size, pins, areas):
                        f"The npn13G2 pair QP and QN switches the tail current of QT, set by VBIAS over RT "
                        f"({design.tail:g} ohm), between the rppd loads RLP and RLN ({design.load:g} ohm) on VCC. Each "
                        f"collector drives {spelled(design.followers)} repeated emitter followers (Nx = 1, le = 0.9 um) onto the "
-                       f"opposite wire, so LINE_P follows IN_P. Each wire is pulled down by {spelled(design.pulldown_segments)} "
-                       f"rppd segments of {design.pulldown:g} ohm in parallel. RTC ({design.tail_collector:g} ohm) in the "
+                       f"opposite wire, so LINE_P follows IN_P. Each wire is pulled down by {spelled(len(pulldowns))} rppd "
+                       f"resistors of {pulldowns[0].ohms:g} ohm (w = {pulldowns[0].width:g} um) in parallel, "
+                       f"{pulldown_ohms():.1f} ohm in all. RTC ({design.tail_collector:g} ohm) in the "
                        "tail's collector keeps QT under BVCEO at the high supply.")
     lines += heading("Ports")
     rows = [(port.name, port.direction, ", ".join(dict.fromkeys(layer for layer, _ in pins.get(port.name, []))),
@@ -1037,7 +1049,7 @@ def follower_section(followers):
     rows = []
     for point, found in followers.items():
         name, ratio = worst_follower(found["ratios"])
-        rows.append((where(point), name.upper(), f"{ratio:.3f}"))
+        rows.append((where(point), name, f"{ratio:.3f}"))
     lines += table(("point", "follower", "peak / ICMAX"), rows) + [""]
     return lines
 
@@ -1051,7 +1063,7 @@ def comparison_section(comparison, areas):
     lines += paragraph(f"The drawn rppd pull-downs are compared with an active pull-down of one {NMOS_MODEL} per wire "
                        f"(PCell {NMOS_PCELL}, w = {NMOS_WIDTH_UM:g} um, l = {NMOS_LENGTH_UM:g} um, {NMOS_FINGERS} "
                        f"fingers), whose bounding box of {areas['nmos']:.2f} um2 matches the {areas['rppd']:.2f} um2 of "
-                       f"the two rppd segments that it replaces. The gate is either the opposite wire or the opposite "
+                       f"the rppd pull-downs of one wire that it replaces. The gate is either the opposite wire or the opposite "
                        "collector, which rises as the wire falls and carries the input swing above the wire. An npn13G2 "
                        "sink under the line would see up to 1.65 V collector to emitter at 2.75 V, above BVCEO, so none "
                        "is compared. The figures come from the schematics of the buffer and the bias reference, not "
@@ -1121,7 +1133,7 @@ def limit_breaks(found):
         if point[2] == HIGH_VCC:
             name, ratio = worst_follower(follower["ratios"])
             if ratio > 1:
-                broken.append(f"{name.upper()} peaks at {ratio:.2f} times ICMAX at {where(point)}")
+                broken.append(f"{name} peaks at {ratio:.2f} times ICMAX at {where(point)}")
         thick = thick_voltage(levels, follower)
         if thick is not None and thick > THICK_OXIDE_V:
             broken.append(f"the {NMOS_MODEL} sees {thick:.2f} V at {where(point)}")
