@@ -1180,8 +1180,7 @@ def checks_section(results):
                        "two settled levels. The single pulse is the shortest pulse on the inputs, from the inputs settled "
                        "with the wire high, after which the wire falls past the far threshold and comes back past the "
                        "near one. It is found by the same bisection over the rate 1 / (2 x width). The pulse starts "
-                       "with the fall because the pull-down sets the slower edge, and a pulse that starts with the "
-                       "followers' rise passes at the top of the search range.")
+                       "with the fall because the pull-down sets the slower edge.")
     return lines
 
 
