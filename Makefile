@@ -38,7 +38,8 @@ study: extract
 	$(PYTHON) -m bilt.study.unit --check
 	run=$$($(PYTHON) -m bilt.study.runs) && \
 	$(PYTHON) -m bilt.study.bias_reference --run $$run && \
-	$(PYTHON) -m bilt.study.taper --run $$run
+	$(PYTHON) -m bilt.study.taper --run $$run && \
+	$(PYTHON) -m bilt.study.cml_buffer --run $$run
 
 test: cells
 	$(PYTHON) -m pytest -q tests
