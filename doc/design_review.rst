@@ -14,17 +14,22 @@ project has not run them again.
     two Vbe collector to emitter (1.74 V at tt, BVCEO 1.4 V); its              biased inside the slice, CML level table.                   rows at every stress point); pending
     tail on the shared VBIAS starves at 2.25 V and -40 C.
 2   Tail source sees VCC - Vbe - V_Re, up to 1.59 V; a bias from    high      VBIAS referred to VSS, emitter drop near 0.55 V,            rows bias_drop, bias_current and
-    VCC moves the emitter drop 1.6 times over the supply range.                resistor pull-downs on the followers.                      bias_startup_time of the bias reference at
-                                                                                                                                          both corners and every stress point in
-                                                                                                                                          signoff run, and a test that fails a
-                                                                                                                                          starved reference; the buffer's tail comes
-                                                                                                                                          with the buffer step
-3   One Nx = 1 follower slewing 2 pF peaks at 2 to 2.5 times        high      Stress bench prints peak current over ICMAX; followers      locked rows cml_icmax and clamp_icmax,
-    ICMAX, and nothing measures it.                                            are repeated Nx = 1 instances, never m=.                    pending until the benches exist
+    VCC moves the emitter drop 1.6 times over the supply range.               resistor pull-downs on the followers. The buffer's pair     bias_startup_time of the bias reference;
+                                                                              emitters sit one Vbe under VCC in either static state, so   cml_vce over bilt_cml_buffer at all 18
+                                                                              RTC (100 ohm) in the tail's collector holds QT at 1.270 V   points in signoff run; the buffer's
+                                                                              at most (tt, 125 C, 2.75 V).                                datasheet (Vce of QT at the extreme points)
+3   One Nx = 1 follower slewing 2 pF peaks at 2 to 2.5 times        high      Stress bench prints peak current over ICMAX; followers      locked row cml_icmax over bilt_cml_buffer
+    ICMAX, and nothing measures it.                                           are repeated Nx = 1 instances, never m=. The buffer has     in signoff run; tests/test_cml_buffer.py;
+                                                                              eight a wire, each with its own pull-down, and peaks at     clamp_icmax pending
+                                                                              0.805 of ICMAX toggling at 2 GHz with 50 ps edges.
 4   VCC decap across thin oxide; no bench reads MOS voltages.       high      Thick-oxide or MIM decap; the stress bench prints the       locked rows cml_thin_oxide and
                                                                                largest thin-oxide voltage.                                 clamp_thin_oxide, pending
-5   A tail resistor fault patched in the circuit alone leaves the   high      The patch lengthens the drawn resistor and the build        fault of the buffer step; pending
-    extracted swing unchanged, so it is not caught.                            redraws the cell; the datasheet states 250 mV.
+5   A tail resistor fault patched in the circuit alone leaves the   high      The patch lengthens the drawn resistor (RT 2.92 to 4.17     fault raised_tail_resistor (spec:cml_swing)
+    extracted swing unchanged, so it is not caught.                           um) and the build redraws the cell. This signoff's LVS      in signoff run, 224 to 231 mV in a scratch
+                                                                              compares resistor sizes, so a drawing alone fails LVS and   run of the patched cell
+                                                                              its extraction; the circuit follows the drawing and the
+                                                                              build writes the schematic view again. The datasheet
+                                                                              states 250 mV.
 6   The report check passes exchanged rise and fall columns where   high      Compare at the point of largest difference, fail under      report check of a later step; pending
     the two differ by less than its tolerance.                                 twice the tolerance; edges named by the output.
 7   Taper sizes need the unit inverter's Cin and gamma, which a     high      Constants in bilt/sizing.py naming their run; make study    make study (bilt.study.unit --check) in
@@ -81,10 +86,11 @@ project's figures below come from its own files, as named.
     straps sit beside the devices.                                             straps stay in the channel, the VDD strap over the line     template document (bilt_taper3 54.24 to
                                                                                tracks. The channel is 10.56 um wide, not 15.36.            49.44 um, builds of commits 1c2553b and
                                                                                                                                            9b9a3c5); tests/test_template.py
-22  A VDD strap over a CML buffer's HBT section would land on VCC,  high      Straps over devices only where every slice type has their   kit DRC and LVS of bilt_bias_over_taper4;
-    and Metal4 and Metal5 there leave no room for a landing.                   net under them; VDD crosses HBT sections on Metal3.        tests/test_template.py (every TopVia1 of
-                                                                                                                                          the bias reference lands on its strap's
-                                                                                                                                          net); the buffer under a receiver with the
+22  A VDD strap over a CML buffer's HBT section would land on VCC,  high      Straps over devices only where every slice type has their   kit DRC and LVS of bilt_bias_over_taper4
+    and Metal4 and Metal5 there leave no room for a landing.                  net under them; VDD crosses HBT sections on Metal3. The     and bilt_cml_under_taper4 in signoff run;
+                                                                              buffer draws its own supply wiring (Departures from the     tests/test_vias.py (no cut joins two
+                                                                              plan, supply wiring of the line buffer).                    labelled nets, full arrays in both);
+                                                                                                                                          the buffer under a receiver with the
                                                                                                                                           receiver step, pending
 23  A toggle count that needs both crossings inside the window      high      Seed the level from the last threshold crossed before the   tests/test_taper_datasheet.py sweeps the
     counts 7 of 8 when an edge spans the window's start.                       window and count level changes.                             delay over one half period
