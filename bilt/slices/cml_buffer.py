@@ -80,10 +80,12 @@ def fixture_bias():
 
 # the stress testbench drives the pair with collector levels, complementary, loads each wire with
 # 2 pF and takes VBIAS from the bias reference; it toggles at 2 GHz, whose 50 ps input edges are
-# those of the line bench
+# those of the line bench. Without a shunt the operating point of the bias reference with one
+# tail on VBIAS failed to converge at 8 of the 18 points (tt and ss, 125 C); 1 Tohm from every
+# node draws at most 3 pA.
 STRESS = {
     "inputs": {("IN_P", "IN_N"): ("vcc - 0.3", "vcc")},
-    "fixture": fixture_bias() + ["Cline_p LINE_P VSS 2p", "Cline_n LINE_N VSS 2p"],
+    "fixture": fixture_bias() + ["Cline_p LINE_P VSS 2p", "Cline_n LINE_N VSS 2p", ".options rshunt=1e12"],
     "rate_ghz": 2.0,
 }
 
