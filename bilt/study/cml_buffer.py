@@ -9,7 +9,6 @@ import argparse
 import os
 import re
 import sys
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 
 from bilt import spice
@@ -217,11 +216,7 @@ def supply_check(label, measured_ma, hand_ma, tolerance=SUPPLY_TOLERANCE):
 
 
 def toggle_check(wire, rate_ghz, pulse_ghz, tolerance=TOGGLE_TOLERANCE):
-    ratio = off_ratio(rate_ghz, pulse_ghz, tolerance)
-    if ratio is None:
-        return []
-    return [f"toggle: {wire} toggles up to {rate_ghz:.3f} GHz, {ratio:.3f} times the rate of its shortest "
-            f"single pulse ({pulse_ghz:.3f} GHz), outside {tolerance:.0%}"]
+    return taper_study.toggle_check(wire, rate_ghz, pulse_ghz, tolerance)
 
 
 def checks(results):
@@ -680,18 +675,6 @@ def job(args):
     raise ValueError(f"no job {kind}")
 
 
-def pool_map(jobs, workers):
-    if workers <= 1:
-        return list(map(job, jobs))
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(job, item) for item in jobs]
-        try:
-            return [future.result() for future in futures]
-        except BaseException:
-            pool.shutdown(cancel_futures=True)
-            raise
-
-
 def main_jobs(dut, bias, taper_netlist, folder):
     jobs = []
     for corner, point in SPEED_POINTS.items():
@@ -764,7 +747,7 @@ def measure(netlists, folder, workers=WORKERS):
         raise DatasheetError(f"no schematic {bias_schematic}")
     jobs = main_jobs(dut, bias, os.path.abspath(netlists[TAPER]), os.path.join(folder, "extracted"))
     jobs += comparison_jobs(duts, bias_schematic, os.path.join(folder, "schematic"))
-    return collect(pool_map(jobs, min(workers, len(jobs))))
+    return collect(taper_study.pool_map(job, jobs, min(workers, len(jobs))))
 
 
 # lef
