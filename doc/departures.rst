@@ -140,41 +140,55 @@ The plan's HBT section carries VCC on a Metal3 track 1.44 um wide (y 0.60 to 2.0
 Metal4 and Metal5 VCC bus over the section where the current needs it, keeps the template's VSS
 buses (1.56 um on Metal4 and Metal5 at each edge), and crosses VDD on Metal3 between the VCC and
 VBIAS tracks (y 2.40 to 5.28), with a channel stack from each strap onto its Metal3 track. The
-line buffer draws 11.2 to 17.8 mA from VCC over the stress points, and the same current leaves
-through VSS. Between the VSS buses and under the VDD channel stack, Metal4 and Metal5 leave a
-neck of 0.62 um where the bus would join the channel, and 3 TopVia1 cuts (4.2 mA) land the VCC
-strap on the track. The buffer therefore draws its own supply wiring from the template's
-straps, tracks and rails, which keep their positions, so that it abuts every other slice.
+line buffer draws up to 17.1 mA from VCC (its datasheet, tt, 125 C, 2.75 V), and the same
+current leaves through VSS, about half of it on each side. Between the VSS buses and under the
+VDD channel stack, Metal4 and Metal5 leave a neck of 0.62 um where a bus would join the channel,
+and 3 TopVia1 cuts (4.2 mA) land the VCC strap on its track. The buffer therefore draws its own
+supply wiring from the template's straps and rails, which keep their positions, so that it abuts
+every other slice. Its Metal3 VCC and VDD wiring lies at other heights than the template's tracks,
+inside the outline, where no neighbour meets it.
 
-===========  =========================  ============  ==============================  ==========
-Net          Layers                     y (um)        x (um)                          Carries
-===========  =========================  ============  ==============================  ==========
-VCC          Metal3 plate               1.43 to 5.40  VCC strap edge to section end   7.9 mA
-VCC          Metal4, Metal5 band        2.24 to 5.32  VCC strap edge to section end   12.3 mA
-VCC          TopVia1 landing, 15 cuts   1.43 to 5.40  under the VCC strap             21.0 mA
-VSS, lower   Metal4, Metal5 bus         0.00 to 2.00  rail tie to outline             8.0 mA
-VSS, upper   Metal4, Metal5 bus         5.56 to 7.56  rail tie to outline             8.0 mA
-VSS          TopVia1 landing, 12 cuts   each bus      under the VSS strap             16.8 mA
-VDD          Metal3 crossing            0.57 to 1.19  VDD strap edge to the tie       ntap1 only
-VBIAS        Metal3 track               5.64 to 6.24  as the template                 as before
-===========  =========================  ============  ==============================  ==========
+==========  =======================  ============  ===========================  ========  =========
+Net         Layers                   y (um)        x (um)                       Capacity  Carries
+==========  =======================  ============  ===========================  ========  =========
+VCC         Metal3 plate             1.43 to 5.40  VCC strap edge to section    7.9 mA
+                                                   end
+VCC         Metal4, Metal5 band      2.64 to 5.32  VCC strap edge to section    10.7 mA   17.1 mA
+                                                   end
+VCC         TopVia1 landing, 21      0.57 to 6.99  under the VCC strap          29.4 mA   17.1 mA
+            cuts
+VSS, lower  Metal4, Metal5 bus       0.00 to 2.40  rail tie to outline          9.6 mA    8.7 mA
+VSS, upper  Metal4, Metal5 bus with  5.56 to 7.56  rail tie to outline          11.3 mA   9.7 mA
+            Metal2, Metal3 strips
+            (6.48 to 7.30)
+VSS         TopVia1 landing, 12      each bus      under the VSS strap          16.8 mA   9.7 mA
+            cuts a bus
+VDD         Metal3 crossing          0.57 to 1.19  VDD strap edge to the tie    ntap1
+                                                                                only
+VBIAS       Metal3 track             5.64 to 6.24  as the template
+==========  =======================  ============  ===========================  ========  =========
 
-The plate, the band and the landings have full Via3, Via4 and TopVia1 arrays over their whole
-overlaps, one array a layer pair, so that every landing check of the project holds. The VSS
-buses are drawn alike on both layers, so that an abutting slice's bus and the buffer's form one
-double, and their Via4 rows under the strap keep the 0.48 um pitch of the template's rows
-(0.30 um from each edge), so that two abutting arrays are full together. Each follower has its
-own pull-down (1760 ohm, 0.5 um wide) beside it, so LINE_P and LINE_N carry no DC along the
-slice. The pull-downs of LINE_P return to the upper bus through a stack above the VBIAS track,
-those of LINE_N to the lower bus through a stack beside the lower rail, each about 7 mA at the
-typical corner. VDD feeds only the ntap1 of the tie section, so its crossing runs below the VCC
-plate and its channel stack is 0.62 um tall there. The Metal3 VCC track of the template is part
-of the plate.
+The capacity is the drawn width times the tech LEF's density (2 mA/um) or the cut count times
+1.4 mA. The currents carried are the largest static ones at 2.75 V and 125 C (tt): the VCC
+current of the buffer's datasheet, and the pull-down currents of each side read in the review of
+this departure (8.71 mA for LINE_P high, 8.7 mA for LINE_N high, and the tail's 1.03 mA). The
+plate, the band, the strips and the landings have full Via2, Via3, Via4 and TopVia1 arrays over
+their whole overlaps, one array a layer pair, so that every landing check of the project holds.
+The VSS buses are drawn alike on both layers, so that an abutting slice's bus and the buffer's
+form one double, and their Via4 rows under the strap (y 0.30 to 2.22 and 5.94 to 7.38) keep the
+0.48 um pitch that the rows of two abutting template buses have, so that the arrays of two
+abutting buses are full together.
 
-Two changes to the circuit come with it. RTC (100 ohm) in the tail's collector keeps QT under
-BVCEO: the plan's level table puts the pair's emitters at VCC - s/2 - Vbe, but in either static
-state they sit one Vbe under VCC, which leaves QT at 1.37 V from collector to emitter at 2.75 V
-and 125 C (tt, schematic) without RTC and at 1.27 V with it. At 2.25 V and -40 C its
+Each follower has its own pull-down (1760 ohm, w 0.5 um, l 3.19 um) beside it, so LINE_P and
+LINE_N carry no DC along the slice. The pull-downs of LINE_P and the tail resistor return to the
+upper bus through Via1 onto the Metal2 strip above the VBIAS track, those of LINE_N to the lower
+bus through stacks beside the lower rail. VDD feeds only the ntap1 of the tie section, so its
+crossing runs below the VCC plate and its channel stack is 0.62 um tall there.
+
+Two changes to the circuit come with it. RTC (100 ohm) in the tail's collector keeps QT 130 mV
+under BVCEO: the plan's level table puts the pair's emitters at VCC - s/2 - Vbe, but in either
+static state they sit one Vbe under VCC, which leaves QT at 1.37 V from collector to emitter at
+2.75 V and 125 C (tt, schematic) without RTC and at 1.27 V with it. At 2.25 V and -40 C its
 base-collector junction is then forward biased by up to 0.26 V, which at that temperature draws
 no measurable base current. The tail resistor RT is 1.5 um wide where the unit source's is 2 um,
 so that it can be drawn longer in one segment. Both are in the line buffer's datasheet with their

@@ -283,3 +283,52 @@ S5  The configuration's comment gave 3 to 8 minutes a point for     low       Th
 Held in the same runs: with capacitance only, vce_max, vcb_max and ic_ratio_max read 8 to 10 mV
 and 0.8 to 1.9 % higher than rc without the toggle state, for each of Q1, Q2 and Q3, and the
 worst vce_max of all 18 points (1.277 V, ss, -40 C, 2.75 V) leaves Q3 123 mV under BVCEO.
+
+Review of the line buffer departure
+-----------------------------------
+
+One reviewer, given only the plan, the issue and the departure on the supply wiring of the line
+buffer, simulated the extracted buffer with the extracted bias reference and 2 pF on each wire at
+all 18 points (a 100 ns VCC ramp, toggling at 200 MHz and 2 GHz, a dip to 0.6 V for 1.5 us with
+1 ns edges, and at six points a 2.25 to 2.75 V step in 1 ns), ran operating points with and
+without RTC, and read the GDS of the buffer and of bilt_cml_under_taper4, in scratch runs of
+2026-12-23 that are not kept. It did not run slow ramps, a real input slice or receiver, the
+toggle rate, an AC analysis, DRC, LVS or a column of 16.
+
+==  ==============================================================  ========  ==========================================================  ==========================================
+#   Failing case                                                    Severity  Fix or reason for none                                      Cover
+==  ==============================================================  ========  ==========================================================  ==========================================
+B1  The VCC landing had 12 TopVia1 cuts (16.8 mA), not the 15 that  high      The strap lands on a Metal5 pad of y 0.57 to 6.99 in the    tests/test_cml_buffer.py counts the cuts
+    the departure stated, against 17.84 mA at tt, 125 C, 2.75 V.               channel, 21 cuts (29.4 mA).                                 of the built cell against SUPPLY_MA
+B2  The upper VSS bus (2.0 um on Metal4 and Metal5, 8.0 mA) took    high      Metal2 and Metal3 strips of y 6.48 to 7.30 join the upper   tests/test_cml_buffer.py (widths against
+    every LINE_P pull-down, 8.71 mA with LINE_P high at tt, 125 C,             bus with full Via2 and Via3 arrays, 11.3 mA in all.        SUPPLY_MA); the departure's table
+    2.75 V.
+B3  The lower VSS bus took the LINE_N pull-downs and the tail,      high      The lower bus is 2.40 um tall (9.6 mA), with its Via4 rows  tests/test_cml_buffer.py; tests/test_vias.py
+    about 9.7 mA against 8.0 mA.                                               on the abutting pitch, and the tail returns to the upper    (full arrays in the buffer and the stack)
+                                                                               bus, so the lower one takes 8.7 mA.
+B4  The departure said the Metal3 tracks keep their positions, put  medium    Rewritten: the straps and rails keep their positions, the   the departure
+    the Via4 rows 0.30 um from each edge, and listed capacities as             Metal3 wiring lies inside the outline, the rows are given
+    the currents carried.                                                      by their heights, and capacity and the largest current
+                                                                               carried stand in two columns.
+B5  The extracted netlist in the review's folder gave RT as w 2 um  low       None: that netlist was extracted before RT was narrowed,    signoff run extracts the GDS it judges;
+    and l 3.98 um while the GDS drew 1.5 by 2.92 um.                           and the review's folder held it beside the newer GDS. A     the datasheet's run
+                                                                               fresh extraction gives w 1.5 um and l 2.92 um, and the
+                                                                               datasheet comes from it.
+B6  RTC buys margin, not a fix: without it QT peaks at 1.383 V      low       RTC is kept, for 130 mV under BVCEO at that point.          cml_vce over bilt_cml_buffer
+    (tt, 125 C, 2.75 V, toggling at 2 GHz, extracted).
+==  ==============================================================  ========  ==========================================================  ==========================================
+
+Held in the same runs: every npn13G2 stayed inside its limits at every time point, the worst
+being a follower on LINE_N at 1.397 V from collector to emitter and Q3 of the bias reference at
+1.393 V, both at ss, -40 C, 2.75 V, at the end of a 1 ns recovery from the 0.6 V dip. That dip
+is steeper than the brown-out state of the stress testbench (10 ns edges), where the buffer's
+largest collector to emitter voltage is 1.276 V. In the same recovery Q2 of the bias reference is
+forward biased from base to collector by 9 mV, which draws no current; its operating points, to
+which the plan's bound applies, keep it forward-active. The swing stayed within 289 to 313 mV,
+the line and VBIAS came up from the ramp and from the dip at every point, and LINE rises with an
+overshoot of 31 to 37 mV that settles within 0.5 ns from ideal 50 ps inputs, for which the plan
+sets no limit. The stack with bilt_taper4 showed no short between nets in a metal trace.
+
+The reviewer judged the departure needed in part: a smaller VDD channel stack and a larger
+landing could have kept the template's Metal3 heights for VCC, but not its 1.56 um VSS buses,
+which carry 6.24 mA each against the 8.7 and 9.7 mA of the two sides.

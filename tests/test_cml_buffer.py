@@ -1,8 +1,12 @@
 import dataclasses
+from pathlib import Path
 
 import pytest
 
+from bilt import measure, template as t
 from bilt.slices import cml_buffer
+
+BUILT = Path(__file__).resolve().parents[1] / "build" / "gds"
 
 
 def devices(design):
@@ -36,3 +40,28 @@ def test_line_p_follows_in_p():
     assert pair["xqp"][:2] == ["cn", "IN_P"]
     assert pair["xqfn0"][1:3] == ["cn", "LINE_N"]
     assert pair["xqfp0"][1:3] == ["cp", "LINE_P"]
+
+
+def capacity(band, layers=1):
+    return (band[1] - band[0]) * t.CURRENT_DENSITY["Metal4"] * layers
+
+
+def test_the_supply_wiring_carries_the_largest_static_currents():
+    vcc = capacity(cml_buffer.VCC_PLATE) + capacity(cml_buffer.VCC_BAND, 2)
+    lower = capacity(cml_buffer.VSS_BUSES[0], 2)
+    upper = capacity(cml_buffer.VSS_BUSES[1], 2) + capacity(cml_buffer.VSS_STRIP, 2)
+    assert vcc >= cml_buffer.SUPPLY_MA["VCC"]
+    assert lower >= cml_buffer.SUPPLY_MA["VSS, lower"]
+    assert upper >= cml_buffer.SUPPLY_MA["VSS, upper"]
+
+
+def test_the_landings_of_the_built_cell_carry_the_largest_static_currents():
+    path = BUILT / "bilt_cml_buffer.gds"
+    assert path.is_file(), f"{path} is missing; make cells writes it"
+    layout, cell = measure.read(str(path))
+    vcc, vss = t.strap("VCC"), t.strap("VSS")
+    cuts = measure.cuts(layout, cell, "TopVia1", (vcc.x0, 0, vcc.x1, t.HEIGHT))
+    assert len(cuts) * t.CUT_CURRENT["TopVia1"] >= cml_buffer.SUPPLY_MA["VCC"]
+    for (y0, y1), side in zip(cml_buffer.VSS_BUSES, ("VSS, lower", "VSS, upper")):
+        cuts = measure.cuts(layout, cell, "TopVia1", (vss.x0, y0, vss.x1, y1))
+        assert len(cuts) * t.CUT_CURRENT["TopVia1"] >= cml_buffer.SUPPLY_MA[side], side

@@ -127,15 +127,22 @@ LINK = (3.00, 3.80)
 SIDE = (1.30, 1.60)
 
 # supplies: a vcc plate on metal3 and a vcc band on metal4 and metal5 between two vss buses that are
-# wider than the template's, each drawn alike on both layers; vdd crosses below the vcc plate
+# wider than the template's, each drawn alike on both layers; vdd crosses below the vcc plate, and
+# the strap of vcc lands on a metal5 pad taller than the plate
 VCC_PLATE = (1.43, 5.40)
-VCC_BAND = (2.24, 5.32)
-VSS_BUSES = ((0.0, 2.00), (5.56, 7.56))
+VCC_BAND = (2.64, 5.32)
+VCC_LANDING = (0.57, 6.99)
+VSS_BUSES = ((0.0, 2.40), (5.56, 7.56))
 # via4 rows under the vss strap, on the pitch of the template's rows in an abutting slice, so that
 # the arrays of two abutted buses are full together
-VSS_VIA4_ROWS = ((0.30, 0.78, 1.26, 1.74), (5.94, 6.42, 6.90, 7.38))
+VSS_VIA4_ROWS = ((0.30, 0.78, 1.26, 1.74, 2.22), (5.94, 6.42, 6.90, 7.38))
+# metal2 and metal3 beside the upper bus, which takes the returns of LINE_P and of the tail
+VSS_STRIP = (6.48, 7.30)
+# largest static supply currents of the buffer, mA, at 2.75 V and 125 C (tt): vcc from its
+# datasheet, and each side's return as read in the review of its supply wiring (the tail returns
+# with LINE_P)
+SUPPLY_MA = {"VCC": 17.1, "VSS, lower": 8.7, "VSS, upper": 9.74}
 VDD_CROSSING = (0.57, 1.19)
-VSS_STACK = (6.48, 7.35)
 VSS_TIE = (0.0, 0.33)
 COLLECTOR_PAD = (4.585, 4.785)
 
@@ -187,11 +194,12 @@ class Drawer:
         self.canvas.cuts("Via2", xs, [t.snap((y0 + y1) / 2)])
 
     def vss_up(self, pad):
-        """A pull-down's top pad up to the upper rail, with a stack into the upper vss bus."""
+        """A pull-down's top pad up to the upper rail, with via1 onto the metal2 vss strip."""
         x0, y0, x1, _ = pad
         self.canvas.metal("Metal1", x0, y0, x1, t.HEIGHT)
         middle = (x0 + x1) / 2
-        self.canvas.stack("Metal1", "Metal5", t.snap(middle - 0.70), VSS_STACK[0], t.snap(middle + 0.70), VSS_STACK[1])
+        self.canvas.stack("Metal1", "Metal2", t.snap(middle - 0.70), VSS_STRIP[0], t.snap(middle + 0.70), VSS_STRIP[1])
+        self.canvas.metal("Metal1", t.snap(middle - 0.70), VSS_STRIP[0], t.snap(middle + 0.70), t.HEIGHT)
 
     def vss_down(self, pad):
         """A pull-down's bottom pad down to the lower rail, with a stack into the lower vss bus."""
@@ -253,8 +261,8 @@ def draw(layout, name, design):
     # vcc: the strap lands on a metal5 pad in the channel, and the plate and the band run from it
     # over the section with one full via3 and via4 array each
     vcc = t.strap("VCC")
-    canvas.metal("Metal5", vcc.x0, VCC_PLATE[0], vcc.x1, VCC_PLATE[1])
-    canvas.via_array("TopVia1", vcc.x0, VCC_PLATE[0], vcc.x1, VCC_PLATE[1], margin_y=t.CUT_RULES["TopVia1"][2])
+    canvas.metal("Metal5", vcc.x0, VCC_LANDING[0], vcc.x1, VCC_LANDING[1])
+    canvas.via_array("TopVia1", vcc.x0, VCC_LANDING[0], vcc.x1, VCC_LANDING[1], margin_y=t.CUT_RULES["TopVia1"][2])
     canvas.metal("Metal3", vcc.x0, VCC_PLATE[0], plate_end, VCC_PLATE[1])
     for metal in ("Metal4", "Metal5"):
         canvas.metal(metal, vcc.x0, VCC_BAND[0], plate_end, VCC_BAND[1])
@@ -378,10 +386,17 @@ def draw(layout, name, design):
     canvas.cuts("Via1", [t.snap(qt + sum(SIDE) / 2)], [t.snap(vbias_y)])
     canvas.cuts("Via2", [t.snap(qt + sum(SIDE) / 2)], [t.snap(vbias_y)])
     rt_bottom, rt_top = drawer.resistor(res("RT"), places["RT"])
-    canvas.metal("Metal2", qt, LINK[0], rt_top[2], LINK[1])
-    canvas.metal("Metal2", rt_top[0], LINK[0], rt_top[2], rt_top[3])
-    drawer.via1((rt_top[0] + rt_top[2]) / 2, sum(rt_top[1::2]) / 2, 2)
-    drawer.vss_down(rt_bottom)
+    canvas.metal("Metal2", qt, LINK[0], rt_bottom[2], LINK[1])
+    canvas.metal("Metal2", rt_bottom[0], rt_bottom[1] + 0.05, rt_bottom[2], LINK[1])
+    drawer.via1((rt_bottom[0] + rt_bottom[2]) / 2, sum(rt_bottom[1::2]) / 2, 2)
+    drawer.vss_up(rt_top)
+
+    # vss strips on metal2 and metal3 under the upper bus, one full via3 array into it
+    strip_end = t.snap((rt_top[0] + rt_top[2]) / 2 + 0.70)
+    for metal in ("Metal2", "Metal3"):
+        canvas.metal(metal, t.TIE_X, VSS_STRIP[0], strip_end, VSS_STRIP[1])
+    canvas.via_array("Via2", t.TIE_X, VSS_STRIP[0], strip_end, VSS_STRIP[1])
+    canvas.via_array("Via3", t.TIE_X, VSS_STRIP[0], strip_end, VSS_STRIP[1])
 
     # implants: psd from the lower rail's taps to the rings of the npn13G2 devices, and one
     # psd and extraction-block box over both loads
