@@ -56,7 +56,7 @@ def test_a_missing_configuration_fails(tmp_path):
 
 def test_names_follow_the_groups():
     assert cells.names("product") == ["bilt_taper3", "bilt_taper4", "bilt_taper4_stack", "bilt_bias_reference",
-                                      "bilt_bias_over_taper4"]
+                                      "bilt_bias_over_taper4", "bilt_cml_buffer", "bilt_cml_under_taper4"]
     assert cells.names("sweep") == ["bilt_unit_inv"]
     with pytest.raises(KeyError):
         cells.lookup("nokit_cell")

@@ -20,7 +20,7 @@ xqfn4 VCC cn LINE_N VSS npn13G2 Nx=1 le=0.9u
 xqfn5 VCC cn LINE_N VSS npn13G2 Nx=1 le=0.9u
 xqfn6 VCC cn LINE_N VSS npn13G2 Nx=1 le=0.9u
 xqfn7 VCC cn LINE_N VSS npn13G2 Nx=1 le=0.9u
-xrt te VSS VSS rppd w=2u l=3.98u
+xrt te VSS VSS rppd w=1.5u l=2.92u
 xrtc tail tc VSS rppd w=2u l=0.5u
 xrlp VCC cp VSS rppd w=2u l=2.12u
 xrln VCC cn VSS rppd w=2u l=2.12u
