@@ -96,3 +96,24 @@ extract  0.14 min         0.25 min
 study    4.16 min         23.22 min
 check    7.42 min         44.28 min
 =======  ===============  ==============
+
+A seventh run, of commit 61d654b (the line buffer bilt_cml_buffer and its stack under bilt_taper4,
+the cml_line testbench, the buffer in cml_stress and the raised tail resistor fault), used all
+eight cores in a fresh clone with an empty HOME and no other work on the machine. It passed 625
+tests, ended in SIGNOFF OPEN with the cml_thick_oxide and clamp rows open, and exited 0. The study
+stage now writes the line buffer's datasheet too, with its toggle-rate search beside bilt_taper4.
+The check stage adds the buffer and its stack to logic (260 s), the buffer to cml_stress and the
+cml_line testbench at all 18 points (the spec item took 306 s), and the fault (26 s). The two
+stages together take about 67 CPU minutes, which two cores would need at least 34 minutes of
+wall time for, inside the 60 minutes that a CI run may take. This run was not repeated on two
+cores.
+
+=======  ===============  ==============
+stage    8 cores, wall    8 cores, CPU
+=======  ===============  ==============
+venv     0.14 min         0.14 min
+cells    0.02 min         0.02 min
+extract  0.10 min         0.22 min
+study    6.00 min         25.19 min
+check    6.54 min         42.04 min
+=======  ===============  ==============
