@@ -17,11 +17,13 @@ project has not run them again.
     VCC moves the emitter drop 1.6 times over the supply range.               resistor pull-downs on the followers. The buffer's pair     bias_startup_time of the bias reference;
                                                                               emitters sit one Vbe under VCC in either static state, so   cml_vce over bilt_cml_buffer at all 18
                                                                               RTC (100 ohm) in the tail's collector holds QT at 1.270 V   points in signoff run; the buffer's
-                                                                              at most (tt, 125 C, 2.75 V).                                datasheet (Vce of QT at the extreme points)
+                                                                              at most (tt, 125 C, 2.75 V, datasheet run                   datasheet (Vce of QT at the extreme points)
+                                                                              1bd611b-2026-12-23).
 3   One Nx = 1 follower slewing 2 pF peaks at 2 to 2.5 times        high      Stress bench prints peak current over ICMAX; followers      locked row cml_icmax over bilt_cml_buffer
     ICMAX, and nothing measures it.                                           are repeated Nx = 1 instances, never m=. The buffer has     in signoff run; tests/test_cml_buffer.py;
                                                                               eight a wire, each with its own pull-down, and peaks at     clamp_icmax pending
-                                                                              0.805 of ICMAX toggling at 2 GHz with 50 ps edges.
+                                                                              0.806 of ICMAX toggling at 2 GHz with 50 ps edges
+                                                                              (datasheet run 1bd611b-2026-12-23).
 4   VCC decap across thin oxide; no bench reads MOS voltages.       high      Thick-oxide or MIM decap; the stress bench prints the       locked rows cml_thin_oxide and
                                                                                largest thin-oxide voltage.                                 clamp_thin_oxide, pending
 5   A tail resistor fault patched in the circuit alone leaves the   high      The patch lengthens the drawn resistor (RT 2.92 to 4.17     fault raised_tail_resistor (spec:cml_swing)
