@@ -323,8 +323,9 @@ B6  RTC buys margin, not a fix: without it QT peaks at 1.383 V      low       RT
 Held in the same runs: every npn13G2 stayed inside its limits at every time point, the worst
 being a follower on LINE_N at 1.397 V from collector to emitter and Q3 of the bias reference at
 1.393 V, both at ss, -40 C, 2.75 V, at the end of a 1 ns recovery from the 0.6 V dip. That dip
-is steeper than the brown-out state of the stress testbench (10 ns edges), where the buffer's
-largest collector to emitter voltage is 1.276 V. In the same recovery Q2 of the bias reference is
+is steeper than the brown-out state of the stress testbench (10 ns edges), over whose states
+the buffer's largest collector to emitter voltage is 1.280 V (signoff run of commit e2de1f3, tt,
+125 C, 2.75 V). In the same recovery Q2 of the bias reference is
 forward biased from base to collector by 9 mV, which draws no current; its operating points, to
 which the plan's bound applies, keep it forward-active. The swing stayed within 289 to 313 mV,
 the line and VBIAS came up from the ramp and from the dip at every point, and LINE rises with an
