@@ -221,7 +221,7 @@ and stress point.
 From one hold before the first edge to the end of the run, the selector source that moves both
 inputs has a corner every 20 ps. ngspice cuts its step at every corner. Without the corners the
 largest step of 2 ns left the trapezoidal rule ringing on the wires, and the swing at tt, 25 C and
-2.5 V read 3 mV low.
+2.5 V read 3 mV low in a scratch run of the schematic on 2026-12-23, which is not kept.
 
 ``hand_check`` holds a swing within 25 % of swing_hand_mv. The hand figure leaves out the
 followers' base current in the load and the pair's alpha, and 25 % still fails a swing that is

@@ -187,9 +187,10 @@ crossing runs below the VCC plate and its channel stack is 0.62 um tall there.
 
 Two changes to the circuit come with it. RTC (100 ohm) in the tail's collector keeps QT 130 mV
 under BVCEO: the plan's level table puts the pair's emitters at VCC - s/2 - Vbe, but in either
-static state they sit one Vbe under VCC, which leaves QT at 1.37 V from collector to emitter at
-2.75 V and 125 C (tt, schematic) without RTC and at 1.27 V with it. At 2.25 V and -40 C its
-base-collector junction is then forward biased by up to 0.26 V, which at that temperature draws
-no measurable base current. The tail resistor RT is 1.5 um wide where the unit source's is 2 um,
+static state they sit one Vbe under VCC. Without RTC that left QT at 1.37 V from collector to
+emitter at 2.75 V and 125 C (tt, a scratch run of the schematic on 2026-12-23, not kept); with it
+the datasheet (run 1bd611b-2026-12-23) gives 1.270 V. At 2.25 V and -40 C its base-collector
+junction is then forward biased by up to 0.264 V in the same datasheet, which at that temperature
+draws no measurable base current. The tail resistor RT is 1.5 um wide where the unit source's is 2 um,
 so that it can be drawn longer in one segment. Both are in the line buffer's datasheet with their
 measured values.

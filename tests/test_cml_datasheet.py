@@ -473,7 +473,7 @@ def test_extracted_followers_are_matched_by_their_nets(tmp_path):
 
 
 @pytest.mark.parametrize("change, message", [
-    (("xqfp3 VCC cp LINE_P", "xqfp3 VCC cn LINE_P"), "is no npn13G2 of the schematic"),
+    (("xqfp3 VCC cp LINE_P", "xqfp3 VCC cn LINE_P"), "xqfp3 on VCC cn LINE_P VSS matches none"),
     (("xqt tc VBIAS te VSS npn13G2 Nx=1 le=0.9u\n", ""), "no npn13G2 for xqt"),
 ])
 def test_an_extracted_npn_that_matches_no_schematic_device_fails(tmp_path, change, message):

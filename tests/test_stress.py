@@ -511,3 +511,10 @@ def test_a_cdl_device_that_nothing_matches_fails(tmp_path):
     simulated = stress.Netlist(case("stress_hand.spice"), "stress_hand")
     with pytest.raises(stress.StressError, match="no npn13G2 for xq2"):
         stress.matched(cdl, simulated)
+
+
+def test_a_device_that_kept_its_name_on_other_nets_fails(tmp_path):
+    cdl = stress.Netlist(case("stress_hand.cdl"), "stress_hand")
+    simulated = stress.Netlist(edited(tmp_path, "stress_hand.spice", "Xq1 VCC__t1 B__t1 E", "Xq1 VCC__t1 E B__t1"), "stress_hand")
+    with pytest.raises(stress.StressError, match="Xq1 on VCC__t1 E B__t1 VSS matches none"):
+        stress.matched(cdl, simulated)

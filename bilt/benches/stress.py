@@ -385,25 +385,26 @@ def npn_sizes(cdl):
 def matched(cdl, simulated):
     """The CDL name of every simulated npn13G2, by lower-case name.
 
-    A device keeps its CDL name where the extraction kept it. Devices that the extraction named
-    afresh, such as repeated followers in parallel, are matched to the remaining CDL devices on the
-    same collector, base, emitter and substrate nets, which makes them interchangeable.
+    Every device is matched to a CDL device on the same collector, base, emitter and substrate
+    nets. A device keeps its CDL name where the extraction kept it and the nets agree; devices that
+    the extraction named afresh, such as repeated followers in parallel, take the remaining CDL
+    devices on their nets, which makes them interchangeable.
     """
-    names = {item.name.lower() for item in cdl.npns}
-    mapping, left = {}, []
-    for item in simulated.npns:
-        if item.name.lower() in names and item.name.lower() not in mapping.values():
-            mapping[item.name.lower()] = item.name.lower()
-        else:
-            left.append(item)
     # an rc extraction names the pieces of net N as N__*
     def nets(item):
         return tuple(node.split("__")[0].lower() for node in item.nodes)
 
     free = {}
     for item in cdl.npns:
-        if item.name.lower() not in mapping.values():
-            free.setdefault(nets(item), []).append(item.name.lower())
+        free.setdefault(nets(item), []).append(item.name.lower())
+    mapping, left = {}, []
+    for item in simulated.npns:
+        pool = free.get(nets(item), [])
+        if item.name.lower() in pool:
+            pool.remove(item.name.lower())
+            mapping[item.name.lower()] = item.name.lower()
+        else:
+            left.append(item)
     for item in left:
         pool = free.get(nets(item))
         if not pool:

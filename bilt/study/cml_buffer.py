@@ -304,22 +304,15 @@ def thick_devices(netlist):
 
 
 def roles(drawn, simulated, path):
-    """The schematic name of every npn13G2 of the simulated netlist, matched by its collector, base
-    and emitter nets, and the ICMAX of each by that name."""
+    """The schematic name of every npn13G2 of the simulated netlist, matched on its nets as the
+    stress testbench matches it, and the ICMAX of each by that name."""
     sizes = stress.npn_sizes(drawn)
-    free = {}
-    for item in drawn.npns:
-        free.setdefault(tuple(node.lower() for node in item.nodes[:3]), []).append(item.name)
-    names = {}
-    for item in simulated.npns:
-        nets = tuple(node.lower() for node in item.nodes[:3])
-        if not free.get(nets):
-            raise DatasheetError(f"{path}: {item.name} ({' '.join(item.nodes[:3])}) is no npn13G2 of the schematic")
-        names[item.name] = free[nets].pop(0)
-    left = sorted(name for group in free.values() for name in group)
-    if left:
-        raise DatasheetError(f"{path} has no npn13G2 for {', '.join(left)} of the schematic")
-    return {found: (drawn_name.lower().lstrip("x"), sizes[drawn_name.lower()].icmax_a) for found, drawn_name in names.items()}
+    try:
+        mapping = stress.matched(drawn, simulated)
+    except stress.StressError as error:
+        raise DatasheetError(str(error)) from None
+    return {item.name: (mapping[item.name.lower()].lstrip("x"), sizes[mapping[item.name.lower()]].icmax_a)
+            for item in simulated.npns}
 
 
 def prepare(netlist_path, cdl_text, folder):
