@@ -5,6 +5,7 @@ import tomllib
 from dataclasses import dataclass
 from types import ModuleType
 
+from bilt import column as columns
 from bilt.column import Column
 from bilt.slices import bias_reference, cml_buffer, taper
 
@@ -60,12 +61,16 @@ class ConfigError(ValueError):
     pass
 
 
-def config_cells(path):
+def load_config(path):
     try:
         with open(path, "rb") as handle:
-            config = tomllib.load(handle)
+            return tomllib.load(handle)
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise ConfigError(f"{path}: {error}") from None
+
+
+def config_cells(path):
+    config = load_config(path)
     listed = config.get("library", {}).get("cells")
     if not isinstance(listed, list) or not all(isinstance(name, str) for name in listed):
         raise ConfigError(f"{path}: no [library] cells list of names")
@@ -74,6 +79,53 @@ def config_cells(path):
     listed += [name for name in entries if name not in listed]
     listed += [name for index, name in enumerate(entries) if name in entries[:index]]
     return listed
+
+
+def ports_of(name):
+    """Ports of a cell of the lists, with the direction and use that the cell gives them; a
+    column's shared port is an output where any of its slots drives it."""
+    entry = lookup(name)
+    if isinstance(entry, Column):
+        return columns.ports(entry, [ports_of(slot) for slot in entry.slots])
+    return entry.kind.PORTS
+
+
+def biases(path):
+    """The bias table that applies to every cell of the configuration: the cell's own where its
+    [[cell]] table gives one, else the library's."""
+    config = load_config(path)
+    library = config.get("library", {}).get("bias", {})
+    found = {}
+    for name in config_cells(path):
+        own = [entry for entry in config.get("cell", []) if entry.get("name") == name and "bias" in entry]
+        table = own[-1]["bias"] if own else library
+        if table == "":
+            table = {}
+        if not isinstance(table, dict) or not all(isinstance(value, str) for value in table.values()):
+            raise ConfigError(f"{path}: the bias of {name} is no table of levels")
+        found[name] = table
+    return found
+
+
+def bias_faults(path):
+    """Lines naming every port that a bias ties although the cell drives it, and every logic
+    output that a bias leaves open, since signoff compares no output that bias names."""
+    lines = []
+    for name, table in biases(path).items():
+        try:
+            ports = {port.name: port for port in ports_of(name)}
+        except KeyError:
+            raise ConfigError(f"{path}: {name} is no cell of bilt.cells") from None
+        for port, level in table.items():
+            if port not in ports:
+                lines.append(f"{path}: the bias of {name} names {port}, which is no port of it")
+            elif ports[port].direction != "output":
+                continue
+            elif level.strip().lower() != "open":
+                lines.append(f"{path}: the bias of {name} ties {port} to {level}, which the cell drives")
+            elif ports[port].use != "analog":
+                lines.append(f"{path}: the bias of {name} leaves the output {port} open, so its logic is not compared")
+    return lines
 
 
 def config_mismatch(path, group):

@@ -194,3 +194,32 @@ junction is then forward biased by up to 0.264 V in the same datasheet, which at
 draws no measurable base current. The tail resistor RT is 1.5 um wide where the unit source's is 2 um,
 so that it can be drawn longer in one segment. Both are in the line buffer's datasheet with their
 measured values.
+
+Logic bias of the line wires
+----------------------------
+
+The plan leaves the driven line wires of a CML cell "open" in ``bias`` and gives them
+``levels``. Signoff's logic item compares no output that ``bias`` names, "open" included, and
+says so in a note, so a wire left open there would be driven but never judged, which is the
+fault of the stack's earlier configuration in another form. The line wires of every cell that
+drives them are therefore left out of its ``bias`` altogether. A ``[[cell]]`` table's ``bias``
+replaces the library's, so they are neither tied nor excluded, and they are compared at the
+levels of the CML level table. An analog output such as VBIAS of bilt_bias_over_taper4, whose
+functional model is undriven, stays "open", because its level is held by the bias reference's
+rows and not by logic.
+
+The rule is kept by a test of the signoff configuration. It fails where the ``bias`` that
+applies to a cell (its own, else the library's) ties a port that the cell or any of its slots
+drives to a level, where it leaves a driven logic output "open", where it names a port that the
+cell does not have, and on a missing or garbled configuration.
+
+bilt_cml_under_taper4 runs its logic as bilt_cml_buffer does: VBIAS comes from a fixture
+instance of bilt_bias_reference, IN_P_0 and IN_N_0 are complementary (``legal``) between VCC -
+0.3 V and VCC, and LINE_P and LINE_N are judged between VCC - 1.03 V and VCC - 0.95 V. In the
+logic run of commit e8f6707, with the wires tied to 0 V, VCC drew 312.4 mA at tt and 178.3 mA
+at ss. With the wires left to the followers (a scratch signoff run of the logic item on the
+netlists of commit e8f6707, 2026-12-23, not kept), VCC draws 15.0 mA on average at tt (14.7 to
+15.3 mA) and 12.0 mA at ss (11.8 to 12.3 mA), the buffer and the bias reference together, and
+both wires pass at both corners over 48 steps. The hand figure is eight followers a wire, each
+over its 1760 ohm pull-down from about VCC - 1 V, 13.6 mA, plus the 1 mA tail and the bias
+reference's 0.8 mA.

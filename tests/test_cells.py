@@ -60,3 +60,97 @@ def test_names_follow_the_groups():
     assert cells.names("sweep") == ["bilt_unit_inv"]
     with pytest.raises(KeyError):
         cells.lookup("nokit_cell")
+
+
+# bias of the logic runs
+
+STACK_BIAS = 'bias = {VCC = "vcc", VBIAS = "open"}\nfixture = "Xbias VBIAS LINE LINE_P LINE_N VDD VSS VCC'
+
+
+def with_bias(tmp_path, cell, bias, library='{VCC = "vcc", VBIAS = "0", LINE_P = "0", LINE_N = "0"}'):
+    path = tmp_path / "slices.toml"
+    path.write_text(f'[library]\ncells = ["bilt_taper4", "{cell}"]\nbias = {library}\n'
+                    f'[[cell]]\nname = "{cell}"\nbias = {bias}\n')
+    return str(path)
+
+
+@pytest.mark.parametrize("group", sorted(cells.CONFIGS))
+def test_no_bias_ties_a_driven_port(group):
+    assert cells.bias_faults(cells.CONFIGS[group]) == []
+
+
+def test_the_stack_leaves_its_line_wires_to_the_buffer():
+    text = open(cells.CONFIGS["product"]).read()
+    assert STACK_BIAS in text
+    assert cells.biases(cells.CONFIGS["product"])["bilt_cml_under_taper4"] == {"VCC": "vcc", "VBIAS": "open"}
+
+
+def test_a_stack_that_ties_its_line_wires_fails(tmp_path):
+    text = open(cells.CONFIGS["product"]).read()
+    path = tmp_path / "slices.toml"
+    path.write_text(text.replace(STACK_BIAS, STACK_BIAS.replace('VBIAS = "open"', 'VBIAS = "open", LINE_P = "0", LINE_N = "0"')))
+    assert cells.bias_faults(str(path)) == [
+        f"{path}: the bias of bilt_cml_under_taper4 ties LINE_P to 0, which the cell drives",
+        f"{path}: the bias of bilt_cml_under_taper4 ties LINE_N to 0, which the cell drives",
+    ]
+
+
+def test_a_logic_output_left_open_fails(tmp_path):
+    path = with_bias(tmp_path, "bilt_cml_buffer", '{VCC = "vcc", LINE_P = "open"}')
+    assert cells.bias_faults(path) == [f"{path}: the bias of bilt_cml_buffer leaves the output LINE_P open, so its logic is not compared"]
+
+
+def test_an_analog_output_may_stay_open(tmp_path):
+    assert cells.bias_faults(with_bias(tmp_path, "bilt_bias_over_taper4", '{VCC = "vcc", VBIAS = "open"}')) == []
+    assert cells.bias_faults(with_bias(tmp_path, "bilt_bias_over_taper4", '{VCC = "vcc", VBIAS = "0.9"}')) == [
+        f"{tmp_path / 'slices.toml'}: the bias of bilt_bias_over_taper4 ties VBIAS to 0.9, which the cell drives"]
+
+
+def test_a_driven_port_of_any_slot_counts(tmp_path):
+    # LINE of bilt_cml_under_taper4 is driven by its upper slot, the taper
+    path = with_bias(tmp_path, "bilt_cml_under_taper4", '{VCC = "vcc", LINE = "0"}')
+    assert cells.bias_faults(path) == [f"{path}: the bias of bilt_cml_under_taper4 ties LINE to 0, which the cell drives"]
+
+
+def test_the_library_bias_serves_a_cell_without_its_own(tmp_path):
+    path = tmp_path / "slices.toml"
+    path.write_text('[library]\ncells = ["bilt_taper3", "bilt_cml_buffer"]\nbias = {VCC = "vcc", LINE_P = "0"}\n')
+    assert cells.bias_faults(str(path)) == [f"{path}: the bias of bilt_cml_buffer ties LINE_P to 0, which the cell drives"]
+    path.write_text('[library]\ncells = ["bilt_taper3", "bilt_cml_buffer"]\nbias = {VCC = "vcc", LINE_P = "0"}\n'
+                    '[[cell]]\nname = "bilt_cml_buffer"\nbias = ""\n')
+    assert cells.bias_faults(str(path)) == []
+
+
+def test_inputs_and_passing_tracks_may_be_tied(tmp_path):
+    assert cells.bias_faults(with_bias(tmp_path, "bilt_cml_buffer", '{VCC = "vcc", VBIAS = "open", LINE = "0", IN_P = "vcc"}')) == []
+
+
+def test_a_bias_on_no_port_fails(tmp_path):
+    path = with_bias(tmp_path, "bilt_taper3", '{VCC = "vcc", nokit_port = "0"}')
+    assert cells.bias_faults(path) == [f"{path}: the bias of bilt_taper3 names nokit_port, which is no port of it"]
+
+
+@pytest.mark.parametrize("bias", ['"vcc"', '3', '{VCC = 2.5}'])
+def test_a_garbled_bias_fails(tmp_path, bias):
+    with pytest.raises(cells.ConfigError):
+        cells.bias_faults(with_bias(tmp_path, "bilt_taper3", bias))
+
+
+def test_a_cell_unknown_to_the_lists_fails(tmp_path):
+    path = tmp_path / "slices.toml"
+    path.write_text('[library]\ncells = ["nokit_cell"]\n')
+    with pytest.raises(cells.ConfigError):
+        cells.bias_faults(str(path))
+
+
+@pytest.mark.parametrize("text", ["", "[library\ncells = []"])
+def test_a_garbled_configuration_fails_the_bias_check(tmp_path, text):
+    path = tmp_path / "slices.toml"
+    path.write_text(text)
+    with pytest.raises(cells.ConfigError):
+        cells.bias_faults(str(path))
+
+
+def test_a_missing_configuration_fails_the_bias_check(tmp_path):
+    with pytest.raises(cells.ConfigError):
+        cells.bias_faults(str(tmp_path / "none.toml"))
