@@ -208,10 +208,16 @@ levels of the CML level table. An analog output such as VBIAS of bilt_bias_over_
 functional model is undriven, stays "open", because its level is held by the bias reference's
 rows and not by logic.
 
-The rule is kept by a test of the signoff configuration. It fails where the ``bias`` that
-applies to a cell (its own, else the library's) ties a port that the cell or any of its slots
-drives to a level, where it leaves a driven logic output "open", where it names a port that the
-cell does not have, and on a missing or garbled configuration.
+The rule is kept by a test of the signoff configuration, which reads the configuration with its
+included files merged as signoff merges them. It fails where the ``bias`` that applies to a cell
+(its own, else the library's) ties a port that the cell, any of its slots or an instance of a
+library cell in its ``fixture`` drives to a level, where it leaves a driven logic output "open",
+and where it names a port that the cell does not have. The CML levels are declared once, in the
+line buffer's slice module, and the same test fails where a cell with such a port (under the
+column's name for it) is given no levels or other levels, where the configuration gives levels
+that no slice declares, and where a cell with inputs at declared levels has no ``legal``. A
+missing or garbled configuration, a key that two included files set, and two ``[[cell]]`` tables
+of one cell that both set a key fail too.
 
 bilt_cml_under_taper4 runs its logic as bilt_cml_buffer does: VBIAS comes from a fixture
 instance of bilt_bias_reference, IN_P_0 and IN_N_0 are complementary (``legal``) between VCC -
@@ -220,6 +226,12 @@ logic run of commit e8f6707, with the wires tied to 0 V, VCC drew 312.4 mA at tt
 at ss. With the wires left to the followers (a scratch signoff run of the logic item on the
 netlists of commit e8f6707, 2026-12-23, not kept), VCC draws 15.0 mA on average at tt (14.7 to
 15.3 mA) and 12.0 mA at ss (11.8 to 12.3 mA), the buffer and the bias reference together, and
-both wires pass at both corners over 48 steps. The hand figure is eight followers a wire, each
-over its 1760 ohm pull-down from about VCC - 1 V, 13.6 mA, plus the 1 mA tail and the bias
-reference's 0.8 mA.
+both wires pass at both corners over 48 steps. The hand figure at tt is 16 followers, each over its
+1760 ohm pull-down from a wire at 1.47 V on average (13.4 mA), plus the 1.0 mA tail and the 0.59
+mA that the bias reference draws through RF, 15.0 mA in all.
+
+The run starts from the operating point, so VBIAS is settled at the first judged step and the
+reference's start-up is not exercised here (the row bias_startup_time holds it). That operating
+point converges with the fixture line as given, but the review of this departure found that a 0 V
+source added in series with the fixture's VCC made it fail at tt in every fallback of ngspice. A
+change to the fixture line must therefore be run through the logic item before it is committed.

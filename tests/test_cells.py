@@ -117,7 +117,7 @@ def test_the_library_bias_serves_a_cell_without_its_own(tmp_path):
     path.write_text('[library]\ncells = ["bilt_taper3", "bilt_cml_buffer"]\nbias = {VCC = "vcc", LINE_P = "0"}\n')
     assert cells.bias_faults(str(path)) == [f"{path}: the bias of bilt_cml_buffer ties LINE_P to 0, which the cell drives"]
     path.write_text('[library]\ncells = ["bilt_taper3", "bilt_cml_buffer"]\nbias = {VCC = "vcc", LINE_P = "0"}\n'
-                    '[[cell]]\nname = "bilt_cml_buffer"\nbias = ""\n')
+                    '[[cell]]\nname = "bilt_cml_buffer"\nbias = {VCC = "vcc"}\n')
     assert cells.bias_faults(str(path)) == []
 
 
@@ -130,7 +130,7 @@ def test_a_bias_on_no_port_fails(tmp_path):
     assert cells.bias_faults(path) == [f"{path}: the bias of bilt_taper3 names nokit_port, which is no port of it"]
 
 
-@pytest.mark.parametrize("bias", ['"vcc"', '3', '{VCC = 2.5}'])
+@pytest.mark.parametrize("bias", ['"vcc"', '""', '3', '{VCC = ["0", "1"]}', '{VCC = true}'])
 def test_a_garbled_bias_fails(tmp_path, bias):
     with pytest.raises(cells.ConfigError):
         cells.bias_faults(with_bias(tmp_path, "bilt_taper3", bias))
@@ -154,3 +154,104 @@ def test_a_garbled_configuration_fails_the_bias_check(tmp_path, text):
 def test_a_missing_configuration_fails_the_bias_check(tmp_path):
     with pytest.raises(cells.ConfigError):
         cells.bias_faults(str(tmp_path / "none.toml"))
+
+
+def test_a_port_that_the_fixture_drives_counts(tmp_path):
+    # VBIAS of the buffer is an input of its own, driven by the fixture's bias reference
+    fixture = 'fixture = "Xbias VBIAS LINE LINE_P LINE_N VDD VSS VCC bilt_bias_reference"\n'
+    path = tmp_path / "slices.toml"
+    path.write_text('[library]\ncells = ["bilt_cml_buffer"]\n[[cell]]\nname = "bilt_cml_buffer"\n'
+                    'bias = {VCC = "vcc", VBIAS = "1.3"}\n' + fixture)
+    assert cells.bias_faults(str(path)) == [f"{path}: the bias of bilt_cml_buffer ties VBIAS to 1.3, which its fixture drives"]
+    path.write_text('[library]\ncells = ["bilt_cml_buffer"]\n[[cell]]\nname = "bilt_cml_buffer"\n'
+                    'bias = {VCC = "vcc", VBIAS = "open"}\n' + fixture)
+    assert cells.bias_faults(str(path)) == []
+
+
+def test_a_fixture_line_of_the_wrong_length_fails(tmp_path):
+    path = tmp_path / "slices.toml"
+    path.write_text('[library]\ncells = ["bilt_cml_buffer"]\n[[cell]]\nname = "bilt_cml_buffer"\n'
+                    'bias = {VCC = "vcc", VBIAS = "open"}\nfixture = "Xbias VBIAS LINE VDD VSS VCC bilt_bias_reference"\n')
+    with pytest.raises(cells.ConfigError):
+        cells.bias_faults(str(path))
+
+
+def test_a_bias_in_an_included_file_counts(tmp_path):
+    extra = tmp_path / "extra.toml"
+    extra.write_text('[[cell]]\nname = "bilt_taper4_stack"\nbias = {VCC = "vcc", LINE = "0"}\n')
+    path = tmp_path / "slices.toml"
+    path.write_text(f'include = ["{extra}"]\n[library]\ncells = ["bilt_taper4_stack"]\nbias = {{VCC = "vcc"}}\n')
+    assert cells.bias_faults(str(path)) == [f"{path}: the bias of bilt_taper4_stack ties LINE to 0, which the cell drives"]
+
+
+def test_a_key_set_twice_through_include_fails(tmp_path):
+    extra = tmp_path / "extra.toml"
+    extra.write_text('[library]\nbias = {VCC = "vcc"}\n')
+    path = tmp_path / "slices.toml"
+    path.write_text(f'include = "{extra}"\n[library]\ncells = ["bilt_taper3"]\nbias = {{VCC = "vcc"}}\n')
+    with pytest.raises(cells.ConfigError):
+        cells.bias_faults(str(path))
+
+
+def test_two_cell_tables_that_set_the_bias_fail(tmp_path):
+    path = tmp_path / "slices.toml"
+    path.write_text('[library]\ncells = ["bilt_taper3"]\n[[cell]]\nname = "bilt_taper3"\nbias = {VCC = "vcc"}\n'
+                    '[[cell]]\nname = "bilt_taper3"\nbias = {VCC = "0"}\n')
+    with pytest.raises(cells.ConfigError):
+        cells.bias_faults(str(path))
+
+
+# levels of the cml ports
+
+BUFFER_LEVELS = ('levels = {IN_P = ["vcc - 0.3", "vcc"], IN_N = ["vcc - 0.3", "vcc"], '
+                 'LINE_P = ["vcc - 1.03", "vcc - 0.95"], LINE_N = ["vcc - 1.03", "vcc - 0.95"]}')
+
+
+def buffer_config(tmp_path, levels=BUFFER_LEVELS, legal='legal = "IN_P ^ IN_N"'):
+    path = tmp_path / "slices.toml"
+    path.write_text(f'[library]\ncells = ["bilt_cml_buffer"]\n[[cell]]\nname = "bilt_cml_buffer"\n{legal}\n{levels}\n')
+    return str(path)
+
+
+@pytest.mark.parametrize("group", sorted(cells.CONFIGS))
+def test_every_cml_port_has_its_levels(group):
+    assert cells.level_faults(cells.CONFIGS[group]) == []
+
+
+def test_the_stack_takes_the_buffer_levels_under_its_own_names():
+    assert cells.declared_levels("bilt_cml_under_taper4") == {
+        "IN_P_0": ("vcc - 0.3", "vcc"), "IN_N_0": ("vcc - 0.3", "vcc"),
+        "LINE_P": ("vcc - 1.03", "vcc - 0.95"), "LINE_N": ("vcc - 1.03", "vcc - 0.95")}
+    assert cells.declared_levels("bilt_taper4_stack") == {}
+
+
+def test_a_cml_port_without_levels_fails(tmp_path):
+    path = buffer_config(tmp_path, BUFFER_LEVELS.replace('IN_N = ["vcc - 0.3", "vcc"], ', ''))
+    assert cells.level_faults(path) == [f"{path}: bilt_cml_buffer gives IN_N no levels, though it works at vcc - 0.3 and vcc"]
+
+
+def test_a_cml_port_at_other_levels_fails(tmp_path):
+    path = buffer_config(tmp_path, BUFFER_LEVELS.replace('LINE_N = ["vcc - 1.03", "vcc - 0.95"]', 'LINE_N = [0.12, 1.08]'))
+    assert cells.level_faults(path) == [f"{path}: bilt_cml_buffer gives LINE_N the levels 0.12 and 1.08, not vcc - 1.03 and vcc - 0.95"]
+
+
+def test_levels_that_no_slice_declares_fail(tmp_path):
+    path = buffer_config(tmp_path, BUFFER_LEVELS.replace("}", ', LINE = ["0", "vdd"]}'))
+    assert cells.level_faults(path) == [f"{path}: bilt_cml_buffer gives LINE levels that no slice declares"]
+
+
+def test_cml_inputs_without_legal_fail(tmp_path):
+    path = buffer_config(tmp_path, legal="")
+    assert cells.level_faults(path) == [f"{path}: bilt_cml_buffer has inputs at declared levels and no legal"]
+
+
+def test_a_cell_without_a_cml_port_needs_no_levels(tmp_path):
+    path = tmp_path / "slices.toml"
+    path.write_text('[library]\ncells = ["bilt_taper3"]\n')
+    assert cells.level_faults(str(path)) == []
+
+
+@pytest.mark.parametrize("levels", ['levels = "vcc"', 'levels = {IN_P = ["vcc"]}', 'levels = {IN_P = [true, "vcc"]}'])
+def test_garbled_levels_fail(tmp_path, levels):
+    with pytest.raises(cells.ConfigError):
+        cells.level_faults(buffer_config(tmp_path, levels))

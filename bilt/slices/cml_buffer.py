@@ -29,6 +29,15 @@ PORTS = (
     Port("VCC", use="power"),
 )
 
+# logic levels of the cml ports: an input is driven between its two levels, and an output reads
+# 0 at or under its first and 1 at or over its second
+LEVELS = {
+    "IN_P": ("vcc - 0.3", "vcc"),
+    "IN_N": ("vcc - 0.3", "vcc"),
+    "LINE_P": ("vcc - 1.03", "vcc - 0.95"),
+    "LINE_N": ("vcc - 1.03", "vcc - 0.95"),
+}
+
 # single-ended swing that the datasheet states, and the bounds of the cml level table
 SWING_MV = 250.0
 SWING_MAX_MV = 350.0
@@ -84,7 +93,7 @@ def fixture_bias():
 # tail on VBIAS failed to converge at 8 of the 18 points (tt and ss, 125 C); 1 Tohm from every
 # node draws at most 3 pA.
 STRESS = {
-    "inputs": {("IN_P", "IN_N"): ("vcc - 0.3", "vcc")},
+    "inputs": {("IN_P", "IN_N"): LEVELS["IN_P"]},
     "fixture": fixture_bias() + ["Cline_p LINE_P VSS 2p", "Cline_n LINE_N VSS 2p", ".options rshunt=1e12"],
     "rate_ghz": 2.0,
 }
