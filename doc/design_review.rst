@@ -335,3 +335,39 @@ sets no limit. The stack with bilt_taper4 showed no short between nets in a meta
 The reviewer judged the departure needed in part: a smaller VDD channel stack and a larger
 landing could have kept the template's Metal3 heights for VCC, but not its 1.56 um VSS buses,
 which carry 6.24 mA each against the 8.7 and 9.7 mA of the two sides.
+
+Review of the logic bias departure
+----------------------------------
+
+One reviewer, given only the plan, the issue and the departure on the logic bias of the line
+wires, ran the logic item of signoff on the cells of commit 3b93ea3 in a clone, added 0 V probes
+to every npn13G2 of copies of its decks, and ran the configuration test on edited copies of the
+configuration, in scratch runs of 2026-12-23 that are not kept. It did not run the stress points
+other than tt and ss, a start-up from a VCC ramp, 2 pF or column loads, or the logic of a cell
+whose CML inputs swing between the CMOS rails.
+
+==  ==============================================================  ========  ==========================================================  ==========================================
+#   Failing case                                                    Severity  Fix or reason for none                                      Cover
+==  ==============================================================  ========  ==========================================================  ==========================================
+T1  The hand figure counted 0.8 mA for the bias reference, the      low       The hand figure is 16 followers at 1.47 V over 1760 ohm     the departure
+    unit source's bound; the reference draws 0.588 mA at tt, and               (13.4 mA), the 1.0 mA tail and the reference's 0.59 mA,
+    the followers 13.3 mA, not 13.6.                                           15.0 mA in all.
+T2  A bias that ties VBIAS of the buffer to 1.3 V while the         low       A port that an instance of a library cell in the fixture    tests/test_cells.py (the fixture case)
+    fixture's bias reference drives it passed the test, and the                drives counts as driven.
+    logic item passed 14 of 14 with both in parallel.
+T3  The test read no included file, so a bias set in an included    low       The configuration is read with its includes merged as       tests/test_cells.py (the include cases)
+    file passed it.                                                            signoff merges them; a key set twice fails.
+T4  The test took bias = "" and two [[cell]] tables that both set   low       Both fail the test.                                         tests/test_cells.py (the garbled cases)
+    a bias, which signoff refuses.
+T5  Nothing checked that a cell with CML ports gives them levels    low       The CML levels are declared in the line buffer's slice      tests/test_cells.py (the levels cases)
+    and its CML inputs a legal.                                                module; the test fails on a missing, other or undeclared
+                                                                               level and on CML inputs without legal.
+T6  The logic run starts from an operating point that failed in     low       Stated in the departure: a change to the fixture line is    the departure
+    every fallback with one more 0 V source in the fixture's VCC.              run through the logic item before it is committed.
+==  ==============================================================  ========  ==========================================================  ==========================================
+
+Held in the same runs: every item of the logic check passed, with 48 steps on each output of the
+stack. LINE_P and LINE_N lay 72 to 150 mV inside their levels at tt and 67 to 145 mV at ss, with
+a swing of 302 mV at tt and 292 mV at ss. VBIAS was 1.442 V at tt and 1.368 V at ss from the first
+step. The largest collector to emitter voltage was 1.186 V (a follower, tt) and the largest
+current 0.27 of ICMAX. VCC drew 14.98 mA at tt and 12.03 mA at ss.
