@@ -163,7 +163,7 @@ bounds fail a cold or starved reference as their upper bounds fail an overdriven
 The same module gives the operating point of every npn13G2 of the reference with its collector to
 emitter and collector to base voltages, and ``saturated`` names every device whose collector to
 base voltage is below 0 V. The tests run it at the nine tt points with the rated load, and the
-datasheet study at all 18 points. Both fail on a saturated device.
+datasheet study at its five points. Both fail on a saturated device.
 
 Taper line testbench
 --------------------

@@ -1,26 +1,31 @@
 """Datasheet of bilt_bias_reference from its extracted netlist: python -m bilt.study.bias_reference.
 
-Each point runs the start-up testbench, an operating point and the stress testbench in its own
-folder under build/study/RUN/bias_reference, in a pool no larger than the core count.
+Each point runs the start-up testbench and an operating point, and the load point runs the start-up
+testbench with each other count of unit sources. Every run has its own folder under
+build/study/RUN/bias_reference, and the runs share a pool no larger than the core count.
 """
 
 import argparse
 import os
 import sys
-from concurrent.futures import ProcessPoolExecutor
 
 from bilt import spice
-from bilt.benches import bias_startup, stress
+from bilt.benches import bias_startup
 from bilt.slices import bias_reference
 from bilt.study import off_ratio, runs
+from bilt.study.taper import cores, paragraph, pool_map
 from bilt.template_doc import table
 
 CELL = "bilt_bias_reference"
 TYPICAL = ("tt", 25, 2.5)
-POINTS = [TYPICAL] + [(corner, temp, vcc) for corner in ("tt", "ss") for temp in (-40, 25, 125) for vcc in (2.25, 2.5, 2.75)
-                      if (corner, temp, vcc) != TYPICAL]
+POINTS = (TYPICAL, *((("ss", temp, vcc) for temp in (-40, 125) for vcc in (2.25, 2.75))))
+# the drop is least at the slow corner, hot and at the low supply, so the load table is taken there
+LOAD_POINT = ("ss", 125, 2.25)
 # unit counts of the load table besides the rated one
 LOADS = (4, 20)
+# rows of signoff that hold the cell at all 18 points, by bench
+ROWS = {"bias_startup": ("bias_drop", "bias_current", "bias_startup_time"),
+        "cml_stress": ("cml_vce", "cml_vcb", "cml_veb", "cml_icmax")}
 VDD = {"tt": 1.2, "ss": 1.08}
 # the hand figure leaves out the base current and the wiring, so it is held within 10 %,
 # which still fails a current that is doubled or halved
@@ -46,34 +51,79 @@ def hand_check(iref_ma, drop_v, ohms, tolerance=HAND_TOLERANCE):
     return [f"hand: the unit carries {iref_ma:.4f} mA, {ratio:.3f} times the drop over R ({hand:.4f} mA)"]
 
 
-def point(args):
-    netlist, corner, temp, vcc, folder = args
+def point_folder(folder, point):
+    return os.path.join(folder, "{}_{}_{}".format(*point))
+
+
+def write_header(point, folder):
+    corner, temp, vcc = point
     os.makedirs(folder, exist_ok=True)
-    header = os.path.join(folder, "header.spice")
-    with open(header, "w") as handle:
+    path = os.path.join(folder, "header.spice")
+    with open(path, "w") as handle:
         handle.write(spice.header_text(corner, temp, vcc, VDD[corner]))
-    figures = bias_startup.measure(netlist, header, os.path.join(folder, "startup"))
-    loads = {bias_reference.RATED_UNITS: figures}
-    for units in LOADS:
-        loads[units] = bias_startup.measure(netlist, header, os.path.join(folder, f"startup_{units}"), units)
-    devices, _ = bias_startup.operating_point(netlist, header, os.path.join(folder, "op"))
-    worst = stress.measure(CELL, os.path.join("views", "cdl", f"{CELL}.cdl"), bias_reference.PORTS,
-                           bias_reference.STRESS, netlist, header, os.path.join(folder, "stress"))
-    return {"corner": corner, "temp": temp, "vcc": vcc, "figures": figures, "loads": loads, "devices": devices,
-            "stress": worst}
+    return path
+
+
+def job(args):
+    kind, units, netlist, point, folder = args
+    header = os.path.join(folder, "header.spice")
+    if kind == "startup":
+        return args, bias_startup.measure(netlist, header, os.path.join(folder, f"startup_{units}"), units)
+    if kind == "op":
+        devices, _ = bias_startup.operating_point(netlist, header, os.path.join(folder, "op"))
+        return args, devices
+    raise ValueError(f"no job {kind}")
+
+
+def jobs_of(netlist, folder, points=POINTS, load_point=LOAD_POINT):
+    """Start-up and operating point at every point, and the other loads at the load point, each
+    job with the folder of its point, which holds the point's header."""
+    rated = bias_reference.RATED_UNITS
+    jobs = []
+    for point in points:
+        where_run = point_folder(folder, point)
+        jobs += [("startup", rated, netlist, point, where_run), ("op", rated, netlist, point, where_run)]
+        if point == load_point:
+            jobs += [("startup", units, netlist, point, where_run) for units in LOADS]
+    return jobs
 
 
 def measure(netlist, folder, workers=None):
+    """One result a point, in the order of POINTS, with the load table at the load point only."""
     if not os.path.isfile(netlist):
         raise DatasheetError(f"no extracted netlist {netlist}; run make extract")
-    jobs = [(os.path.abspath(netlist), corner, temp, vcc, os.path.join(folder, f"{corner}_{temp}_{vcc}"))
-            for corner, temp, vcc in POINTS]
-    with ProcessPoolExecutor(max_workers=min(workers or os.cpu_count() or 1, len(jobs))) as pool:
-        return list(pool.map(point, jobs))
+    folder = os.path.abspath(folder)
+    for point in POINTS:
+        write_header(point, point_folder(folder, point))
+    jobs = jobs_of(os.path.abspath(netlist), folder)
+    done = pool_map(job, jobs, min(workers or cores(), cores(), len(jobs)))
+    results = {point: {"corner": point[0], "temp": point[1], "vcc": point[2], "loads": {}} for point in POINTS}
+    for (kind, units, _, point, _), value in done:
+        if kind == "op":
+            results[point]["devices"] = value
+        else:
+            results[point]["loads"][units] = value
+    for result in results.values():
+        result["figures"] = result["loads"][bias_reference.RATED_UNITS]
+    return [results[point] for point in POINTS]
+
+
+def load_result(results):
+    """The result of the load point, which must hold every count of the load table."""
+    found = [result for result in results if (result["corner"], result["temp"], result["vcc"]) == LOAD_POINT]
+    counts = sorted((bias_reference.RATED_UNITS, *LOADS))
+    if len(found) != 1 or sorted(found[0]["loads"]) != counts:
+        raise DatasheetError(f"no load table at {LOAD_POINT[0]}, {LOAD_POINT[1]} C, {LOAD_POINT[2]:.2f} V")
+    return found[0]
 
 
 def where(result):
     return f"{result['corner']}, {result['temp']} C, {result['vcc']:.2f} V"
+
+
+def join(parts):
+    parts = list(parts)
+    return parts[0] if len(parts) == 1 else ", ".join(parts[:-1]) + " and " + parts[-1]
 
 
 def document(results, run, width, height):
@@ -120,9 +170,13 @@ def document(results, run, width, height):
         "Supply",
         "------",
         "",
-        "VCC is 2.5 V, and 2.25 V at the slow corner. The cell is held at VCC of 2.25, 2.5 and 2.75 V at",
-        "-40, 25 and 125 C at both corners. It draws nothing from VDD but the leakage of its ntap1.",
-        "",
+    ]
+    lines += paragraph("VCC is 2.5 V, and 2.25 V at the slow corner. The datasheet gives the cell at five points, tt at "
+                       "25 C and 2.5 V, and ss at 2.25 and 2.75 V at -40 and 125 C. Signoff holds it at all 18 points, both corners at VCC of 2.25, 2.5 and 2.75 V and at -40, 25 "
+                       f"and 125 C, in the rows {join(ROWS['bias_startup'])} (bench bias_startup) and "
+                       f"{join(ROWS['cml_stress'])} (bench cml_stress). It draws nothing from VDD but the leakage of its "
+                       "ntap1.")
+    lines += [
         "Figures",
         "-------",
         "",
@@ -146,45 +200,36 @@ def document(results, run, width, height):
         "Load",
         "----",
         "",
-        f"The reference is rated for {rated} unit sources, and the rows bias_drop, bias_current and",
-        "bias_startup_time hold with that load. Each unit's base current flows through RSO and the shunt",
-        "loop's output resistance, so the drop falls as units are added, most at the slow corner and",
-        "125 C, where the current gain is least. The table gives the emitter drop and current of one unit",
-        f"with {counts} unit sources on VBIAS, from the same start-up testbench.",
-        "",
     ]
-    rows = []
-    for result in results:
-        loads = result["loads"]
-        rows.append((where(result), *(f"{loads[units]['drop_v'] * 1e3:.1f}" for units in order),
-                     *(f"{loads[units]['iref_ma']:.4f}" for units in order)))
-    lines += table(("point", *(f"drop {units} (mV)" for units in order), *(f"current {units} (mA)" for units in order)), rows)
+    load = load_result(results)
+    lines += paragraph(f"The reference is rated for {rated} unit sources, and the rows {join(ROWS['bias_startup'])} hold "
+                       "with that load. Each unit's base current flows through RSO and the shunt loop's output "
+                       "resistance, so the drop falls as units are added, most at the slow corner and 125 C, where the "
+                       "current gain is least. The table gives the emitter drop and current of one unit with "
+                       f"{counts} unit sources on VBIAS at {where(load)}, where the drop is least, from the same "
+                       "start-up testbench.")
+    rows = [(str(units), f"{load['loads'][units]['drop_v'] * 1e3:.1f}", f"{load['loads'][units]['iref_ma']:.4f}")
+            for units in order]
+    lines += table(("unit sources", "drop (mV)", "unit current (mA)"), rows)
     lines += [
         "",
         "Devices",
         "-------",
         "",
-        "Collector to emitter voltage and collector to base voltage of each npn13G2 at the operating point",
-        "with the rated load, in V. The collector to base voltage is the margin from saturation, and the",
-        "study fails on a negative one. Q1 is diode-connected, so its margin is zero by construction. The",
-        "last column is the largest collector to emitter voltage of any device over every state of the",
-        "stress testbench (operating points, VCC on with VDD at 0, ramps in both supply orders, VCC steps",
-        "between 2.25 and 2.75 V in 1 ns and a brown-out to 0.6 V), against BVCEO of 1.4 V. Q3 comes",
-        "nearest to it while it carries little current, which is when VCC is below its range, and the",
-        "bleed RBL is sized to hold it under 1.3 V there.",
-        "",
     ]
+    lines += paragraph("Collector to emitter voltage and collector to base voltage of each npn13G2 at the operating point "
+                       "with the rated load, in V. The collector to base voltage is the margin from saturation, and the "
+                       "study fails on a negative one. Q1 is diode-connected, so its margin is zero by construction.")
     rows = []
     for result in results:
         devices = {name.upper().lstrip("X"): values for name, values in result["devices"].items()}
-        cells = [f"{devices[name][0]:.3f} / {devices[name][1]:.3f}" for name in npns]
-        rows.append((where(result), *cells, f"{result['stress']['vce_max']:.3f}"))
-    lines += table(("point", *(f"{name} Vce / Vcb" for name in npns), "stress Vce max"), rows)
-    lines += [
-        "",
-        "Extraction is capacitance only, as for every cell without MOS devices.",
-        "",
-    ]
+        rows.append((where(result), *(f"{devices[name][0]:.3f} / {devices[name][1]:.3f}" for name in npns)))
+    lines += table(("point", *(f"{name} Vce / Vcb" for name in npns)), rows)
+    lines += [""]
+    lines += paragraph("The study runs no stress testbench. The row cml_vce holds every npn13G2 of the cell under BVCEO "
+                       "of 1.4 V over every state of the CML stress testbench at all 18 points (Testbenches, CML stress "
+                       "testbench), and the rows cml_vcb, cml_veb and cml_icmax hold its other limits there.")
+    lines += paragraph("Extraction is capacitance only, as for every cell without MOS devices.")
     return "\n".join(lines)
 
 
