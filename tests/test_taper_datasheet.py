@@ -135,15 +135,15 @@ def edges(rise, fall, rise_slew=110.0, fall_slew=100.0):
     return {"rise": {"delay_ps": rise, "slew_ps": rise_slew}, "fall": {"delay_ps": fall, "slew_ps": fall_slew}}
 
 
-def measured(rise_share=0.02, fall_share=0.03, supply=None, toggle=3.0, pulse=3.1):
+def measured(rise_share=0.02, fall_share=0.03, supply=None, toggle=3.0, pulse=3.1, toggle_ma=9.5):
     return {
         "delay": edges(200.0 * (1 + rise_share), 210.0 * (1 + fall_share)),
         "shorted": edges(200.0, 210.0),
         "traced": edges(200.0 * (1 + rise_share), 210.0 * (1 + fall_share)),
         "supply": supply,
         "static": {"low_na": 5.0, "high_na": 8.0},
-        "toggle": {"rate_ghz": toggle, "failed_ghz": toggle + 0.0156, "trials": []},
-        "pulse": {"rate_ghz": pulse, "failed_ghz": pulse + 0.0156, "trials": []},
+        "toggle": {"rate_ghz": toggle, "failed_ghz": toggle + 0.0156, "trials": [], "supply_ma": toggle_ma},
+        "pulse": {"rate_ghz": pulse, "failed_ghz": pulse + 0.0156, "trials": [], "supply_ma": None},
     }
 
 
@@ -383,7 +383,8 @@ def generate(tmp_path, monkeypatch, built):
     monkeypatch.chdir(ROOT)
     monkeypatch.setattr(datasheet, "measure", lambda netlists, folder, workers=None: built)
     docs = tmp_path / "docs"
-    return datasheet.main(["--docs", str(docs), "--run", "abc1234-2026-12-23"]), docs
+    code = datasheet.main(["--docs", str(docs), "--run", "abc1234-2026-12-23", "--toggles", str(tmp_path / "toggles.json")])
+    return code, docs
 
 
 def test_the_generator_writes_both_datasheets_naming_the_run(tmp_path, monkeypatch, capsys):
@@ -403,3 +404,103 @@ def test_a_share_past_5_percent_fails_the_generator_with_a_message(tmp_path, mon
     assert code == 1
     assert "share: the supply wiring of bilt_taper3" in capsys.readouterr().err
     assert not docs.exists()
+
+
+# toggle figures handed on to the later studies of the run
+
+RUN = "abc1234-2026-12-23"
+
+
+def handed(tmp_path, run=RUN):
+    built = results()
+    built["bilt_taper4"]["ss"]["toggle"].update(rate_ghz=2.203125, failed_ghz=2.21875, supply_ma=6.36)
+    path = tmp_path / "toggles.json"
+    datasheet.write_toggles(str(path), built, run)
+    return path
+
+
+def test_the_toggle_figures_are_read_as_written(tmp_path):
+    found = datasheet.read_toggles(str(handed(tmp_path)), RUN, "bilt_taper4")
+    assert found == {"tt": {"rate_ghz": 3.0, "failed_ghz": 3.0156, "supply_ma": 9.5},
+                     "ss": {"rate_ghz": 2.203125, "failed_ghz": 2.21875, "supply_ma": 6.36}}
+    assert not (tmp_path / "toggles.json.part").exists()
+
+
+def test_the_generator_hands_on_the_toggle_figures_of_its_run(tmp_path, monkeypatch):
+    code, _ = generate(tmp_path, monkeypatch, results())
+    assert code == 0
+    found = datasheet.read_toggles(str(tmp_path / "toggles.json"), RUN, "bilt_taper3")
+    assert found["tt"]["rate_ghz"] == 3.0 and found["ss"]["supply_ma"] == 9.5
+
+
+def test_the_default_toggle_file_lies_in_the_runs_taper_folder():
+    assert datasheet.toggles_path(RUN) == os.path.join("build", "study", RUN, "taper", "toggles.json")
+
+
+def test_missing_toggle_figures_fail(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="no toggle figures .*none.json; run python -m bilt.study.taper"):
+        datasheet.read_toggles(str(tmp_path / "none.json"), RUN, "bilt_taper4")
+
+
+def test_toggle_figures_of_another_run_fail(tmp_path):
+    path = handed(tmp_path, "def5678-2026-12-24")
+    with pytest.raises(datasheet.DatasheetError, match="comes from run def5678-2026-12-24, not from run abc1234"):
+        datasheet.read_toggles(str(path), RUN, "bilt_taper4")
+
+
+@pytest.mark.parametrize("text", ["", "{\"run\": ", "[1, 2]", "\u0000", '"abc1234-2026-12-23"'])
+def test_a_garbled_toggle_file_fails(tmp_path, text):
+    path = tmp_path / "toggles.json"
+    path.write_text(text)
+    with pytest.raises(datasheet.DatasheetError, match="is not a file of toggle figures"):
+        datasheet.read_toggles(str(path), RUN, "bilt_taper4")
+
+
+def edited(tmp_path, change):
+    import json
+    path = handed(tmp_path)
+    found = json.loads(path.read_text())
+    change(found)
+    path.write_text(json.dumps(found))
+    return path
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda found: found["toggle"].pop("bilt_taper4"), "no toggle figures of bilt_taper4 at tt"),
+    (lambda found: found["toggle"]["bilt_taper4"].pop("ss"), "no toggle figures of bilt_taper4 at ss"),
+    (lambda found: found["toggle"]["bilt_taper4"]["tt"].pop("supply_ma"), "no toggle figures of bilt_taper4 at tt"),
+    (lambda found: found["toggle"]["bilt_taper4"]["tt"].update(rate_ghz="fast"), "no toggle figures of bilt_taper4 at tt"),
+    (lambda found: found["toggle"]["bilt_taper4"]["tt"].update(supply_ma=None), "no toggle figures of bilt_taper4 at tt"),
+    (lambda found: found["toggle"]["bilt_taper4"]["ss"].update(supply_ma=0.0), "figures that no search can give"),
+    (lambda found: found["toggle"]["bilt_taper4"]["ss"].update(rate_ghz=float("nan")), "figures that no search can give"),
+    (lambda found: found["toggle"]["bilt_taper4"]["ss"].update(failed_ghz=2.0), "figures that no search can give"),
+    (lambda found: found["corners"]["ss"].update(temp=25), "gives ss at other conditions"),
+    (lambda found: found.pop("corners"), "no toggle figures of bilt_taper4 at tt"),
+])
+def test_toggle_figures_that_are_incomplete_or_impossible_fail(tmp_path, change, message):
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.read_toggles(str(edited(tmp_path, change)), RUN, "bilt_taper4")
+
+
+def test_a_toggle_run_measures_the_vdd_current_over_its_counted_periods(tmp_path):
+    netlist = tmp_path / "bilt_taper4.spice"
+    netlist.write_text(".subckt bilt_taper4 IN LINE LINE_P LINE_N VDD VSS VCC VBIAS\n.ends\n")
+    deck = datasheet.toggle_deck("bilt_taper4", str(netlist), "header.spice", VDD, GHZ)
+    start, end = datasheet.window(GHZ)
+    assert f"wrdata {datasheet.TOGGLE_TRACE} v(line)" in deck
+    assert f"meas tran supply avg i(vvdd) from={start * 1e9:.6g}n to={end * 1e9:.6g}n" in deck.splitlines()
+
+
+def test_a_toggle_run_gives_its_verdict_and_its_current(tmp_path, monkeypatch):
+    netlist = tmp_path / "bilt_taper4.spice"
+    netlist.write_text(".subckt bilt_taper4 IN LINE LINE_P LINE_N VDD VSS VCC VBIAS\n.ends\n")
+    times, values = delayed_square(120.0)
+
+    def run(text, folder):
+        os.makedirs(folder, exist_ok=True)
+        with open(os.path.join(folder, datasheet.TOGGLE_TRACE), "w") as handle:
+            handle.writelines(f"{time:.6e} {value:.6e}\n" for time, value in zip(times, values))
+        return "supply = -9.5e-3\n"
+
+    monkeypatch.setattr(spice, "run", run)
+    assert datasheet.toggle_passes("bilt_taper4", str(netlist), "header.spice", VDD, GHZ, str(tmp_path / "run")) == (True, 9.5)

@@ -1,10 +1,13 @@
 """Datasheets of bilt_taper3 and bilt_taper4 from their extracted netlists: python -m bilt.study.taper.
 
 Every ngspice run has its own folder under build/study/RUN/taper, and the runs share a pool no
-larger than the core count. A toggle-rate search is one job of BISECTION_STEPS runs in turn.
+larger than the core count. A toggle-rate search is one job of BISECTION_STEPS runs in turn. The
+toggle figures are handed to the later studies of the run in build/study/RUN/taper/toggles.json.
 """
 
 import argparse
+import json
+import math
 import os
 import re
 import sys
@@ -52,6 +55,8 @@ PULSE_TAIL_NS = 1.0
 
 TRACE_SIGNALS = ("in", "line")
 TOGGLE_TRACE = "toggle.txt"
+TOGGLES = "toggles.json"
+HANDED = ("rate_ghz", "failed_ghz", "supply_ma")
 
 
 class DatasheetError(RuntimeError):
@@ -270,8 +275,10 @@ def supply_deck(cell, netlist, header, vdd, ghz=SUPPLY_GHZ):
 
 
 def toggle_deck(cell, netlist, header, vdd, ghz):
+    start, end = window(ghz)
     return wave_deck(cell, netlist, header, vdd, ghz, f"square wave of {ghz:g} GHz into {taper_line.LOAD_PF:g} pF",
-                     [f"wrdata {TOGGLE_TRACE} v(line)"])
+                     [f"wrdata {TOGGLE_TRACE} v(line)",
+                      f"meas tran supply avg i(vvdd) from={start * 1e9:.6g}n to={end * 1e9:.6g}n"])
 
 
 def static_deck(cell, netlist, header, vdd):
@@ -333,15 +340,30 @@ def static_figures(output):
 
 
 def toggle_passes(cell, netlist, header, vdd, ghz, folder):
-    spice.run(toggle_deck(cell, netlist, header, vdd, ghz), folder)
+    """Whether LINE makes every counted transition at ghz, and the mean VDD current in mA of the run."""
+    output = spice.run(toggle_deck(cell, netlist, header, vdd, ghz), folder)
     rows = spice.read_table(os.path.join(folder, TOGGLE_TRACE), 2)
     count = toggles([row[0] for row in rows], [row[1] for row in rows], vdd, ghz)
-    return count == 2 * COUNTED
+    return count == 2 * COUNTED, supply_figures(output)
 
 
 def pulse_run_passes(cell, netlist, header, vdd, ghz, folder):
     output = spice.run(pulse_deck(cell, netlist, header, vdd, ghz), folder)
-    return pulse_passes(spice.parse(output, ("first", "top", "bottom", "final")), vdd)
+    return pulse_passes(spice.parse(output, ("first", "top", "bottom", "final")), vdd), None
+
+
+def search(passes, low, high, steps=BISECTION_STEPS):
+    """Bisection of passes, which gives a verdict and a current of its run, with the current of the
+    highest passing run."""
+    currents = {}
+
+    def verdict(ghz):
+        passed, current = passes(ghz)
+        currents[ghz] = current
+        return passed
+
+    passed, failed, trials = bisect(verdict, low, high, steps)
+    return {"rate_ghz": passed, "failed_ghz": failed, "trials": trials, "supply_ma": currents[passed]}
 
 
 # jobs
@@ -364,8 +386,7 @@ def job(args):
 
         def passes(ghz):
             return run(cell, netlist, header, vdd, ghz, os.path.join(folder, f"{ghz:.4f}ghz"))
-        passed, failed, trials = bisect(passes, *TOGGLE_BOUNDS_GHZ)
-        return args, {"rate_ghz": passed, "failed_ghz": failed, "trials": trials}
+        return args, search(passes, *TOGGLE_BOUNDS_GHZ)
     raise ValueError(f"no job {kind}")
 
 
@@ -406,7 +427,7 @@ def measure(netlists, folder, workers=None):
     jobs = [(kind, cell, corner, os.path.abspath(netlists[cell]), headers[corner], os.path.join(folder, corner, cell, kind))
             for kind, corner in points for cell in CELLS]
     results = {cell: {corner: {} for corner in CORNERS} for cell in CELLS}
-    for (kind, cell, corner, *_), value in pool_map(job, jobs, min(workers or cores(), len(jobs))):
+    for (kind, cell, corner, *_), value in pool_map(job, jobs, min(workers or cores(), cores(), len(jobs))):
         results[cell][corner][kind] = value
     for corners in results.values():
         for measured in corners.values():
@@ -425,6 +446,57 @@ def checks(results):
         failed += supply_check(cell, typical["supply"], supply_hand_ma(count, vdd))
         failed += toggle_check(cell, typical["toggle"]["rate_ghz"], typical["pulse"]["rate_ghz"])
     return failed
+
+
+# hand-over of the toggle figures to later studies of the same run
+
+def toggles_path(run):
+    return os.path.join("build", "study", run, "taper", TOGGLES)
+
+
+def write_toggles(path, results, run):
+    """The toggle rate, first failing rate and VDD current at the rate of each taper and corner,
+    with the run and the conditions of each corner."""
+    found = {"run": run, "bounds_ghz": list(TOGGLE_BOUNDS_GHZ), "steps": BISECTION_STEPS,
+             "corners": {corner: {"temp": temp, "vcc": vcc, "vdd": vdd} for corner, (temp, vcc, vdd) in CORNERS.items()},
+             "toggle": {cell: {corner: {name: measured["toggle"][name] for name in HANDED}
+                               for corner, measured in corners.items()} for cell, corners in results.items()}}
+    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
+    # written aside and renamed, so that a study that stops half way leaves no partial file
+    with open(f"{path}.part", "w") as handle:
+        json.dump(found, handle, indent=1)
+    os.replace(f"{path}.part", path)
+
+
+def read_toggles(path, run, cell):
+    """The toggle figures of cell by corner, from the taper study of run."""
+    try:
+        with open(path) as handle:
+            found = json.load(handle)
+    except FileNotFoundError:
+        raise DatasheetError(f"no toggle figures {path}; run python -m bilt.study.taper --run {run} first") from None
+    except (OSError, ValueError) as error:
+        raise DatasheetError(f"{path} is not a file of toggle figures: {error}") from None
+    if not isinstance(found, dict):
+        raise DatasheetError(f"{path} is not a file of toggle figures")
+    if found.get("run") != run:
+        raise DatasheetError(f"{path} comes from run {found.get('run')}, not from run {run}")
+    figures = {}
+    for corner, (temp, vcc, vdd) in CORNERS.items():
+        try:
+            conditions = found["corners"][corner]
+            given = found["toggle"][cell][corner]
+            values = {name: float(given[name]) for name in HANDED}
+            same = (float(conditions["temp"]), float(conditions["vcc"]), float(conditions["vdd"])) == (temp, vcc, vdd)
+        except (KeyError, TypeError, ValueError):
+            raise DatasheetError(f"{path} holds no toggle figures of {cell} at {corner}") from None
+        if not same:
+            raise DatasheetError(f"{path} gives {corner} at other conditions than {temp:g} C, VCC {vcc:g} V and VDD {vdd:g} V")
+        if not all(math.isfinite(value) and value > 0 for value in values.values()) or not values["failed_ghz"] > values["rate_ghz"]:
+            raise DatasheetError(f"{path} gives {cell} at {corner} figures that no search can give: "
+                                 + ", ".join(f"{name} {value:g}" for name, value in values.items()))
+        figures[corner] = values
+    return figures
 
 
 # datasheet
@@ -593,6 +665,7 @@ def main(argv=None):
     parser.add_argument("--docs", default=os.path.join("doc", "datasheets"))
     parser.add_argument("--run", help="run name (default: the commit and the date)")
     parser.add_argument("--workers", type=int, help="runs at a time (default: the core count)")
+    parser.add_argument("--toggles", help=f"toggle figures for the later studies (default build/study/RUN/taper/{TOGGLES})")
     args = parser.parse_args(argv)
     run = args.run or runs.run_name()
     folder = os.path.join("build", "study", run, "taper")
@@ -614,6 +687,12 @@ def main(argv=None):
         with open(path, "w") as handle:
             handle.write(document(cell, results[cell], run, *outlines[cell]))
         print(f"wrote {path} from run {run}")
+    toggles = args.toggles or toggles_path(run)
+    try:
+        write_toggles(toggles, results, run)
+    except OSError as error:
+        print(f"bilt.study.taper: {toggles}: {error.strerror}", file=sys.stderr)
+        return 1
     return 0
 
 
