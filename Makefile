@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 INSTALLED := $(VENV)/installed
 SIGNOFF ?= signoff
 
-.PHONY: all venv cells views extract study test check clean
+.PHONY: all venv cells views extract study compare-pulldowns test check clean
 
 all: cells views extract study
 
@@ -40,6 +40,11 @@ study: extract
 	$(PYTHON) -m bilt.study.bias_reference --run $$run && \
 	$(PYTHON) -m bilt.study.taper --run $$run && \
 	$(PYTHON) -m bilt.study.cml_buffer --run $$run
+
+# the schematic comparison of the buffer's pull-down variants, which neither all nor study runs
+compare-pulldowns: $(INSTALLED)
+	run=$$($(PYTHON) -m bilt.study.runs) && \
+	$(PYTHON) -m bilt.study.cml_pulldowns --run $$run
 
 test: cells
 	$(PYTHON) -m pytest -q tests

@@ -341,11 +341,6 @@ def test_no_follower_reading_fails():
         datasheet.worst_follower({})
 
 
-def test_the_winner_has_the_greatest_least_rate_in_either_order():
-    assert datasheet.winner({"a": [5.0, 4.0], "b": [6.0, 3.0]}) == "a"
-    assert datasheet.winner({"b": [6.0, 3.0], "a": [5.0, 4.0]}) == "a"
-
-
 @pytest.mark.parametrize("first, second", [((1.2, 0.1), (0.9, 0.3)), ((0.9, 0.3), (1.2, 0.1))])
 def test_a_follower_group_gives_its_greatest_vce_and_least_vcb_in_either_order(first, second):
     found = state_levels(1.6, 1.3, qfp0=first, qfp5=second)
@@ -367,49 +362,60 @@ def test_negative_margins_name_the_on_side():
     assert negative[("QN", "low")][1] == pytest.approx(-0.32)
 
 
-# variants
+# points
 
-def comparison_entry(ratio=0.8, thick=2.7, swing=0.31, vce=0.9):
-    found = {"toggle": {}, "levels": {}, "delay": {}, "follower": {}}
-    for point in datasheet.EXTREMES:
-        entry = levels(swing_p=swing, swing_n=swing, qt=(vce, 0.3))
-        entry["high"]["mline_p_thick_ds"] = thick
-        found["levels"][point] = entry
-        found["follower"][point] = {"ratios": {"qfp0": ratio, "qfn0": ratio / 2}, "thick_v": thick}
-    return found
+def test_the_operating_points_are_the_typical_point_and_the_four_slow_extremes():
+    assert datasheet.LEVEL_POINTS == (("tt", 25.0, 2.5), ("ss", -40.0, 2.25), ("ss", -40.0, 2.75), ("ss", 125.0, 2.25),
+                                      ("ss", 125.0, 2.75))
+    assert datasheet.EXTREMES == datasheet.LEVEL_POINTS[1:]
 
 
-def test_a_variant_inside_every_limit_breaks_none():
-    assert datasheet.limit_breaks(comparison_entry()) == []
+def test_the_speed_points_are_operating_points_so_their_levels_are_measured():
+    assert datasheet.SPEED_POINTS == {"tt": ("tt", 25.0, 2.5), "ss": ("ss", 125.0, 2.25)}
+    assert set(datasheet.SPEED_POINTS.values()) <= set(datasheet.LEVEL_POINTS)
 
 
-@pytest.mark.parametrize("given, phrase", [
-    ({"ratio": 1.01}, "times ICMAX"),
-    ({"thick": 3.64}, "sg13_hv_nmos sees"),
-    ({"vce": 1.41}, "collector to emitter"),
-    ({"swing": 0.249}, "less than the stated 250 mV"),
-])
-def test_a_variant_past_a_limit_is_named(given, phrase):
-    broken = datasheet.limit_breaks(comparison_entry(**given))
-    assert broken and all(phrase in line for line in broken)
+# runs handed on
+
+def plan(**given):
+    return datasheet.Plan(dummy_dut(), "bias.spice", "/run", datasheet.LEVEL_POINTS, **given)
 
 
-def test_the_follower_limit_is_read_at_the_high_supply_only():
-    broken = datasheet.limit_breaks(comparison_entry(ratio=1.01))
-    assert len(broken) == len([point for point in datasheet.EXTREMES if point[2] == datasheet.HIGH_VCC])
+def test_every_search_takes_the_levels_of_its_own_point():
+    settled = {point: {"point": point} for point in datasheet.LEVEL_POINTS}
+    jobs = datasheet.plan_jobs("cell", plan(toggles=tuple(datasheet.SPEED_POINTS.values()), pulses=(datasheet.TYPICAL,),
+                                            delays=(datasheet.TYPICAL,), followers=datasheet.EXTREMES), settled)
+    searches = [item for item in jobs if item[0] in ("toggle", "pulse")]
+    assert [item[0] for item in searches] == ["toggle", "toggle", "pulse", "pulse"]
+    assert all(item[6] == {"point": item[4]} for item in searches)
+    assert [item[1][3] for item in searches[2:]] == list(datasheet.WIRES)
+    assert all(item[6] is None for item in jobs if item[0] in ("delay", "follower"))
+    assert "levels" not in [item[0] for item in jobs]
 
 
-def test_the_active_variants_replace_every_pull_down_resistor():
-    for variant in datasheet.VARIANTS[1:]:
-        lines = variant.circuit()
-        assert not any(line.startswith(("xrpp", "xrpn")) for line in lines)
-        assert len([line for line in lines if datasheet.NMOS_MODEL in line]) == 2
-    assert datasheet.DRAWN.circuit() == cml_buffer.circuit(cml_buffer.DESIGN)
+def test_a_search_at_a_point_without_levels_fails():
+    settled = {datasheet.TYPICAL: {}}
+    with pytest.raises(datasheet.DatasheetError, match="no levels at ss, 125 C, 2.25 V for the toggle search"):
+        datasheet.plan_jobs("cell", plan(toggles=(("ss", 125.0, 2.25),)), settled)
 
 
-def test_the_nmos_matches_the_area_of_the_resistors_it_replaces():
-    areas = datasheet.drawn_areas()
-    assert areas["nmos"] == pytest.approx(areas["rppd"], rel=0.02)
+def test_both_wires_share_every_run_at_the_same_frequency():
+    limits = {"LINE_P": 5.2, "LINE_N": 4.95}
+    runs = []
+
+    def run_at(ghz):
+        runs.append(ghz)
+        return {wire: ghz <= limit for wire, limit in limits.items()}, 10.0 + ghz
+
+    found = datasheet.wire_searches(run_at)
+    alone = {wire: datasheet.taper_study.bisect(lambda ghz, limit=limit: ghz <= limit, *datasheet.TOGGLE_BOUNDS_GHZ)
+             for wire, limit in limits.items()}
+    for wire in datasheet.WIRES:
+        assert found[wire]["rate_ghz"] == alone[wire][0] and found[wire]["failed_ghz"] == alone[wire][1]
+        assert found[wire]["supply_ma"] == 10.0 + found[wire]["rate_ghz"]
+    assert len(runs) == len(set(runs))
+    shared = set(ghz for ghz, _ in alone["LINE_P"][2]) & set(ghz for ghz, _ in alone["LINE_N"][2])
+    assert shared and len(runs) == 2 * datasheet.BISECTION_STEPS - len(shared)
 
 
 # inputs
@@ -438,7 +444,7 @@ def test_a_lef_without_size_fails(tmp_path):
 
 
 def test_a_missing_netlist_fails(tmp_path):
-    netlists = {cell: str(tmp_path / f"{cell}.spice") for cell in (datasheet.CELL, datasheet.BIAS, datasheet.TAPER)}
+    netlists = {cell: str(tmp_path / f"{cell}.spice") for cell in (datasheet.CELL, datasheet.BIAS)}
     with pytest.raises(datasheet.DatasheetError, match="no extracted netlist"):
         datasheet.measure(netlists, str(tmp_path))
 
@@ -454,12 +460,11 @@ def test_a_netlist_without_the_buffer_fails(tmp_path):
     path = tmp_path / "bilt_cml_buffer.spice"
     path.write_text(".subckt other A B\n.ends\n")
     with pytest.raises(spice.SpiceError, match="no .subckt bilt_cml_buffer"):
-        datasheet.prepare(str(path), datasheet.cdl.subckt(datasheet.CELL, cml_buffer.PORTS, datasheet.DRAWN.circuit()),
-                          str(tmp_path / "dut"))
+        datasheet.prepare(str(path), schematic_text(), str(tmp_path / "dut"))
 
 
 def schematic_text():
-    return datasheet.cdl.subckt(datasheet.CELL, cml_buffer.PORTS, datasheet.DRAWN.circuit())
+    return datasheet.cdl.subckt(datasheet.CELL, cml_buffer.PORTS, cml_buffer.circuit(cml_buffer.DESIGN))
 
 
 def test_extracted_followers_are_matched_by_their_nets(tmp_path):
@@ -491,6 +496,11 @@ def test_a_garbled_operating_point_fails(output):
 
 # generator
 
+RUN = "abc1234-2026-12-23"
+TAPER = {"tt": {"rate_ghz": 3.453125, "failed_ghz": 3.46875, "supply_ma": 10.95},
+         "ss": {"rate_ghz": 2.203125, "failed_ghz": 2.21875, "supply_ma": 6.36}}
+
+
 def built(swing_factor=1.0):
     typical = levels(swing_p=hand_swing() * 0.96 * swing_factor, swing_n=hand_swing() * 0.96)
     for state in datasheet.STATES:
@@ -500,39 +510,94 @@ def built(swing_factor=1.0):
               for wire in datasheet.WIRES}
     delay = {"meas": edges(25.0, 44.0, 24.0, 45.0), "traced": edges(25.0, 44.0, 24.0, 45.0)}
     follower = {"ratios": {"qfp0": 0.8, "qfn0": 0.81}, "thick_v": None}
-    variant = comparison_entry()
-    for point in datasheet.COMPARISON_POINTS:
-        variant["toggle"][point] = toggle
-        variant["delay"][point] = delay
     return {
         "levels": {point: typical for point in datasheet.LEVEL_POINTS},
         "delay": {corner: delay for corner in datasheet.SPEED_POINTS},
         "toggle": {corner: toggle for corner in datasheet.SPEED_POINTS},
         "pulse": {wire: {"rate_ghz": 5.2, "failed_ghz": 5.23, "trials": []} for wire in datasheet.WIRES},
-        "taper": {corner: {"rate_ghz": 3.45, "failed_ghz": 3.48, "trials": [], "supply_ma": 11.0}
-                  for corner in datasheet.SPEED_POINTS},
         "follower": {point: follower for point in datasheet.EXTREMES},
-        "comparison": {variant_given.name: variant for variant_given in datasheet.VARIANTS},
     }
 
 
-def generate(tmp_path, monkeypatch, results):
+def taper_results():
+    return {cell: {corner: {"toggle": TAPER[corner]} for corner in datasheet.SPEED_POINTS}
+            for cell in datasheet.taper_study.CELLS}
+
+
+def generate(tmp_path, monkeypatch, results, toggles=None, run=RUN):
     monkeypatch.chdir(ROOT)
-    monkeypatch.setattr(datasheet, "measure", lambda netlists, folder, workers=3: results)
-    monkeypatch.setattr(datasheet, "drawn_areas", lambda: {"rppd": 20.88, "nmos": 20.97})
+    monkeypatch.setattr(datasheet, "measure", lambda netlists, folder, workers=None: results)
+    if toggles is None:
+        toggles = tmp_path / "toggles.json"
+        datasheet.taper_study.write_toggles(str(toggles), taper_results(), RUN)
     doc = tmp_path / "bilt_cml_buffer.rst"
-    code = datasheet.main(["--lef", os.path.join(CASES, "pins.lef"), "--doc", str(doc), "--run", "abc1234-2026-12-23"])
+    code = datasheet.main(["--lef", os.path.join(CASES, "pins.lef"), "--doc", str(doc), "--run", run,
+                           "--toggles", str(toggles)])
     return code, doc
 
 
 def test_the_generator_writes_the_datasheet_naming_the_run(tmp_path, monkeypatch, capsys):
     code, doc = generate(tmp_path, monkeypatch, built())
     assert code == 0
-    text = doc.read_text()
-    assert "``python -m bilt.study.cml_buffer``" in text and "run abc1234-2026-12-23" in text
-    assert "529.8 um2" in text and "Pull-down variants (schematic)" in text
+    text = " ".join(doc.read_text().split())
+    assert "``python -m bilt.study.cml_buffer``" in text and f"run {RUN}" in text
+    assert "529.8 um2" in text and "(Pull-down variants of bilt_cml_buffer, result)" in text
     assert "bilt_cml_buffer toggles faster" in text
-    assert "from run abc1234-2026-12-23" in capsys.readouterr().out
+    assert f"from run {RUN}" in capsys.readouterr().out
+
+
+def test_the_datasheet_gives_five_points_and_names_the_rows_of_all_18(tmp_path, monkeypatch):
+    code, doc = generate(tmp_path, monkeypatch, built())
+    assert code == 0
+    text = doc.read_text()
+    prose = " ".join(text.split())
+    assert "at five points, tt at 25 C and 2.5 V, and ss at 2.25 and 2.75 V at -40 and 125 C" in prose
+    assert "all 18 points" in prose and "cml_swing and cml_swing_max (bench cml_line)" in prose
+    assert "cml_vce, cml_vcb, cml_veb and cml_icmax (bench cml_stress)" in prose
+    swing_rows = [line for line in text.split("Swing\n")[1].split("Delay\n")[0].splitlines() if line[:3] in ("tt,", "ss,")]
+    assert [line[:17].strip() for line in swing_rows] == [datasheet.where(point) for point in datasheet.LEVEL_POINTS]
+    follower_rows = [line for line in text.split("Follower current\n")[1].splitlines() if line[:3] in ("tt,", "ss,")]
+    assert [line[:17].strip() for line in follower_rows] == [datasheet.where(point) for point in datasheet.EXTREMES]
+
+
+def test_the_taper_figures_are_those_handed_on(tmp_path, monkeypatch):
+    code, doc = generate(tmp_path, monkeypatch, built())
+    assert code == 0
+    rows = [line.split() for line in doc.read_text().splitlines() if line.startswith(("tt ", "ss "))]
+    toggle_rows = {row[0]: row for row in rows if len(row) == 6}
+    for corner, figures in TAPER.items():
+        assert toggle_rows[corner][4] == f"{figures['rate_ghz']:.3f}"
+        assert toggle_rows[corner][5] == f"{figures['supply_ma']:.2f}"
+
+
+@pytest.mark.parametrize("change, message", [
+    ("missing", "no toggle figures"),
+    ("garbled", "is not a file of toggle figures"),
+    ("other run", "comes from run def5678-2026-12-24, not from run abc1234-2026-12-23"),
+])
+def test_toggle_figures_that_are_missing_garbled_or_of_another_run_fail_the_generator(tmp_path, monkeypatch, capsys,
+                                                                                      change, message):
+    toggles = tmp_path / "toggles.json"
+    if change == "garbled":
+        toggles.write_text('{"run": "abc1234-2026-12-23", "toggle": ')
+    elif change == "other run":
+        datasheet.taper_study.write_toggles(str(toggles), taper_results(), "def5678-2026-12-24")
+    code, doc = generate(tmp_path, monkeypatch, built(), toggles=toggles)
+    assert code == 1
+    assert message in capsys.readouterr().err
+    assert not doc.exists()
+
+
+def test_the_toggle_figures_are_read_before_any_run(tmp_path, monkeypatch, capsys):
+    def measure(netlists, folder, workers=None):
+        raise AssertionError("the buffer was simulated without the taper's figures")
+
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setattr(datasheet, "measure", measure)
+    code = datasheet.main(["--lef", os.path.join(CASES, "pins.lef"), "--doc", str(tmp_path / "doc.rst"), "--run", RUN,
+                           "--toggles", str(tmp_path / "none.json")])
+    assert code == 1
+    assert "no toggle figures" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("factor", [0.5, 2.0])

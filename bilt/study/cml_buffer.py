@@ -1,8 +1,9 @@
 """Datasheet of bilt_cml_buffer from its extracted netlist: python -m bilt.study.cml_buffer.
 
-VBIAS comes from the extracted bias reference in every testbench, and bilt_taper4 is searched for
-its toggle rate in the same run for the comparison. The pull-down variants are compared in
-schematic. Every ngspice run has its own folder under build/study/RUN/cml_buffer.
+VBIAS comes from the extracted bias reference in every testbench. The toggle rate and VDD current
+of bilt_taper4, against which the buffer is set, are read from the taper study of the same run
+(build/study/RUN/taper/toggles.json), which must have run first. Every ngspice run has its own
+folder under build/study/RUN/cml_buffer, and the runs share a pool no larger than the core count.
 """
 
 import argparse
@@ -26,12 +27,14 @@ TAPER = "bilt_taper4"
 
 VDD = {"tt": 1.2, "ss": 1.08}
 TYPICAL = ("tt", 25.0, 2.5)
-EXTREMES = tuple((corner, temp, vcc) for corner in ("tt", "ss") for temp in (-40.0, 125.0) for vcc in (2.25, 2.75))
+# the four extremes of the slow corner
+EXTREMES = tuple(("ss", temp, vcc) for temp in (-40.0, 125.0) for vcc in (2.25, 2.75))
 LEVEL_POINTS = (TYPICAL, *EXTREMES)
 # the delay and toggle points are the taper's corners, so the two cells meet at the same points
 SPEED_POINTS = {corner: (corner, temp, vcc) for corner, (temp, vcc, _) in taper_study.CORNERS.items()}
-COMPARISON_POINTS = (TYPICAL, ("ss", 125.0, 2.25), ("ss", -40.0, 2.25))
-HIGH_VCC = 2.75
+# rows of signoff that hold the buffer at all 18 points, by bench
+ROWS = {"cml_line": ("cml_swing", "cml_swing_max"),
+        "cml_stress": ("cml_vce", "cml_vcb", "cml_veb", "cml_icmax")}
 
 # IN_P high puts IN_P at VCC and IN_N at VCC - INPUT_SWING_V, as in the stress testbench
 INPUT_SWING_V = 0.3
@@ -61,8 +64,6 @@ STRESS_GHZ = cml_buffer.STRESS["rate_ghz"]
 
 BVCEO_V = 1.4
 BVCBO_V = 3.8
-VEB_REVERSE_V = 1.0
-THICK_OXIDE_V = 3.63
 
 # the .meas figures and the ones read from the written waveform come from the same time points
 TRACE_TOLERANCE_PS = 0.5
@@ -76,62 +77,13 @@ TOGGLE_TOLERANCE = taper_study.TOGGLE_TOLERANCE
 
 DELAY_TRACE = "delay.txt"
 TOGGLE_TRACE = "toggle.txt"
-WORKERS = 3
 
-
-# pull-down variants
 
 NMOS_MODEL = "sg13_hv_nmos"
-NMOS_PCELL = "nmosHV"
-NMOS_WIDTH_UM = 26.0
-NMOS_LENGTH_UM = 0.45
-NMOS_FINGERS = 4
-
-
-@dataclass(frozen=True)
-class Variant:
-    name: str
-    # gate net of each wire's sg13_hv_nmos, or none for the drawn rppd pull-downs
-    gates: tuple = ()
-
-    def circuit(self):
-        lines = cml_buffer.circuit(cml_buffer.DESIGN)
-        if not self.gates:
-            return lines
-        pulldowns = {f"x{item.name.lower()} " for item in pulldown_resistors()}
-        lines = [line for line in lines if not line.startswith(tuple(pulldowns))]
-        for wire, gate in zip(WIRES, self.gates):
-            lines.append(f"xm{wire.lower()} {wire} {gate} VSS VSS {NMOS_MODEL} w={NMOS_WIDTH_UM:g}u "
-                         f"l={NMOS_LENGTH_UM:g}u ng={NMOS_FINGERS}")
-        return lines
-
-
-DRAWN = Variant("rppd")
-VARIANTS = (
-    DRAWN,
-    Variant("wire-gated nmos", ("LINE_N", "LINE_P")),
-    Variant("collector-gated nmos", ("cn", "cp")),
-)
 
 
 def pulldown_resistors():
     return [item for item in cml_buffer.DESIGN.resistors() if item.a in WIRES and item.b == "VSS"]
-
-
-def drawn_areas():
-    """Bounding-box area in um2 of one wire's rppd pull-down and of one sg13_hv_nmos, from the kit's PCells."""
-    from bilt import devices
-    layout = devices.new_layout()
-    resistors = [item for item in pulldown_resistors() if item.a == WIRES[0]]
-    rppd = sum(box_area(devices.pcell(layout, "rppd", w=item.width, l=item.segment_length)) * item.segments
-               for item in resistors)
-    nmos = box_area(devices.pcell(layout, NMOS_PCELL, w=NMOS_WIDTH_UM, l=NMOS_LENGTH_UM, ng=NMOS_FINGERS))
-    return {"rppd": rppd, "nmos": nmos}
-
-
-def box_area(cell):
-    box = cell.dbbox()
-    return box.width() * box.height()
 
 
 # hand figures
@@ -260,11 +212,6 @@ def worst_follower(readings):
     if not readings:
         raise DatasheetError("no follower current was read")
     return max(readings.items(), key=lambda item: item[1])
-
-
-def winner(rates_by_variant):
-    """Name of the variant whose least toggle rate over points and wires is greatest; the first of equal ones."""
-    return max(rates_by_variant, key=lambda name: min(rates_by_variant[name]))
 
 
 # netlists
@@ -582,19 +529,6 @@ def follower_figures(output, names, dut):
     return {"ratios": ratios, "thick_v": thick}
 
 
-# taper
-
-def taper_passes(netlist, header, vdd, ghz, folder):
-    start, end = window(ghz)
-    deck = taper_study.wave_deck(TAPER, netlist, header, vdd, ghz, f"square wave of {ghz:g} GHz into {LOAD_PF:g} pF",
-                                 [f"wrdata {TOGGLE_TRACE} v(line)",
-                                  f"meas tran supply avg i(vvdd) from={start * 1e9:.6g}n to={end * 1e9:.6g}n"])
-    output = spice.run(deck, folder)
-    rows = spice.read_table(os.path.join(folder, TOGGLE_TRACE), 2)
-    count = taper_study.toggles([row[0] for row in rows], [row[1] for row in rows], vdd, ghz)
-    return count == 2 * COUNTED, taper_study.supply_figures(output)
-
-
 # jobs
 
 def header_for(point, folder):
@@ -612,32 +546,35 @@ def point_folder(folder, point):
 
 
 def search(passes):
-    """Bisection of passes, which gives a verdict and the VCC or VDD current of its run."""
-    currents = {}
+    """Bisection of passes, which gives a verdict and the VCC current of its run."""
+    return taper_study.search(passes, *TOGGLE_BOUNDS_GHZ, steps=BISECTION_STEPS)
 
-    def verdict(ghz):
-        passed, current = passes(ghz)
-        currents[ghz] = current
-        return passed
 
-    passed, failed, trials = taper_study.bisect(verdict, *TOGGLE_BOUNDS_GHZ, steps=BISECTION_STEPS)
-    return {"rate_ghz": passed, "failed_ghz": failed, "trials": trials, "supply_ma": currents[passed]}
+def wire_searches(run_at):
+    """The search of each wire over one set of runs: run_at(ghz) gives each wire's verdict and the
+    current of one run, which serves both wires wherever their searches meet the same frequency."""
+    done = {}
+
+    def verdicts(ghz):
+        if ghz not in done:
+            done[ghz] = run_at(ghz)
+        return done[ghz]
+
+    return {wire: search(lambda ghz, wire=wire: (verdicts(ghz)[0][wire], verdicts(ghz)[1])) for wire in WIRES}
 
 
 def job(args):
-    kind, key, dut, bias, point, folder = args
+    """One run or one search. toggle and pulse take the operating point levels of their point
+    from a levels job (settled), which they need for each wire's thresholds."""
+    kind, key, dut, bias, point, folder, settled = args
     _, _, vcc = point
     vdd = VDD[point[0]]
-    wire = key[-1] if kind in ("toggle", "pulse") else None
+    wire = key[-1] if kind == "pulse" else None
     folder = os.path.join(folder, f"{kind}_{wire}" if wire else kind)
     header = header_for(point, folder)
-
-    def levels(where):
-        deck, expressions = levels_deck(dut, bias, header, vcc, vdd)
-        return levels_figures(spice.run(deck, where), expressions)
-
     if kind == "levels":
-        return args, levels(folder)
+        deck, expressions = levels_deck(dut, bias, header, vcc, vdd)
+        return args, levels_figures(spice.run(deck, folder), expressions)
     if kind == "delay":
         output = spice.run(delay_deck(dut, bias, header, vcc, vdd), folder)
         rows = spice.read_table(os.path.join(folder, DELAY_TRACE), 6)
@@ -645,17 +582,21 @@ def job(args):
     if kind == "follower":
         deck, names = follower_deck(dut, bias, header, vcc, vdd)
         return args, follower_figures(spice.run(deck, folder), names, dut)
-    if kind in ("toggle", "pulse"):
-        settled = levels(os.path.join(folder, "levels"))
+    if kind == "toggle":
+
+        def run_at(ghz):
+            where = os.path.join(folder, f"{ghz:.4f}ghz")
+            output = spice.run(toggle_deck(dut, bias, header, vcc, vdd, ghz), where)
+            rows = spice.read_table(os.path.join(where, TOGGLE_TRACE), 4)
+            current = spice.parse(output, ("supply",))["supply"] * 1e3
+            return {name: wire_toggles(rows, name, settled, ghz) == 2 * COUNTED for name in WIRES}, current
+
+        return args, wire_searches(run_at)
+    if kind == "pulse":
         low, high = thresholds(settled, wire)
 
         def passes(ghz):
             where = os.path.join(folder, f"{ghz:.4f}ghz")
-            if kind == "toggle":
-                output = spice.run(toggle_deck(dut, bias, header, vcc, vdd, ghz), where)
-                rows = spice.read_table(os.path.join(where, TOGGLE_TRACE), 4)
-                current = spice.parse(output, ("supply",))["supply"] * 1e3
-                return wire_toggles(rows, wire, settled, ghz) == 2 * COUNTED, current
             output = spice.run(pulse_deck(dut, bias, header, vcc, vdd, ghz, wire), where)
             values = spice.parse(output, ("first", "top", "bottom", "final"))
             if not values["first"] >= high:
@@ -663,84 +604,82 @@ def job(args):
             return pulse_passes(values, low, high), None
 
         return args, search(passes)
-    if kind == "taper":
-        return args, search(lambda ghz: taper_passes(dut, header, vdd, ghz, os.path.join(folder, f"{ghz:.4f}ghz")))
     raise ValueError(f"no job {kind}")
 
 
-def main_jobs(dut, bias, taper_netlist, folder):
+@dataclass(frozen=True)
+class Plan:
+    """The runs of one buffer netlist: the levels at every point of levels, and the runs at the
+    points of the others, each of which must be a point of levels where it is a search."""
+    dut: Dut
+    bias: str
+    folder: str
+    levels: tuple
+    toggles: tuple = ()
+    pulses: tuple = ()
+    delays: tuple = ()
+    followers: tuple = ()
+
+
+def plan_jobs(name, plan, settled):
+    """The jobs of a plan after its levels, the searches first because each is eight runs in turn."""
     jobs = []
-    for corner, point in SPEED_POINTS.items():
-        jobs += [("toggle", ("toggle", corner, wire), dut, bias, point, point_folder(folder, point)) for wire in WIRES]
-        jobs.append(("taper", ("taper", corner), taper_netlist, None, point, point_folder(folder, point)))
-    jobs += [("pulse", ("pulse", wire), dut, bias, TYPICAL, point_folder(folder, TYPICAL)) for wire in WIRES]
-    jobs += [("levels", ("levels", point), dut, bias, point, point_folder(folder, point)) for point in LEVEL_POINTS]
-    jobs += [("delay", ("delay", corner), dut, bias, point, point_folder(folder, point)) for corner, point in SPEED_POINTS.items()]
-    jobs += [("follower", ("follower", point), dut, bias, point, point_folder(folder, point)) for point in EXTREMES]
+    for kind in ("toggle", "pulse", "delay", "follower"):
+        for point in getattr(plan, f"{kind}s"):
+            found = None
+            if kind in ("toggle", "pulse"):
+                if point not in settled:
+                    raise DatasheetError(f"no levels at {where(point)} for the {kind} search of {name}")
+                found = settled[point]
+            wires = WIRES if kind == "pulse" else (None,)
+            jobs += [(kind, (name, kind, point, wire), plan.dut, plan.bias, point, point_folder(plan.folder, point), found)
+                     for wire in wires]
     return jobs
 
 
-def comparison_jobs(duts, bias, folder):
+def run_plans(plans, workers):
+    """results[name][kind][point] of every plan, with results[name]["pulse"][point][wire]. The levels
+    run first, and every later job takes the levels of its point from them."""
+    levels_jobs = [("levels", (name, "levels", point, None), plan.dut, plan.bias, point, point_folder(plan.folder, point), None)
+                   for name, plan in plans.items() for point in plan.levels]
+    results = {name: {"levels": {}, "toggle": {}, "pulse": {}, "delay": {}, "follower": {}} for name in plans}
+    for (_, (name, _, point, _), *_), value in taper_study.pool_map(job, levels_jobs, max(1, min(workers, len(levels_jobs)))):
+        results[name]["levels"][point] = value
     jobs = []
-    for name, dut in duts.items():
-        base = os.path.join(folder, variant_folder(name))
-        for point in COMPARISON_POINTS:
-            jobs += [("toggle", (name, "toggle", point, wire), dut, bias, point, point_folder(base, point)) for wire in WIRES]
-            jobs.append(("delay", (name, "delay", point), dut, bias, point, point_folder(base, point)))
-        jobs += [("levels", (name, "levels", point), dut, bias, point, point_folder(base, point)) for point in LEVEL_POINTS]
-        jobs += [("follower", (name, "follower", point), dut, bias, point, point_folder(base, point)) for point in EXTREMES]
-    return jobs
-
-
-def variant_folder(name):
-    return re.sub(r"\W+", "_", name).strip("_")
-
-
-def collect(done):
-    results = {"toggle": {}, "taper": {}, "pulse": {}, "levels": {}, "delay": {}, "follower": {}}
-    comparison = {}
-    for (kind, key, *_), value in done:
-        if key[0] in results:
-            kind, *rest = key
-            if kind == "toggle":
-                results["toggle"].setdefault(rest[0], {})[rest[1]] = value
-            else:
-                results[kind][rest[0]] = value
+    for name, plan in plans.items():
+        jobs += plan_jobs(name, plan, results[name]["levels"])
+    for (kind, (name, _, point, wire), *_), value in taper_study.pool_map(job, jobs, max(1, min(workers, len(jobs)))):
+        if kind == "pulse":
+            results[name]["pulse"].setdefault(point, {})[wire] = value
         else:
-            name, kind, point, *wire = key
-            found = comparison.setdefault(name, {"toggle": {}, "levels": {}, "delay": {}, "follower": {}})
-            if wire:
-                found["toggle"].setdefault(point, {})[wire[0]] = value
-            else:
-                found[kind][point] = value
-    results["comparison"] = comparison
+            results[name][kind][point] = value
     return results
 
 
-def measure(netlists, folder, workers=WORKERS):
-    """Every figure of the buffer, the taper's toggle searches and the schematic comparison."""
+def cores():
+    return taper_study.cores()
+
+
+def measure(netlists, folder, workers=None):
+    """Every figure of the buffer: levels and followers by point, toggle searches and delays by
+    corner, and the single pulse searches by wire."""
     for cell, netlist in netlists.items():
         if not os.path.isfile(netlist):
             raise DatasheetError(f"no extracted netlist {netlist}; run make extract")
     folder = os.path.abspath(folder)
-    schematic = cdl.subckt(CELL, cml_buffer.PORTS, DRAWN.circuit())
-    dut = prepare(os.path.abspath(netlists[CELL]), schematic, os.path.join(folder, "extracted"))
-    bias = os.path.abspath(netlists[BIAS])
-    duts = {}
-    for variant in VARIANTS:
-        base = os.path.join(folder, "schematic", variant_folder(variant.name))
-        os.makedirs(base, exist_ok=True)
-        path = os.path.join(base, f"{CELL}.cdl")
-        text = cdl.subckt(CELL, cml_buffer.PORTS, variant.circuit())
-        with open(path, "w") as handle:
-            handle.write(text)
-        duts[variant.name] = prepare(path, text, os.path.join(base, "dut"))
-    bias_schematic = os.path.abspath(os.path.join("views", "cdl", f"{BIAS}.cdl"))
-    if not os.path.isfile(bias_schematic):
-        raise DatasheetError(f"no schematic {bias_schematic}")
-    jobs = main_jobs(dut, bias, os.path.abspath(netlists[TAPER]), os.path.join(folder, "extracted"))
-    jobs += comparison_jobs(duts, bias_schematic, os.path.join(folder, "schematic"))
-    return collect(taper_study.pool_map(job, jobs, min(workers, len(jobs))))
+    schematic = cdl.subckt(CELL, cml_buffer.PORTS, cml_buffer.circuit(cml_buffer.DESIGN))
+    dut = prepare(os.path.abspath(netlists[CELL]), schematic, os.path.join(folder, "dut"))
+    speed = tuple(SPEED_POINTS.values())
+    plan = Plan(dut, os.path.abspath(netlists[BIAS]), folder, LEVEL_POINTS, toggles=speed, pulses=(TYPICAL,),
+                delays=speed, followers=EXTREMES)
+    found = run_plans({CELL: plan}, min(workers or cores(), cores()))[CELL]
+    return {
+        "levels": found["levels"],
+        "toggle": {corner: found["toggle"][point] for corner, point in SPEED_POINTS.items()},
+        "delay": {corner: found["delay"][point] for corner, point in SPEED_POINTS.items()},
+        "pulse": found["pulse"][TYPICAL],
+        "follower": found["follower"],
+    }
 
 
 # lef
@@ -837,7 +776,7 @@ def state_name(state):
     return f"IN_P {state}"
 
 
-def document(results, run, size, pins, areas):
+def document(results, run, size, pins):
     width, height = size
     area = width * height
     taper_size, _ = taper_study.lef_pins(os.path.join("views", "lef", f"{TAPER}.lef"))
@@ -846,10 +785,10 @@ def document(results, run, size, pins, areas):
     pulldowns = [item for item in pulldown_resistors() if item.a == WIRES[0]]
     lines = heading(CELL, "=")
     lines += paragraph(f"Generated by ``python -m bilt.study.cml_buffer`` (``make study``) from the extracted netlists of "
-                       f"the buffer, of {BIAS} and of {TAPER} (``signoff extract``). Every figure below comes from run "
-                       f"{run}, and the pull-down comparison is simulated on the schematics. The buffer has no MOS "
-                       "device, so it is extracted with capacitance only, as signoff advises for such cells, and its "
-                       "wiring carries no resistance in these figures.")
+                       f"the buffer and of {BIAS} (``signoff extract``). Every figure below comes from run {run}, and "
+                       f"those of {TAPER} come from its datasheet of the same run. The buffer has no MOS device, so it "
+                       "is extracted with capacitance only, as signoff advises for such cells, and its wiring carries no "
+                       "resistance in these figures.")
     lines += paragraph(f"{CELL} drives the line pair LINE_P and LINE_N from the collector-level inputs IN_P and IN_N. "
                        f"The npn13G2 pair QP and QN switches the tail current of QT, set by VBIAS over RT "
                        f"({design.tail:g} ohm), between the rppd loads RLP and RLN ({design.load:g} ohm) on VCC. Each "
@@ -857,7 +796,8 @@ def document(results, run, size, pins, areas):
                        f"opposite wire, so LINE_P follows IN_P. Each wire is pulled down by {spelled(len(pulldowns))} rppd "
                        f"resistors of {pulldowns[0].ohms:g} ohm (w = {pulldowns[0].width:g} um) in parallel, "
                        f"{pulldown_ohms():.1f} ohm in all. RTC ({design.tail_collector:g} ohm) in the "
-                       "tail's collector keeps QT under BVCEO at the high supply.")
+                       "tail's collector keeps QT under BVCEO at the high supply. The rppd pull-downs toggle faster than "
+                       f"{NMOS_MODEL} pull-downs of the same area (Pull-down variants of {CELL}, result).")
     lines += heading("Ports")
     rows = [(port.name, port.direction, ", ".join(dict.fromkeys(layer for layer, _ in pins.get(port.name, []))),
              USES[port.name]) for port in cml_buffer.PORTS]
@@ -868,21 +808,22 @@ def document(results, run, size, pins, areas):
             for name in ("IN_P", "IN_N") for layer, box in pins[name]]
     lines += table(("pin", "layer", "x", "y"), rows) + [""]
     lines += heading("Supply")
-    lines += paragraph("VCC is 2.5 V nominal, and the cell is held at VCC of 2.25, 2.5 and 2.75 V at -40, 25 and 125 C "
-                       "at both corners. VBIAS comes from the bias reference of the column, which is placed in every "
+    lines += paragraph("VCC is 2.5 V nominal, and 2.25 V at the slow corner. VBIAS comes from the bias reference of the column, which is placed in every "
                        f"testbench on its own supply. VDD serves the ntap1 of the tap section only. IN_P and IN_N are "
                        f"collector levels, VCC and VCC - {INPUT_SWING_V:g} V, complementary. IN_P high puts IN_P at VCC. "
                        f"Each wire carries {LOAD_PF:g} pF in every testbench.")
     lines += paragraph("The tt corner is at 25 C with VDD of 1.2 V. The ss corner has VDD of 1.08 V, and its resistor, "
-                       "capacitor and hbt models are at their worst case (wcs). The operating points are given at tt, "
-                       "25 C and 2.5 V and at the four extreme stress points of both corners (2.25 and 2.75 V at -40 "
-                       "and 125 C). Delay and toggle rate are given at tt, 25 C, 2.5 V and at ss, 125 C, 2.25 V.")
+                       "capacitor and hbt models are at their worst case (wcs). The operating points are given at five "
+                       "points, tt at 25 C and 2.5 V, and ss at 2.25 and 2.75 V at -40 and 125 C. Delay and toggle rate "
+                       "are given at tt, 25 C, 2.5 V and at ss, 125 C, 2.25 V, and the follower current at the four "
+                       "points of the slow corner. Signoff holds the cell at all 18 points, both corners at VCC of 2.25, 2.5 and "
+                       f"2.75 V and at -40, 25 and 125 C, in the rows {join(ROWS['cml_line'])} (bench cml_line) and "
+                       f"{join(ROWS['cml_stress'])} (bench cml_stress).")
     lines += levels_section(results["levels"])
     lines += swing_section(results["levels"])
     lines += delay_section(results["delay"])
     lines += toggle_section(results, area, taper_area)
     lines += follower_section(results["follower"])
-    lines += comparison_section(results["comparison"], areas)
     lines += checks_section(results)
     return "\n".join(lines[:-1]) + "\n"
 
@@ -982,16 +923,19 @@ def delay_section(delays):
 
 def toggle_section(results, area, taper_area):
     low, high = TOGGLE_BOUNDS_GHZ
+    taper_low, taper_high = taper_study.TOGGLE_BOUNDS_GHZ
     lines = heading("Toggle rate")
     lines += paragraph(f"The toggle rate is found as for the tapers (Datasheet of bilt_taper4, toggle rate): the highest "
                        f"frequency of the complementary square wave on IN_P and IN_N (edges of {taper_line.RAMP_PS:g} ps, "
                        f"10-90 %) at which the wire, with {LOAD_PF:g} pF, makes {spelled(2 * COUNTED)} full transitions in the "
                        f"last {spelled(COUNTED)} of {spelled(PERIODS)} periods, by bisection in {spelled(BISECTION_STEPS)} steps between {low:g} "
                        f"and {high:g} GHz. A full transition runs between {LOW_SHARE * 100:g} % and "
-                       f"{HIGH_SHARE * 100:g} % of the wire's own settled swing at the same point. {TAPER} is searched in "
-                       "the same run by the same bisection, with its thresholds at 10 % and 90 % of VDD. The current is "
-                       "the mean VCC current of the buffer, or the mean VDD current of the taper, over the counted "
-                       "periods at the rate in the table, for the buffer that of the slower wire.")
+                       f"{HIGH_SHARE * 100:g} % of the wire's own settled swing at the same point. The rate of {TAPER} "
+                       f"and its current are those of its datasheet of the same run (Datasheet of {TAPER}, toggle "
+                       f"rate), from the same bisection between {taper_low:g} and {taper_high:g} GHz with its thresholds "
+                       "at 10 % and 90 % of VDD. The current is the mean VCC current of the buffer, or the mean VDD "
+                       "current of the taper, over the counted periods at the rate in the table, for the buffer that "
+                       "of the slower wire.")
     rows = []
     for corner in SPEED_POINTS:
         toggling = results["toggle"][corner]
@@ -1023,108 +967,13 @@ def follower_section(followers):
     lines += paragraph(f"The peak collector or emitter current of the followers over ICMAX "
                        f"({stress.ICMAX_A * 1e3:g} mA x Nx x le / 0.9 um) while the inputs toggle at {STRESS_GHZ:g} GHz "
                        "with the edges of the stress testbench (one tenth of the period), at the four extreme points of "
-                       "both corners. The table gives the follower with the greatest ratio.")
+                       "the slow corner. The table gives the follower with the greatest ratio.")
     rows = []
     for point, found in followers.items():
         name, ratio = worst_follower(found["ratios"])
         rows.append((where(point), name, f"{ratio:.3f}"))
     lines += table(("point", "follower", "peak / ICMAX"), rows) + [""]
     return lines
-
-
-def variant_rates(found):
-    return [found["toggle"][point][wire]["rate_ghz"] for point in COMPARISON_POINTS for wire in WIRES]
-
-
-def comparison_section(comparison, areas):
-    lines = heading("Pull-down variants (schematic)")
-    lines += paragraph(f"The drawn rppd pull-downs are compared with an active pull-down of one {NMOS_MODEL} per wire "
-                       f"(PCell {NMOS_PCELL}, w = {NMOS_WIDTH_UM:g} um, l = {NMOS_LENGTH_UM:g} um, {NMOS_FINGERS} "
-                       f"fingers), whose bounding box of {areas['nmos']:.2f} um2 matches the {areas['rppd']:.2f} um2 of "
-                       f"the rppd pull-downs of one wire that it replaces. The gate is either the opposite wire or the opposite "
-                       "collector, which rises as the wire falls and carries the input swing above the wire. An npn13G2 "
-                       "sink under the line would see up to 1.65 V collector to emitter at 2.75 V, above BVCEO, so none "
-                       "is compared. The figures come from the schematics of the buffer and the bias reference, not "
-                       "from extracted netlists, by the same testbenches as above.")
-    rows = []
-    for name, found in comparison.items():
-        for point in COMPARISON_POINTS:
-            rates = found["toggle"][point]
-            delays = found["delay"][point]["meas"]
-            slowest_edge = max(((wire, edge) for wire in WIRES for edge in EDGES), key=lambda item: delays[item[0]][item[1]])
-            rows.append((name, where(point), *(f"{rates[wire]['rate_ghz']:.3f}" for wire in WIRES),
-                         f"{delays[slowest_edge[0]][slowest_edge[1]]:.1f} ({slowest_edge[0]} {slowest_edge[1]})",
-                         f"{rates[least_rate(rates)]['supply_ma']:.2f}"))
-    lines += table(("pull-down", "point", "LINE_P (GHz)", "LINE_N (GHz)", "slowest delay (ps)", "VCC (mA)"), rows) + [""]
-    lines += paragraph("At the extreme points, the swing of each wire, the peak follower current over ICMAX at "
-                       f"{HIGH_VCC:g} V while toggling at {STRESS_GHZ:g} GHz, and the largest voltage between two "
-                       f"terminals of a {NMOS_MODEL} over both operating points and the toggling run (limit "
-                       f"{THICK_OXIDE_V:g} V).")
-    rows = []
-    for name, found in comparison.items():
-        for point in EXTREMES:
-            levels = found["levels"][point]
-            follower = found["follower"][point]
-            peak = f"{worst_follower(follower['ratios'])[1]:.3f}" if point[2] == HIGH_VCC else ""
-            thick = thick_voltage(levels, follower)
-            rows.append((name, where(point), mv(swing_v(levels, "LINE_P")), mv(swing_v(levels, "LINE_N")), peak,
-                         "" if thick is None else f"{thick:.3f}"))
-    lines += table(("pull-down", "point", "LINE_P (mV)", "LINE_N (mV)", "peak / ICMAX", "thick oxide (V)"), rows) + [""]
-    rates = {name: variant_rates(found) for name, found in comparison.items()}
-    best = winner(rates)
-    lines += paragraph(variant_verdict(best, rates))
-    broken = {name: limit_breaks(found) for name, found in comparison.items()}
-    for name, phrases in broken.items():
-        if phrases:
-            lines += paragraph(f"With the {name} pull-down, " + join(phrases) + ".")
-    if not any(broken.values()):
-        lines += paragraph("No variant breaks a limit at the extreme points, and every one swings more than the stated "
-                           f"{cml_buffer.SWING_MV:g} mV there.")
-    if best == DRAWN.name:
-        lines += paragraph("The cell therefore keeps its rppd pull-downs.")
-    else:
-        lines += paragraph(f"The {best} pull-down toggles faster than the drawn rppd pull-downs at equal area.")
-    return lines
-
-
-def thick_voltage(levels, follower):
-    values = [value for state in STATES for key, value in levels[state].items() if "_thick_" in key]
-    if follower["thick_v"] is not None:
-        values.append(follower["thick_v"])
-    return max(values) if values else None
-
-
-def variant_verdict(best, rates):
-    least = {name: min(values) for name, values in rates.items()}
-    others = [name for name in rates if name != best]
-    parts = [f"{least[best] / least[name]:.2f} times that of the {name} pull-down" for name in others]
-    return (f"The {best} pull-down wins at equal area. Its least toggle rate over the three points and both wires is "
-            f"{least[best]:.3f} GHz, " + join(parts) + f" ({', '.join(f'{least[name]:.3f} GHz' for name in others)}).")
-
-
-def limit_breaks(found):
-    """Phrases naming every extreme point where a variant breaks a limit or swings less than stated."""
-    broken = []
-    for point in EXTREMES:
-        levels = found["levels"][point]
-        follower = found["follower"][point]
-        if point[2] == HIGH_VCC:
-            name, ratio = worst_follower(follower["ratios"])
-            if ratio > 1:
-                broken.append(f"{name} peaks at {ratio:.2f} times ICMAX at {where(point)}")
-        thick = thick_voltage(levels, follower)
-        if thick is not None and thick > THICK_OXIDE_V:
-            broken.append(f"the {NMOS_MODEL} sees {thick:.2f} V at {where(point)}")
-        for state in STATES:
-            vce = max(group_figures(levels[state], prefix)[0] for _, prefix in DEVICE_GROUPS)
-            if vce > BVCEO_V:
-                broken.append(f"an npn13G2 sees {vce:.2f} V collector to emitter with {state_name(state)} at {where(point)}")
-        for wire in WIRES:
-            swing = swing_v(levels, wire) * 1e3
-            if swing < cml_buffer.SWING_MV:
-                broken.append(f"{wire} swings {swing:.1f} mV at {where(point)}, less than the stated "
-                              f"{cml_buffer.SWING_MV:g} mV")
-    return broken
 
 
 def checks_section(results):
@@ -1168,17 +1017,19 @@ def main(argv=None):
     parser.add_argument("--lef", default=os.path.join("views", "lef", f"{CELL}.lef"))
     parser.add_argument("--doc", default=os.path.join("doc", "datasheets", f"{CELL}.rst"))
     parser.add_argument("--run", help="run name (default: the commit and the date)")
-    parser.add_argument("--workers", type=int, default=WORKERS, help=f"runs at a time (default {WORKERS})")
+    parser.add_argument("--workers", type=int, help="runs at a time (default: the core count)")
+    parser.add_argument("--toggles", help=f"toggle figures of the taper study (default build/study/RUN/taper/{taper_study.TOGGLES})")
     args = parser.parse_args(argv)
     run = args.run or runs.run_name()
     folder = os.path.join("build", "study", run, "cml_buffer")
-    netlists = {cell: os.path.join(args.netlists, f"{cell}.spice") for cell in (CELL, BIAS, TAPER)}
+    netlists = {cell: os.path.join(args.netlists, f"{cell}.spice") for cell in (CELL, BIAS)}
     try:
         size, pins = lef_pins(args.lef)
+        taper = taper_study.read_toggles(args.toggles or taper_study.toggles_path(run), run, TAPER)
         results = measure(netlists, folder, args.workers)
-        areas = drawn_areas()
+        results["taper"] = taper
         failed = checks(results)
-        text = None if failed else document(results, run, size, pins, areas)
+        text = None if failed else document(results, run, size, pins)
     except (DatasheetError, spice.SpiceError, OSError) as error:
         print(f"bilt.study.cml_buffer: {' '.join(str(error).split())}", file=sys.stderr)
         return 1
