@@ -139,14 +139,14 @@ Supply wiring of the line buffer
 The plan's HBT section carries VCC on a Metal3 track 1.44 um wide (y 0.60 to 2.04) and adds a
 Metal4 and Metal5 VCC bus over the section where the current needs it, keeps the template's VSS
 buses (1.56 um on Metal4 and Metal5 at each edge), and crosses VDD on Metal3 between the VCC and
-VBIAS tracks (y 2.40 to 5.28), with a channel stack from each strap onto its Metal3 track. The
-line buffer draws up to 17.1 mA from VCC (its datasheet, tt, 125 C, 2.75 V), and the same
-current leaves through VSS, about half of it on each side. Between the VSS buses and under the
-VDD channel stack, Metal4 and Metal5 leave a neck of 0.62 um where a bus would join the channel,
-and 3 TopVia1 cuts (4.2 mA) land the VCC strap on its track. The buffer therefore draws its own
-supply wiring from the template's straps and rails, which keep their positions, so that it abuts
-every other slice. Its Metal3 VCC and VDD wiring lies at other heights than the template's tracks,
-inside the outline, where no neighbour meets it.
+VBIAS tracks (y 2.40 to 5.28), with a channel stack from each strap onto its Metal3 track. The line
+buffer draws up to 17.1 mA from VCC (its datasheet of run 1bd611b-2026-12-23, tt, 125 C, 2.75 V),
+and the same current leaves through VSS, about half of it on each side. Between the VSS buses and
+under the VDD channel stack, Metal4 and Metal5 leave a neck of 0.62 um where a bus would join the
+channel, and 3 TopVia1 cuts (4.2 mA) land the VCC strap on its track. The buffer therefore draws
+its own supply wiring from the template's straps and rails, which keep their positions, so that it
+abuts every other slice. Its Metal3 VCC and VDD wiring lies at other heights than the template's
+tracks, inside the outline, where no neighbour meets it.
 
 ==========  =======================  ============  ===========================  ========  =========
 Net         Layers                   y (um)        x (um)                       Capacity  Carries
@@ -169,14 +169,14 @@ VBIAS       Metal3 track             5.64 to 6.24  as the template
 ==========  =======================  ============  ===========================  ========  =========
 
 The capacity is the drawn width times the tech LEF's density (2 mA/um) or the cut count times
-1.4 mA. The currents carried are the largest static ones at 2.75 V and 125 C (tt): the VCC
-current of the buffer's datasheet, and the pull-down currents of each side read in the review of
-this departure (8.71 mA for LINE_P high, 8.7 mA for LINE_N high, and the tail's 1.03 mA). The
-plate, the band, the strips and the landings have full Via2, Via3, Via4 and TopVia1 arrays over
-their whole overlaps, one array a layer pair, so that every landing check of the project holds.
-The VSS buses are drawn alike on both layers, so that an abutting slice's bus and the buffer's
-form one double, and their Via4 rows under the strap (y 0.30 to 2.22 and 5.94 to 7.38) keep the
-0.48 um pitch that the rows of two abutting template buses have, so that the arrays of two
+1.4 mA. The currents carried are the largest static ones at 2.75 V and 125 C (tt): the VCC current
+of the buffer's datasheet of run 1bd611b-2026-12-23, and the pull-down currents of each side read
+in the review of this departure (8.71 mA for LINE_P high, 8.7 mA for LINE_N high, and the tail's
+1.03 mA). The plate, the band, the strips and the landings have full Via2, Via3, Via4 and TopVia1
+arrays over their whole overlaps, one array a layer pair, so that every landing check of the
+project holds. The VSS buses are drawn alike on both layers, so that an abutting slice's bus and
+the buffer's form one double, and their Via4 rows under the strap (y 0.30 to 2.22 and 5.94 to 7.38)
+keep the 0.48 um pitch that the rows of two abutting template buses have, so that the arrays of two
 abutting buses are full together.
 
 Each follower has its own pull-down (1760 ohm, w 0.5 um, l 3.19 um) beside it, so LINE_P and

@@ -17,7 +17,7 @@ project has not run them again.
     VCC moves the emitter drop 1.6 times over the supply range.               resistor pull-downs on the followers. The buffer's pair     bias_startup_time of the bias reference;
                                                                               emitters sit one Vbe under VCC in either static state, so   cml_vce over bilt_cml_buffer at all 18
                                                                               RTC (100 ohm) in the tail's collector holds QT at 1.270 V   points in signoff run; the buffer's
-                                                                              at most (tt, 125 C, 2.75 V, datasheet run                   datasheet (Vce of QT at the extreme points)
+                                                                              at most (tt, 125 C, 2.75 V, datasheet run                   datasheet (Vce of QT at its five points)
                                                                               1bd611b-2026-12-23).
 3   One Nx = 1 follower slewing 2 pF peaks at 2 to 2.5 times        high      Stress bench prints peak current over ICMAX; followers      locked row cml_icmax over bilt_cml_buffer
     ICMAX, and nothing measures it.                                           are repeated Nx = 1 instances, never m=. The buffer has     in signoff run; tests/test_cml_buffer.py;
