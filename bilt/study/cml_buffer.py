@@ -609,8 +609,8 @@ def job(args):
 
 @dataclass(frozen=True)
 class Plan:
-    """The runs of one buffer netlist: the levels at every point of levels, and the runs at the
-    points of the others, each of which must be a point of levels where it is a search."""
+    """The runs of one buffer netlist, each field naming the points of one kind. A search takes its
+    thresholds from the levels of its point, so its points must be among the levels points."""
     dut: Dut
     bias: str
     folder: str
