@@ -66,7 +66,8 @@ project's figures below come from its own files, as named.
                                                                                                                                           the CMOS section)
 15  A 1.44 um Metal3 VCC track carries 2.88 mA, less than one CML   high      A Metal4 and Metal5 VCC bus over each HBT section where     the Slice template document (VCC track
     buffer draws.                                                              the current needs it.                                      2.88 mA); the bias reference draws at most
-                                                                                                                                          about 0.5 mA (its datasheet); the VCC bus
+                                                                                                                                          0.678 mA (its datasheet, run
+                                                                                                                                          7f2d9d1-2026-12-23); the VCC bus
                                                                                                                                           comes with the buffer, pending row
                                                                                                                                           release:template:vcc_bus
 16  Each VSS bus reaches its strap through 3 TopVia1 cuts (4.2 mA)  medium    The VSS strap runs over the devices, 5.52 um wide, and      tests/test_template.py and
