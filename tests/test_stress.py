@@ -481,15 +481,79 @@ def test_ports_that_nothing_drives_are_tied_to_vss():
     assert stress.floating(ports, inputs, fixture) == ["VBIAS"]
 
 
-def test_garbled_ngspice_output_fails_the_command(capsys, tmp_path, monkeypatch):
-    monkeypatch.setattr(stress.spice, "run", lambda text, folder: "s0_vce = 1.0\ns0_vcb = garbled\n")
-    assert "printed no s0_vcb" in failure(capsys, tmp_path, case("stress_hand.cdl"))
+def garbled_run(text, folder):
+    """Writes the deck's table with every column named and a value that is no number."""
+    names = re.search(rf"^wrdata {stress.TABLE} (.*)$", text, re.MULTILINE).group(1).split()
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, stress.TABLE), "w") as handle:
+        handle.write(" ".join(["time", *names]) + "\n" + " ".join(["0", "garbled", *["1.0"] * (len(names) - 1)]) + "\n")
+    return ""
 
 
-@pytest.mark.parametrize("output", ["s0_vcb = 1.0\n", "s0_vce = nan\n", "Error: s0_vce not found\n"])
-def test_a_value_that_ngspice_did_not_print_fails(output):
-    with pytest.raises(stress.StressError, match=r"printed (no )?s0_vce"):
-        stress.printed(output, ["s0_vce"], "dc")
+def test_a_garbled_table_fails_the_command(capsys, tmp_path, monkeypatch):
+    monkeypatch.setattr(stress.spice, "run", garbled_run)
+    assert "is not a row of numbers" in failure(capsys, tmp_path, case("stress_hand.cdl"))
+
+
+def write_table(tmp_path, text):
+    path = tmp_path / stress.TABLE
+    path.write_text(text)
+    return str(path)
+
+
+TABLE_HEADER = " time            v(c)            v(e)\n"
+
+
+@pytest.mark.parametrize("text, stop, cause", [
+    (None, None, "ngspice wrote no table"),
+    ("", None, "is empty"),
+    ("\n  \n", None, "is empty"),
+    (TABLE_HEADER, None, "holds no row"),
+    (TABLE_HEADER + " 0 1.0\n", None, "line 2 of the table .* holds 2 values where 3 were written"),
+    (TABLE_HEADER + " 0 1.0 0.5\n 1e-6 1.0 0.5 0.2\n", None, "line 3 of the table .* holds 4 values"),
+    (TABLE_HEADER + " 0 1.0 0.5\n 1e-6 1.0 0.5\n", 2e-6, "ends at 1 us, before the stop time 2 us"),
+    (TABLE_HEADER + " 0 1.0 0,5\n", None, "line 2 of the table .* is not a row of numbers"),
+    (" 0 1.0 0.5\n 1e-6 1.0 0.5\n", None, "has no column v\\(c\\)"),
+    (" time v(c) v(b)\n 0 1.0 0.5\n", None, "has no column v\\(e\\)"),
+    (TABLE_HEADER + " 0 1.0 nan\n", None, "line 2 of the table .* holds a value that is not finite"),
+    (TABLE_HEADER + " 0 inf 0.5\n", None, "not finite"),
+    (TABLE_HEADER + " 0 1.0 -inf\n", None, "not finite"),
+])
+def test_a_table_that_cannot_be_read_fails(tmp_path, text, stop, cause):
+    path = str(tmp_path / stress.TABLE) if text is None else write_table(tmp_path, text)
+    with pytest.raises(stress.StressError, match=cause):
+        stress.Table(path, ["v(c)", "v(e)"], stop)
+
+
+def test_a_table_is_read_by_the_names_of_its_columns(tmp_path):
+    table = stress.Table(write_table(tmp_path, " time v(e) v(c)\n 0 0.25 1.0\n 1e-6 0.5 2.0\n"), ["v(c)", "v(e)"], 1e-6)
+    assert table.scale == (0.0, 1e-6)
+    assert table.series(("v(c)", "v(e)")) == (0.75, 1.5)
+    assert table.series(("0", "v(e)")) == (-0.25, -0.5)
+    assert table.series(("v(c)",)) == (1.0, 2.0)
+
+
+NPN_ITEM = stress.Device("xq1", stress.NPN, ("c", "b", "e", "s"), {}, 0)
+MOS_ITEM = stress.Device("MN1", "sg13_lv_nmos", ("d", "g", "s", "b"), {}, 1)
+
+
+@pytest.mark.parametrize("column", [(0.5, 2.0, 1.0), (1.0, 2.0, 0.5), (2.0, 0.5, 1.0), (1.0, 0.5, 2.0)])
+def test_the_largest_point_of_a_state_is_read_wherever_it_lies(tmp_path, column):
+    rows = "".join(f" {index}e-9 {value} {-value} 0\n" for index, value in enumerate(column))
+    table = stress.Table(write_table(tmp_path, " time v(c) v(d) v(e)\n" + rows), ["v(c)", "v(d)", "v(e)"])
+    measured = [("s0_vce", ("v(c)", "v(e)"), NPN_ITEM, "vce"), ("s0_veb", ("v(e)", "v(c)"), NPN_ITEM, "veb_reverse"),
+                ("m0_ds", ("v(d)", "v(e)"), MOS_ITEM, "ds")]
+    values = stress.maxima(measured, table)
+    # the npn13G2 voltages are signed and the thin-oxide pairs are read in either direction
+    assert values == {"s0_vce": 2.0, "s0_veb": -min(column), "m0_ds": 2.0}
+
+
+@pytest.mark.parametrize("currents", [(-3e-3, 1e-3), (1e-3, -3e-3)])
+def test_a_current_is_read_in_either_direction(tmp_path, currents):
+    rows = "".join(f" {index}e-9 {value}\n" for index, value in enumerate(currents))
+    table = stress.Table(write_table(tmp_path, " time i(v.xdut.vstress_ic0)\n" + rows), ["i(v.xdut.vstress_ic0)"])
+    measured = [("s0_ic", ("i(v.xdut.vstress_ic0)",), NPN_ITEM, "ic")]
+    assert stress.maxima(measured, table) == {"s0_ic": 3e-3}
 
 
 def test_ports_other_than_the_slice_declares_fail(tmp_path):

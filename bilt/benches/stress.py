@@ -10,6 +10,7 @@ import importlib
 import importlib.util
 import itertools
 import math
+import operator
 import os
 import re
 import sys
@@ -67,6 +68,8 @@ FIGURES = (
     ("thin_oxide", "thin_oxide_vmax", "V"),
 )
 MOS_PAIRS = ("dg", "ds", "db", "gs", "gb", "sb")
+SIGNED = ("vce", "vcb", "veb_reverse")
+TABLE = "stress.txt"
 # a saturated npn13G2 carries most of its current from base to emitter, so both leads are read
 CURRENTS = {"ic": "collector", "ie": "emitter"}
 STRESS_KEYS = ("inputs", "fixture", "rate_ghz")
@@ -519,6 +522,7 @@ class State:
     vdd: str
     selectors: tuple
     analysis: str
+    stop: float = None
 
 
 def ramp(parameter, start):
@@ -543,8 +547,9 @@ def states(inputs, rate_ghz):
         period = 1e-9 / rate_ghz
         edge = period / 10
         wave = f"PULSE(0 1 {period / 2:g} {edge:g} {edge:g} {period / 2 - edge:g} {period:g})"
+        stop = f"{(PERIODS + 0.5) * period:g}"
         run.append(State("toggle", "VCC and VDD on", f"square wave at {rate_ghz:g} GHz", "{vcc}", "{vdd}",
-                         (wave,) * len(inputs), f"tran {period / 100:g} {(PERIODS + 0.5) * period:g} 0 {period / 50:g}"))
+                         (wave,) * len(inputs), f"tran {period / 100:g} {stop} 0 {period / 50:g}", float(stop)))
     else:
         skipped.append(("toggle", "the slice has no rate_ghz" if inputs else "the slice has no inputs"))
     low = ", ".join(f"{item.label()} low" for item in inputs) or "none"
@@ -553,24 +558,25 @@ def states(inputs, rate_ghz):
     step = f"tran {RAMP_STEP_S:g} {{stop:g}} 0 {RAMP_STEP_S:g}"
     zeros = ("0",) * len(inputs)
     run += [
-        State("vdd0_ramp", "VCC ramped in 1 us, VDD at 0", low, ramp("vcc", 0), "0", zeros, step.format(stop=second)),
+        State("vdd0_ramp", "VCC ramped in 1 us, VDD at 0", low, ramp("vcc", 0), "0", zeros, step.format(stop=second),
+              second),
         State("vcc_first", f"VCC ramped in 1 us, VDD ramped at {second * 1e6:g} us", low, ramp("vcc", 0), ramp("vdd", second),
-              zeros, step.format(stop=settled)),
+              zeros, step.format(stop=settled), settled),
         State("vdd_first", f"VDD ramped in 1 us, VCC ramped at {second * 1e6:g} us", low, ramp("vcc", second), ramp("vdd", 0),
-              zeros, step.format(stop=settled)),
+              zeros, step.format(stop=settled), settled),
     ]
-    stepped, stop = excursion(f"{VCC_STRESS_LOW:g}", f"{VCC_STRESS_HIGH:g}", STEP_EDGE_S)
+    stepped, stop = excursion(f"{VCC_STRESS_LOW:g}", f"{VCC_STRESS_HIGH:g}", STEP_EDGE_S, HOLD_S)
     run.append(State("vcc_step", f"VCC at {VCC_STRESS_LOW:g} V, stepped to {VCC_STRESS_HIGH:g} V and back, "
-                     f"each step in {STEP_EDGE_S * 1e9:g} ns, VDD on", low, stepped, "{vdd}", zeros, edges(stop)))
+                     f"each step in {STEP_EDGE_S * 1e9:g} ns, VDD on", low, stepped, "{vdd}", zeros, edges(stop), stop))
     dropped, stop = excursion("{vcc}", f"{BROWNOUT_V:g}", BROWNOUT_EDGE_S, BROWNOUT_S)
     run.append(State("brownout", f"VCC down to {BROWNOUT_V:g} V for {BROWNOUT_S * 1e6:g} us and back, "
-                     f"each edge in {BROWNOUT_EDGE_S * 1e9:g} ns, VDD on", low, dropped, "{vdd}", zeros, edges(stop)))
+                     f"each edge in {BROWNOUT_EDGE_S * 1e9:g} ns, VDD on", low, dropped, "{vdd}", zeros, edges(stop), stop))
     return run, skipped
 
 
-def excursion(base, level, edge, held=HOLD_S):
-    """VCC at base, moved to level at LEAD_S in edge, held, moved back in edge, and the stop time
-    HOLD_S after that."""
+def excursion(base, level, edge, held):
+    """VCC at base, moved to level at LEAD_S in edge, held for held, moved back in edge, and the stop
+    time HOLD_S after that."""
     # an edge gets a corner every STEP_EDGE_S, because ngspice cuts its step at every corner. With
     # only the two ends of the 10 ns brownout edge, the extracted bilt_bias_over_taper4 at ss and
     # 125 C stopped on a time step too small, as the falling collector supply drives the unit
@@ -581,7 +587,8 @@ def excursion(base, level, edge, held=HOLD_S):
     corners += [(LEAD_S + edge * share, between(base, level, share)) for share in shares]
     corners += [(LEAD_S + edge + held + edge * share, between(level, base, share)) for share in shares]
     points = " ".join(f"{time:.9g} {value}" for time, value in corners)
-    return f"PWL({points})", corners[-1][0] + HOLD_S
+    stop = float(f"{corners[-1][0] + HOLD_S:.9g}")
+    return f"PWL({points})", stop
 
 
 def between(origin, target, share):
@@ -607,23 +614,23 @@ def node(name, ports):
 
 
 def probes(netlist):
-    """(vector, expression, device, quantity) of every measured figure of every device, and the vectors to save."""
+    """(vector, terms, device, quantity) of every judged quantity of every device, and the vectors to save.
+    terms are the two node probes whose difference is judged, or the one sense current."""
     ports = {port.lower() for port in netlist.ports}
     measured = []
     for index, item in enumerate(netlist.npns):
         c, b, e, _ = (node(name, ports) for name in item.nodes)
         measured += [
-            (f"s{index}_vce", f"vecmax({c} - {e})", item, "vce"),
-            (f"s{index}_vcb", f"vecmax({c} - {b})", item, "vcb"),
-            (f"s{index}_veb", f"vecmax({e} - {b})", item, "veb_reverse"),
-            (f"s{index}_ic", f"vecmax(abs(i(v.xdut.vstress_ic{index})))", item, "ic"),
-            (f"s{index}_ie", f"vecmax(abs(i(v.xdut.vstress_ie{index})))", item, "ie"),
+            (f"s{index}_vce", (c, e), item, "vce"),
+            (f"s{index}_vcb", (c, b), item, "vcb"),
+            (f"s{index}_veb", (e, b), item, "veb_reverse"),
+            (f"s{index}_ic", (f"i(v.xdut.vstress_ic{index})",), item, "ic"),
+            (f"s{index}_ie", (f"i(v.xdut.vstress_ie{index})",), item, "ie"),
         ]
     for index, item in enumerate(netlist.thin):
         terminals = dict(zip("dgsb", (node(name, ports) for name in item.nodes)))
-        measured += [(f"m{index}_{pair}", f"vecmax(abs({terminals[pair[0]]} - {terminals[pair[1]]}))", item, pair)
-                     for pair in MOS_PAIRS]
-    saved = sorted({vector for _, expression, _, _ in measured for vector in re.findall(r"[vi]\([^()]+\)", expression)})
+        measured += [(f"m{index}_{pair}", (terminals[pair[0]], terminals[pair[1]]), item, pair) for pair in MOS_PAIRS]
+    saved = sorted({term for _, terms, _, _ in measured for term in terms if term != "0"})
     return measured, saved
 
 
@@ -641,24 +648,74 @@ def source_lines(ports, inputs, fixture, state):
 
 def deck(name, netlist, header, dut, ports, inputs, fixture, state, cells=None):
     measured, saved = probes(netlist)
+    # a cell whose devices all sit on ground still gives the table a column
+    written = saved or [f"v({GROUND.lower()})"]
     lines = [f"* stress of {name}, state {state.name}", f".include {header}", f".include {dut}"]
     if cells:
         lines.append(f".include {cells}")
     lines += source_lines(ports, inputs, fixture, state)
     lines.append(f"Xdut {' '.join(netlist.ports)} {name}")
-    lines += [".control", "set num_threads=1", "save " + (" ".join(saved) or "all"), state.analysis]
-    lines += [f"let {vector} = {expression}" for vector, expression, _, _ in measured]
-    lines += [f"print {vector}" for vector, _, _, _ in measured]
-    lines += ["quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n", measured
+    # numdgt 16 writes every value with 17 digits, which a double needs to be read back exactly
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=16",
+              "save " + " ".join(written), state.analysis, f"wrdata {TABLE} {' '.join(written)}",
+              "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", measured, written
 
 
-def printed(output, vectors, folder):
-    """The finite value that ngspice printed for every vector."""
-    try:
-        return spice.parse(output, vectors)
-    except SpiceError as error:
-        raise StressError(f"{error} in {folder}") from None
+class Table:
+    """The vectors that ngspice wrote for one state, by name, after the time or sweep scale."""
+
+    def __init__(self, path, vectors, stop=None):
+        self.path = path
+        if not os.path.isfile(path):
+            raise StressError(f"ngspice wrote no table {path}")
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+        if not lines:
+            raise StressError(f"the table {path} is empty")
+        names = [name.lower() for name in lines[0][1:]]
+        missing = [vector for vector in vectors if vector not in names]
+        if missing:
+            raise StressError(f"the table {path} has no column {missing[0]}")
+        rows = []
+        for number, words in enumerate(lines[1:], start=2):
+            if len(words) != len(names) + 1:
+                raise StressError(f"line {number} of the table {path} holds {len(words)} values where "
+                                  f"{len(names) + 1} were written")
+            try:
+                row = [float(word) for word in words]
+            except ValueError:
+                raise StressError(f"line {number} of the table {path} is not a row of numbers") from None
+            if not all(map(math.isfinite, row)):
+                raise StressError(f"line {number} of the table {path} holds a value that is not finite")
+            rows.append(row)
+        if not rows:
+            raise StressError(f"the table {path} holds no row")
+        columns = list(zip(*rows))
+        self.scale = columns[0]
+        self.columns = dict(zip(names, columns[1:]))
+        if stop is not None and self.scale[-1] < stop * (1 - 1e-9):
+            raise StressError(f"the table {path} ends at {self.scale[-1] * 1e6:.6g} us, before the stop time "
+                              f"{stop * 1e6:.6g} us")
+        self.cache = {}
+
+    def series(self, terms):
+        """The judged quantity at every time point: the difference of two nodes or one current."""
+        if terms not in self.cache:
+            zeros = (0.0,) * len(self.scale)
+            plus, minus = (self.columns[term] if term != "0" else zeros for term in (*terms, "0")[:2])
+            self.cache[terms] = tuple(map(operator.sub, plus, minus))
+        return self.cache[terms]
+
+
+def maxima(measured, table):
+    """The largest value of every judged quantity over the table: signed for the npn13G2 voltages, in
+    either direction for the currents and the thin-oxide pairs."""
+    values = {}
+    for vector, terms, _, quantity in measured:
+        series = table.series(terms)
+        values[vector] = max(series) if quantity in SIGNED else max(max(series), -min(series))
+    return values
 
 
 # results
@@ -762,10 +819,11 @@ def measure(name, cdl, ports, stress=None, netlist=None, header=None, folder="."
     run, skipped = states(inputs, rate)
     found = []
     for state in run:
-        text, measured = deck(name, simulated, os.path.abspath(header), dut, ports, inputs, fixture, state, cells)
+        text, measured, written = deck(name, simulated, os.path.abspath(header), dut, ports, inputs, fixture, state, cells)
         where = os.path.join(folder, state.name)
-        values = printed(spice.run(text, where), [vector for vector, _, _, _ in measured], where)
-        found += readings(measured, values, sizes, state.name)
+        spice.run(text, where)
+        table = Table(os.path.join(where, TABLE), written, state.stop)
+        found += readings(measured, maxima(measured, table), sizes, state.name)
     chosen = worst(found)
     write_tables(folder, chosen, run, skipped)
     return figures(chosen)
