@@ -548,6 +548,12 @@ def test_the_largest_point_of_a_state_is_read_wherever_it_lies(tmp_path, column)
     assert values == {"s0_vce": 2.0, "s0_veb": -min(column), "m0_ds": 2.0}
 
 
+def test_a_largest_value_keeps_seven_digits(tmp_path):
+    table = stress.Table(write_table(tmp_path, " time v(c) v(e)\n 0 1.23456789 0.5\n"), ["v(c)", "v(e)"])
+    measured = [("s0_vce", ("v(c)", "v(e)"), NPN_ITEM, "vce")]
+    assert stress.maxima(measured, table) == {"s0_vce": 0.7345679}
+
+
 @pytest.mark.parametrize("currents", [(-3e-3, 1e-3), (1e-3, -3e-3)])
 def test_a_current_is_read_in_either_direction(tmp_path, currents):
     rows = "".join(f" {index}e-9 {value}\n" for index, value in enumerate(currents))

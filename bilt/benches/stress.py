@@ -714,7 +714,10 @@ def maxima(measured, table):
     values = {}
     for vector, terms, _, quantity in measured:
         series = table.series(terms)
-        values[vector] = max(series) if quantity in SIGNED else max(max(series), -min(series))
+        value = max(series) if quantity in SIGNED else max(max(series), -min(series))
+        # kept to the seven digits that ngspice's print gave, so that the tables and figures read
+        # exactly as they did when ngspice computed the maxima
+        values[vector] = float(f"{value:.6e}")
     return values
 
 
