@@ -562,6 +562,200 @@ def test_a_current_is_read_in_either_direction(tmp_path, currents):
     assert stress.maxima(measured, table) == {"s0_ic": 3e-3}
 
 
+# synthetic holds: a point every 10 ns to the end of a hold at 3 us, each column a level plus a
+# steady drift
+HOLD_END = 3e-6
+STEP = 10e-9
+SIZES = {"xq1": stress.Npn(1, 0.9), "xq2": stress.Npn(1, 0.9), "mn1": None}
+
+
+def hold_table(tmp_path, columns):
+    """columns maps a vector to a function of time."""
+    names = list(columns)
+    lines = [" time " + " ".join(names)]
+    for index in range(round(HOLD_END / STEP) + 1):
+        time = index * STEP
+        lines.append(f" {time:.17g} " + " ".join(f"{columns[name](time):.17g}" for name in names))
+    return stress.Table(write_table(tmp_path, "\n".join(lines) + "\n"), names, HOLD_END)
+
+
+def drift(level, moved):
+    """level at 0 s, moving by moved in every window."""
+    return lambda time: level + moved * time / stress.SETTLE_WINDOW_S
+
+
+HELD = stress.State("vcc_step", "", "", "", "", (), "tran", HOLD_END, (("hold at the stepped level", HOLD_END),))
+
+
+def settle(tmp_path, columns, measured):
+    stress.settling("stress_hand", HELD, measured, hold_table(tmp_path, columns), SIZES)
+
+
+VOLTAGE = [("s0_vce", ("v(c)", "v(e)"), NPN_ITEM, "vce")]
+CURRENT = [("s0_ie", ("i(v.xdut.vstress_ie0)",), NPN_ITEM, "ie")]
+ICMAX = 3.5e-3
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_a_voltage_just_inside_its_band_has_settled(tmp_path, sign):
+    settle(tmp_path, {"v(c)": drift(2.5, sign * 0.99 * stress.SETTLE_V), "v(e)": drift(1.0, 0)}, VOLTAGE)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_a_voltage_just_past_its_band_fails(tmp_path, sign):
+    with pytest.raises(stress.StressError, match=r"stress_hand has not settled in state vcc_step at the end of its hold at "
+                                                 r"the stepped level: vce of xq1 moved by 1.01 mV, more than 1 mV over the "
+                                                 r"last 0.5 us"):
+        settle(tmp_path, {"v(c)": drift(2.5, sign * 1.01 * stress.SETTLE_V), "v(e)": drift(1.0, 0)}, VOLTAGE)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_a_current_just_inside_its_band_has_settled(tmp_path, sign):
+    settle(tmp_path, {"i(v.xdut.vstress_ie0)": drift(1e-3, sign * 0.99 * stress.SETTLE_SHARE * ICMAX)}, CURRENT)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_a_current_just_past_its_band_fails(tmp_path, sign):
+    with pytest.raises(stress.StressError, match=r"emitter current of xq1 moved by 3.5\d uA, more than 3.5 uA"):
+        settle(tmp_path, {"i(v.xdut.vstress_ie0)": drift(1e-3, sign * 1.01 * stress.SETTLE_SHARE * ICMAX)}, CURRENT)
+
+
+def test_the_current_band_follows_icmax(tmp_path):
+    moved = 1.5 * stress.SETTLE_SHARE * ICMAX
+    columns = {"i(v.xdut.vstress_ie0)": drift(1e-3, moved)}
+    with pytest.raises(stress.StressError, match="more than 3.5 uA"):
+        settle(tmp_path, columns, CURRENT)
+    doubled = stress.Device("xq1", stress.NPN, ("c", "b", "e", "s"), {}, 0)
+    stress.settling("stress_hand", HELD, [("s0_ie", ("i(v.xdut.vstress_ie0)",), doubled, "ie")],
+                    hold_table(tmp_path, columns), {"xq1": stress.Npn(2, 0.9)})
+
+
+def test_a_thin_oxide_pair_just_past_its_band_fails(tmp_path):
+    measured = [("m0_dg", ("v(d)", "v(g)"), MOS_ITEM, "dg")]
+    settle(tmp_path, {"v(d)": drift(1.2, 0.99 * stress.SETTLE_V), "v(g)": drift(0, 0)}, measured)
+    with pytest.raises(stress.StressError, match="d-g voltage of MN1 moved by 1.01 mV"):
+        settle(tmp_path, {"v(d)": drift(1.2, 1.01 * stress.SETTLE_V), "v(g)": drift(0, 0)}, measured)
+
+
+def test_a_move_before_the_last_window_is_not_judged(tmp_path):
+    start = HOLD_END - stress.SETTLE_WINDOW_S - 3 * STEP
+    settle(tmp_path, {"v(c)": lambda time: 2.5 + (0.1 if time > start else 0), "v(e)": drift(1.0, 0)}, VOLTAGE)
+
+
+def test_a_move_at_the_opening_of_the_last_window_is_judged(tmp_path):
+    start = HOLD_END - stress.SETTLE_WINDOW_S
+    with pytest.raises(stress.StressError, match="vce of xq1 moved by 100 mV"):
+        settle(tmp_path, {"v(c)": lambda time: 2.5 + (0.1 if time > start else 0), "v(e)": drift(1.0, 0)}, VOLTAGE)
+
+
+def test_the_alternation_of_the_trapezoidal_rule_is_not_a_move(tmp_path):
+    def ringing(moved):
+        return lambda time: 2.5 + (1 if round(time / STEP) % 2 else -1) * 2 * stress.SETTLE_V + drift(0, moved)(time)
+
+    settle(tmp_path, {"v(c)": ringing(0.9 * stress.SETTLE_V), "v(e)": drift(1.0, 0)}, VOLTAGE)
+    with pytest.raises(stress.StressError, match="vce of xq1 moved by 1.1 mV"):
+        settle(tmp_path, {"v(c)": ringing(1.1 * stress.SETTLE_V), "v(e)": drift(1.0, 0)}, VOLTAGE)
+
+
+@pytest.mark.parametrize("moves", [(2e-3, 3e-3), (3e-3, 2e-3)])
+def test_the_device_that_moved_most_is_named_in_either_order(tmp_path, moves):
+    second = stress.Device("xq2", stress.NPN, ("c2", "b", "e", "s"), {}, 1)
+    measured = [("s0_vce", ("v(c)", "v(e)"), NPN_ITEM, "vce"), ("s1_vce", ("v(c2)", "v(e)"), second, "vce")]
+    columns = {"v(c)": drift(2.5, moves[0]), "v(c2)": drift(2.5, moves[1]), "v(e)": drift(1.0, 0)}
+    leader = ("xq1", "xq2")[moves.index(3e-3)]
+    with pytest.raises(stress.StressError, match=f"vce of {leader} moved by 3 mV"):
+        settle(tmp_path, columns, measured)
+
+
+@pytest.mark.parametrize("moves", [(4e-3, 10e-3 * ICMAX), (2e-3, 10e-3 * ICMAX)])
+def test_a_voltage_and_a_current_are_weighed_by_their_bands(tmp_path, moves):
+    # 4 mV is four voltage bands and 1 % of ICMAX ten current bands
+    measured = VOLTAGE + CURRENT
+    columns = {"v(c)": drift(2.5, moves[0]), "v(e)": drift(1.0, 0), "i(v.xdut.vstress_ie0)": drift(1e-3, moves[1])}
+    with pytest.raises(stress.StressError, match="emitter current of xq1 moved by 35"):
+        settle(tmp_path, columns, measured)
+
+
+def test_a_hold_that_the_table_does_not_cover_fails(tmp_path):
+    late = stress.State("vcc_step", "", "", "", "", (), "tran", HOLD_END, (("final hold", HOLD_END + 1e-6),))
+    table = hold_table(tmp_path, {"v(c)": drift(2.5, 0), "v(e)": drift(1.0, 0)})
+    with pytest.raises(stress.StressError, match="does not cover the last 0.5 us of the final hold of vcc_step"):
+        stress.settling("stress_hand", late, VOLTAGE, table, SIZES)
+    early = stress.State("vcc_step", "", "", "", "", (), "tran", HOLD_END, (("final hold", 0.2e-6),))
+    with pytest.raises(stress.StressError, match="does not cover"):
+        stress.settling("stress_hand", early, VOLTAGE, table, SIZES)
+
+
+def test_every_transient_hold_but_the_toggle_is_judged():
+    run_states, _ = stress.states([stress.Input(("IN",), "(0)", "(v(vdd))")], 1.0)
+    holds = {state.name: [name for name, _ in state.holds] for state in run_states if state.analysis != "op"}
+    assert holds == {"toggle": [], "vdd0_ramp": ["final hold"],
+                     "vcc_first": ["hold between the ramps", "final hold"],
+                     "vdd_first": ["hold between the ramps", "final hold"],
+                     "vcc_step": ["hold at the stepped level", "final hold"],
+                     "brownout": ["hold at the low level", "final hold"]}
+    for state in run_states:
+        if state.holds:
+            assert state.holds[-1][1] == state.stop
+
+
+def test_each_hold_ends_a_hold_after_its_last_edge():
+    run_states, _ = stress.states([], None)
+    ends = {state.name: [end for _, end in state.holds] for state in run_states}
+    second = stress.RAMP_S + stress.HOLD_S
+    assert ends["vdd0_ramp"] == [pytest.approx(second)]
+    assert ends["vcc_first"] == ends["vdd_first"] == [pytest.approx(second), pytest.approx(2 * second)]
+    lead = stress.LEAD_S
+    assert ends["vcc_step"] == [pytest.approx(lead + 1e-9 + stress.HOLD_S), pytest.approx(lead + 2e-9 + 2 * stress.HOLD_S)]
+    assert ends["brownout"] == [pytest.approx(lead + 10e-9 + 1.5e-6), pytest.approx(lead + 20e-9 + 1.5e-6 + stress.HOLD_S)]
+
+
+def test_a_cell_that_settles_too_slowly_fails(capsys, tmp_path):
+    err = failure(capsys, tmp_path, case("stress_slow.cdl"), name="stress_slow")
+    assert "stress_slow has not settled in state vdd0_ramp at the end of its final hold: vcb of xq1 moved by" in err
+    moved = float(re.search(r"moved by (\S+) mV", err).group(1))
+    assert moved > 10 * stress.SETTLE_V * 1e3
+
+
+def test_the_slow_cell_settles_with_a_short_time_constant(tmp_path):
+    # the same feed with a time constant of 0.1 us comes to rest well within the hold
+    module = stress.slice_module("stress_slow", case("stress_slow.py"))
+    fixture = [line.replace(f"{module.FEED_F:g}", "1p") for line in module.STRESS["fixture"]]
+    figures = stress.measure("stress_slow", case("stress_slow.cdl"), module.PORTS, {"fixture": fixture}, None,
+                             header(str(tmp_path)), str(tmp_path))
+    assert figures["vce_max"] > 0.5
+
+
+# each case drives one terminal of stress_limit with a level that drifts linearly in time, by a
+# share of its band over every window of every hold
+DRIFT_CASES = {
+    "voltage": lambda share: ["Bd D VSS V = 0.3 + {:.6g} * time".format(share * stress.SETTLE_V / stress.SETTLE_WINDOW_S),
+                              "RtieC C VSS 1k", "RtieB B VSS 1k", "RtieE E VSS 1k"],
+    "current": lambda share: ["Vb B VSS 1.2", "Vc C VSS 1.5", "RtieD D VSS 1k",
+                              "Be E VSS I = 1e-3 + {:.6g} * time".format(share * stress.SETTLE_SHARE * ICMAX
+                                                                         / stress.SETTLE_WINDOW_S)],
+}
+DRIFT_CAUSES = {"voltage": "state vdd0_ramp at the end of its final hold: d-g voltage of MN1",
+                "current": "state vdd0_ramp at the end of its final hold: emitter current of xq1"}
+
+
+def drifting(tmp_path, kind, share):
+    module = stress.slice_module("stress_limit", case("stress_limit.py"))
+    return stress.measure("stress_limit", case("stress_limit.cdl"), module.PORTS, {"fixture": DRIFT_CASES[kind](share)},
+                          None, header(str(tmp_path)), str(tmp_path))
+
+
+@pytest.mark.parametrize("kind", DRIFT_CASES)
+def test_a_simulated_drift_inside_its_band_has_settled(tmp_path, kind):
+    assert drifting(tmp_path, kind, 0.97)
+
+
+@pytest.mark.parametrize("kind", DRIFT_CASES)
+def test_a_simulated_drift_past_its_band_fails(tmp_path, kind):
+    with pytest.raises(stress.StressError, match=DRIFT_CAUSES[kind]):
+        drifting(tmp_path, kind, 1.03)
+
+
 def test_ports_other_than_the_slice_declares_fail(tmp_path):
     ports = (Port("VCC", use="power"), Port("E", "output"), Port("B", "input"), Port("VSS", use="ground"))
     with pytest.raises(stress.StressError, match="not the slice's"):

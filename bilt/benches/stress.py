@@ -45,8 +45,12 @@ ICMAX_A = 3.5e-3
 ICMAX_LE_UM = 0.9
 
 RAMP_S = 1e-6
-HOLD_S = 4e-6
+HOLD_S = 2e-6
 RAMP_STEP_S = 10e-9
+SETTLE_WINDOW_S = 0.5e-6
+SETTLE_V = 1e-3
+SETTLE_SHARE = 1e-3
+TIME_TOLERANCE_S = 1e-12
 PERIODS = 8
 
 # the stress points of the cml rows, between which vcc_step steps VCC
@@ -523,6 +527,7 @@ class State:
     selectors: tuple
     analysis: str
     stop: float = None
+    holds: tuple = ()
 
 
 def ramp(parameter, start):
@@ -531,7 +536,8 @@ def ramp(parameter, start):
 
 
 def states(inputs, rate_ghz):
-    """The states that are run, and the skipped ones as (name, reason)."""
+    """The states that are run, and the skipped ones as (name, reason). A transient state gives its
+    stop time and every hold that must end settled, as (name, end time)."""
     run = []
     combinations = list(itertools.product((0, 1), repeat=len(inputs)))
     for supplies, vdd, prefix in (("VCC and VDD on", "{vdd}", "dc"), ("VCC on, VDD at 0", "0", "vdd0")):
@@ -557,26 +563,29 @@ def states(inputs, rate_ghz):
     settled = 2 * second
     step = f"tran {RAMP_STEP_S:g} {{stop:g}} 0 {RAMP_STEP_S:g}"
     zeros = ("0",) * len(inputs)
+    two = (("hold between the ramps", second), ("final hold", settled))
     run += [
         State("vdd0_ramp", "VCC ramped in 1 us, VDD at 0", low, ramp("vcc", 0), "0", zeros, step.format(stop=second),
-              second),
+              second, (("final hold", second),)),
         State("vcc_first", f"VCC ramped in 1 us, VDD ramped at {second * 1e6:g} us", low, ramp("vcc", 0), ramp("vdd", second),
-              zeros, step.format(stop=settled), settled),
+              zeros, step.format(stop=settled), settled, two),
         State("vdd_first", f"VDD ramped in 1 us, VCC ramped at {second * 1e6:g} us", low, ramp("vcc", second), ramp("vdd", 0),
-              zeros, step.format(stop=settled), settled),
+              zeros, step.format(stop=settled), settled, two),
     ]
-    stepped, stop = excursion(f"{VCC_STRESS_LOW:g}", f"{VCC_STRESS_HIGH:g}", STEP_EDGE_S, HOLD_S)
+    stepped, holds = excursion(f"{VCC_STRESS_LOW:g}", f"{VCC_STRESS_HIGH:g}", STEP_EDGE_S, "hold at the stepped level", HOLD_S)
     run.append(State("vcc_step", f"VCC at {VCC_STRESS_LOW:g} V, stepped to {VCC_STRESS_HIGH:g} V and back, "
-                     f"each step in {STEP_EDGE_S * 1e9:g} ns, VDD on", low, stepped, "{vdd}", zeros, edges(stop), stop))
-    dropped, stop = excursion("{vcc}", f"{BROWNOUT_V:g}", BROWNOUT_EDGE_S, BROWNOUT_S)
+                     f"each step in {STEP_EDGE_S * 1e9:g} ns, VDD on", low, stepped, "{vdd}", zeros, edges(holds[-1][1]),
+                     holds[-1][1], holds))
+    dropped, holds = excursion("{vcc}", f"{BROWNOUT_V:g}", BROWNOUT_EDGE_S, "hold at the low level", BROWNOUT_S)
     run.append(State("brownout", f"VCC down to {BROWNOUT_V:g} V for {BROWNOUT_S * 1e6:g} us and back, "
-                     f"each edge in {BROWNOUT_EDGE_S * 1e9:g} ns, VDD on", low, dropped, "{vdd}", zeros, edges(stop), stop))
+                     f"each edge in {BROWNOUT_EDGE_S * 1e9:g} ns, VDD on", low, dropped, "{vdd}", zeros, edges(holds[-1][1]),
+                     holds[-1][1], holds))
     return run, skipped
 
 
-def excursion(base, level, edge, held):
-    """VCC at base, moved to level at LEAD_S in edge, held for held, moved back in edge, and the stop
-    time HOLD_S after that."""
+def excursion(base, level, edge, name, held):
+    """VCC at base, moved to level at LEAD_S in edge, held for held, moved back in edge and held for
+    HOLD_S; the waveform and its two holds, as (name, end time)."""
     # an edge gets a corner every STEP_EDGE_S, because ngspice cuts its step at every corner. With
     # only the two ends of the 10 ns brownout edge, the extracted bilt_bias_over_taper4 at ss and
     # 125 C stopped on a time step too small, as the falling collector supply drives the unit
@@ -588,7 +597,7 @@ def excursion(base, level, edge, held):
     corners += [(LEAD_S + edge + held + edge * share, between(level, base, share)) for share in shares]
     points = " ".join(f"{time:.9g} {value}" for time, value in corners)
     stop = float(f"{corners[-1][0] + HOLD_S:.9g}")
-    return f"PWL({points})", stop
+    return f"PWL({points})", ((name, LEAD_S + edge + held), ("final hold", stop))
 
 
 def between(origin, target, share):
@@ -721,6 +730,41 @@ def maxima(measured, table):
     return values
 
 
+def settling(name, state, measured, table, sizes):
+    """Fails where a judged quantity moves by more than its band over the last SETTLE_WINDOW_S of a
+    hold of the state: SETTLE_V for a voltage, SETTLE_SHARE of the device's ICMAX for a current."""
+    for hold, end in state.holds:
+        inside = [index for index, time in enumerate(table.scale) if time <= end + TIME_TOLERANCE_S]
+        opening = [index for index in inside if table.scale[index] <= end - SETTLE_WINDOW_S + TIME_TOLERANCE_S]
+        if len(opening) < 2 or table.scale[inside[-1]] < end - TIME_TOLERANCE_S:
+            raise StressError(f"the table {table.path} does not cover the last {SETTLE_WINDOW_S * 1e6:g} us of the "
+                              f"{hold} of {state.name}, which ends at {end * 1e6:g} us")
+        # the trapezoidal rule leaves a node alternating from one time point to the next for
+        # microseconds after a fast edge (1 mV on the cml buffer after the 1 ns steps), so the mean
+        # of every two successive points is judged, which cancels the alternation and keeps a
+        # drift. The window starts one point early, so that the means span the whole window.
+        first, last = opening[-2], inside[-1] + 1
+        moves, worst = {}, None
+        for _, terms, item, quantity in measured:
+            if terms not in moves:
+                series = table.series(terms)[first:last]
+                means = [(earlier + later) / 2 for earlier, later in zip(series, series[1:])]
+                moves[terms] = max(means) - min(means)
+            moved = moves[terms]
+            if quantity in CURRENTS:
+                band, scale, unit = SETTLE_SHARE * sizes[item.name.lower()].icmax_a, 1e6, "uA"
+                label = f"{CURRENTS[quantity]} current"
+            else:
+                band, scale, unit = SETTLE_V, 1e3, "mV"
+                label = quantity.removesuffix("_reverse") if item.model == NPN else f"{'-'.join(quantity)} voltage"
+            if moved > band and (worst is None or moved / band > worst[0]):
+                worst = (moved / band, f"{label} of {item.name} moved by {moved * scale:.3g} {unit}, more than "
+                                       f"{band * scale:.3g} {unit}")
+        if worst:
+            raise StressError(f"{name} has not settled in state {state.name} at the end of its {hold}: {worst[1]} "
+                              f"over the last {SETTLE_WINDOW_S * 1e6:g} us")
+
+
 # results
 
 @dataclass(frozen=True)
@@ -826,6 +870,7 @@ def measure(name, cdl, ports, stress=None, netlist=None, header=None, folder="."
         where = os.path.join(folder, state.name)
         spice.run(text, where)
         table = Table(os.path.join(where, TABLE), written, state.stop)
+        settling(name, state, measured, table, sizes)
         found += readings(measured, maxima(measured, table), sizes, state.name)
     chosen = worst(found)
     write_tables(folder, chosen, run, skipped)
