@@ -23,13 +23,13 @@ dc             VCC and VDD on, operating point, once for every combination of in
 vdd0           VCC on and VDD at 0, operating point, every combination of input levels
 toggle         VCC and VDD on, every input a square wave at the slice's rate with edges of a
                tenth of the period, for 8 periods after the first edge
-vdd0_ramp      VCC ramped from 0 in 1 us with VDD at 0, run to 5 us
-vcc_first      VCC ramped from 0 in 1 us, VDD ramped from 5 us to 6 us, run to 10 us
+vdd0_ramp      VCC ramped from 0 in 1 us with VDD at 0, run to 3 us
+vcc_first      VCC ramped from 0 in 1 us, VDD ramped from 3 us to 4 us, run to 6 us
 vdd_first      VDD ramped first and VCC second, on the same times as vcc_first
-vcc_step       VCC at 2.25 V, stepped to 2.75 V in 1 ns at 0.1 us, held for 4 us, stepped
-               back to 2.25 V in 1 ns and run for 4 us more, with VDD on
+vcc_step       VCC at 2.25 V, stepped to 2.75 V in 1 ns at 0.1 us, held for 2 us, stepped
+               back to 2.25 V in 1 ns and run for 2 us more, with VDD on
 brownout       VCC at its value, down to 0.6 V in 10 ns at 0.1 us, held for 1.5 us, back up
-               in 10 ns and run for 4 us more, with VDD on
+               in 10 ns and run for 2 us more, with VDD on
 =============  ===========================================================================
 
 The toggle state runs only for a slice with inputs and a rate. The ramps and the two VCC steps
@@ -71,6 +71,104 @@ most of its current from base to emitter, so its collector current understates t
 folder keeps ``stress_devices.csv``, with the worst value of every device and quantity, the state
 that gave it and the lead that carried the worst current, and ``stress_states.csv``, which lists
 every state and whether it ran.
+
+Holds and settling
+~~~~~~~~~~~~~~~~~~
+
+After its last edge every ramp and step state holds its supplies for 2 us: between the two ramps
+of vcc_first and vdd_first, at the stepped level of vcc_step and at the end of every ramp and step
+state. The 1 us ramps, the 1 ns and 10 ns edges and the 1.5 us low level of the brownout define
+the states and are not settling time. At the end of every hold, the low level of the brownout
+included, every judged quantity must have settled, that is, moved by no more than its band over
+the last 0.5 us:
+
+=======================================================  =========================================
+Quantity                                                 Band over the last 0.5 us of a hold
+=======================================================  =========================================
+npn13G2 vce, vcb and veb; each of the six terminal       1 mV
+pairs of a thin-oxide device
+npn13G2 collector and emitter current                    0.1 % of the device's ICMAX (3.5 uA for
+                                                         Nx = 1 and le = 0.9 um)
+=======================================================  =========================================
+
+A state that has not settled fails the run with a message that names the cell, the state, the
+hold, the device, the quantity and how far it moved, and the run is never lengthened. The toggle
+state has no hold and is not judged. A table that does not reach the end of a hold fails the run
+as well.
+
+The move of a quantity is the difference between the largest and the smallest mean of two
+successive time points, and the window starts one time point early so that the means span the
+whole 0.5 us. The means cancel the alternation that the trapezoidal rule of ngspice leaves from one
+time point to the next after a fast edge. After the 1 ns steps of vcc_step the wires of the
+extracted bilt_cml_buffer at tt, -40 C alternate by 2.2 mV at 0.75 us, 1.0 mV at 2 us and 0.2 mV
+at 4 us, while their means move by 0.01 mV or less.
+
+The hold was chosen on the extracted cells with every hold lengthened to 8 us (scratch run of
+commit 4f74b20 on 2026-12-23, at tt and ss, -40 and 125 C, and VCC of 2.25 and 2.75 V). A cell is
+settled in the table below once every move stays within half of its band until 8 us, and the
+largest moves are those of a 2 us hold.
+
+=====================  ===========  ===========================  ============================
+Cell                   Settled      Largest voltage move at      Largest current move at 2 us
+                       after        2 us                         (share of ICMAX)
+=====================  ===========  ===========================  ============================
+bilt_bias_reference    0.65 us      0.003 mV                     0.0001 %
+bilt_bias_over_taper4  1.05 us      0.17 mV (gate to source of   0.0001 %
+                                    X1, vdd0_ramp, ss, 125 C)
+bilt_cml_buffer        0.55 us      0.37 mV (vcb of Xqt, first   0.0014 %
+                                    hold of vdd_first, tt,
+                                    125 C)
+=====================  ===========  ===========================  ============================
+
+The slowest quantities belong to circuits left without their supply. With VDD at 0 the taper's
+nodes of bilt_bias_over_taper4 come to rest on leakage, and with VCC at 0 the buffer's pair and
+tail drift by about 0.7 mV per microsecond for many microseconds. The test cell whose base is fed
+through a time constant of 3 us fails on a move of more than ten times its band.
+
+bilt_cml_buffer does not settle in the low level of the brownout at -40 C. At 0.6 V every device
+is off, the common emitter of the input pair is pulled 54 mV below VSS by the falling edge and
+recovers on junction leakage alone. Over the last 0.5 us of the 1.5 us low level its vce and vcb
+move by 8.1 to 8.2 mV at tt and ss, and still by 1.8 mV when the low level is lengthened to 6 us
+(scratch run of the same commit at tt, -40 C and 2.5 V). At 25 C they move by 0.20 mV at tt and
+2.5 V and by 0.81 mV at ss and 2.25 V, and at 125 C by less than 0.01 mV. The run therefore fails
+at -40 C, at every point run here, and cml_stress then prints no figure for any of its three cells.
+
+Reading the maxima
+~~~~~~~~~~~~~~~~~~
+
+Every state writes the saved node voltages and sense currents with ``wrdata`` into ``stress.txt``
+in its folder, with ``wr_singlescale``, ``wr_vecnames`` and ``numdgt`` at 16, so that every value
+carries the 17 digits that a double needs. The testbench takes every difference, largest value
+and move from that table. A largest value is kept to the seven digits that ngspice's ``print``
+gave, so the device table and the figures are those that the earlier ``let`` and ``print`` of
+every device gave, in every digit at the three points below (run of commit 59aa5f8 on
+2026-12-23). An operating point of bilt_bias_over_taper4 took 3.6 to 4.2 CPU seconds with them
+and takes 0.9 to 2.0 s with the table. A missing, empty, short or garbled table, a missing column,
+a value that is not finite and a transient table that ends before its stop time fail the run.
+
+Run time
+~~~~~~~~
+
+CPU seconds of a cell at three points, on the extracted netlists, with the figures compared to
+those of the 4 us holds and the ``print`` of every device (run of commit e8f6707 on 2026-12-23)
+and to those of commit 4f74b20 (run on 2026-12-23). Three runs shared the machine's cores at a
+time.
+
+=====================  ====================  ====================  ====================
+Cell                   tt, 25 C, 2.5 V       ss, 125 C, 2.25 V     ss, -40 C, 2.75 V
+=====================  ====================  ====================  ====================
+bilt_bias_reference    3.4 to 2.9            8.8 to 8.4            3.6 to 2.7
+bilt_bias_over_taper4  74.1 to 32.4          76.9 to 34.8          70.7 to 26.2
+bilt_cml_buffer        5.4 to 5.2            5.2 to 4.7            4.2 to 3.9, failed
+=====================  ====================  ====================  ====================
+
+Every figure at these points is unchanged in all six printed digits, except veb_reverse_max of
+bilt_cml_buffer. It rises from 0.145571 V to 0.145589 V at tt and from 0.142436 V to 0.143429 V
+(0.7 %) at ss, 125 C. It is read on Xqp as VCC ramps in vdd_first, from the level that the pair's
+common emitter has drifted to while VCC was at 0, and VCC now ramps at 3 us in place of 5 us.
+At ss, -40 C the buffer fails in the low level of the brownout. With that check left out in a
+scratch run of the same commit its figures are unchanged but veb_reverse_max (0.144088 V to
+0.144102 V).
 
 Hierarchy
 ~~~~~~~~~
