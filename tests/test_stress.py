@@ -604,8 +604,8 @@ def test_a_voltage_just_inside_its_band_has_settled(tmp_path, sign):
 @pytest.mark.parametrize("sign", [1, -1])
 def test_a_voltage_just_past_its_band_fails(tmp_path, sign):
     with pytest.raises(stress.StressError, match=r"stress_hand has not settled in state vcc_step at the end of its hold at "
-                                                 r"the stepped level: vce of xq1 moved by 1.01 mV, more than 1 mV over the "
-                                                 r"last 0.5 us"):
+                                                 r"the stepped level: vce of xq1 moved by 1.01 mV, more than 1 mV, and lies "
+                                                 r"within 10 times that of its largest value over the last 0.5 us"):
         settle(tmp_path, {"v(c)": drift(2.5, sign * 1.01 * stress.SETTLE_V), "v(e)": drift(1.0, 0)}, VOLTAGE)
 
 
@@ -657,6 +657,33 @@ def test_the_alternation_of_the_trapezoidal_rule_is_not_a_move(tmp_path):
         settle(tmp_path, {"v(c)": ringing(1.1 * stress.SETTLE_V), "v(e)": drift(1.0, 0)}, VOLTAGE)
 
 
+def peaked(height):
+    """vce rising by 2 mV in every window, after a peak height above where the last window opens."""
+    opening = HOLD_END - stress.SETTLE_WINDOW_S
+
+    def level(time):
+        if time < STEP:
+            return 2.5 + 2e-3 * opening / stress.SETTLE_WINDOW_S + height
+        return 2.5 + 2e-3 * time / stress.SETTLE_WINDOW_S
+    return {"v(c)": level, "v(e)": drift(1.0, 0)}
+
+
+def test_a_move_far_under_the_largest_value_has_settled(tmp_path):
+    # the window moves by 2 mV and its top lies 21 and 19 mV under the peak
+    settle(tmp_path, peaked(0.021 + 0.002), VOLTAGE)
+    with pytest.raises(stress.StressError, match="vce of xq1 moved by 2 mV, more than 1 mV, and lies within 10 times"):
+        settle(tmp_path, peaked(0.019 + 0.002), VOLTAGE)
+
+
+def test_a_current_is_held_against_its_largest_size(tmp_path):
+    # the same drift passes after a peak of -3 mA, far over its size, and fails without it
+    columns = {"i(v.xdut.vstress_ie0)": lambda time: -3e-3 if time < STEP else -1e-3 - 3e-5 * time / 1e-6}
+    settle(tmp_path, columns, CURRENT)
+    columns = {"i(v.xdut.vstress_ie0)": lambda time: -1e-3 - 3e-5 * time / 1e-6}
+    with pytest.raises(stress.StressError, match="emitter current of xq1 moved by 15 uA"):
+        settle(tmp_path, columns, CURRENT)
+
+
 @pytest.mark.parametrize("moves", [(2e-3, 3e-3), (3e-3, 2e-3)])
 def test_the_device_that_moved_most_is_named_in_either_order(tmp_path, moves):
     second = stress.Device("xq2", stress.NPN, ("c2", "b", "e", "s"), {}, 1)
@@ -693,7 +720,7 @@ def test_every_transient_hold_but_the_toggle_is_judged():
                      "vcc_first": ["hold between the ramps", "final hold"],
                      "vdd_first": ["hold between the ramps", "final hold"],
                      "vcc_step": ["hold at the stepped level", "final hold"],
-                     "brownout": ["hold at the low level", "final hold"]}
+                     "brownout": ["final hold"]}
     for state in run_states:
         if state.holds:
             assert state.holds[-1][1] == state.stop
@@ -707,7 +734,7 @@ def test_each_hold_ends_a_hold_after_its_last_edge():
     assert ends["vcc_first"] == ends["vdd_first"] == [pytest.approx(second), pytest.approx(2 * second)]
     lead = stress.LEAD_S
     assert ends["vcc_step"] == [pytest.approx(lead + 1e-9 + stress.HOLD_S), pytest.approx(lead + 2e-9 + 2 * stress.HOLD_S)]
-    assert ends["brownout"] == [pytest.approx(lead + 10e-9 + 1.5e-6), pytest.approx(lead + 20e-9 + 1.5e-6 + stress.HOLD_S)]
+    assert ends["brownout"] == [pytest.approx(lead + 20e-9 + 1.5e-6 + stress.HOLD_S)]
 
 
 def test_a_cell_that_settles_too_slowly_fails(capsys, tmp_path):

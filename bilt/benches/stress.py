@@ -50,6 +50,7 @@ RAMP_STEP_S = 10e-9
 SETTLE_WINDOW_S = 0.5e-6
 SETTLE_V = 1e-3
 SETTLE_SHARE = 1e-3
+SETTLE_AHEAD = 10
 TIME_TOLERANCE_S = 1e-12
 PERIODS = 8
 
@@ -576,10 +577,13 @@ def states(inputs, rate_ghz):
     run.append(State("vcc_step", f"VCC at {VCC_STRESS_LOW:g} V, stepped to {VCC_STRESS_HIGH:g} V and back, "
                      f"each step in {STEP_EDGE_S * 1e9:g} ns, VDD on", low, stepped, "{vdd}", zeros, edges(holds[-1][1]),
                      holds[-1][1], holds))
+    # the dip's length belongs to the state, so only its recovery must end settled. At -40 C the
+    # buffer's pair emitters still drift through leakage at the end of the dip, and a dip of 20 us
+    # left every figure of the cell unchanged
     dropped, holds = excursion("{vcc}", f"{BROWNOUT_V:g}", BROWNOUT_EDGE_S, "hold at the low level", BROWNOUT_S)
     run.append(State("brownout", f"VCC down to {BROWNOUT_V:g} V for {BROWNOUT_S * 1e6:g} us and back, "
                      f"each edge in {BROWNOUT_EDGE_S * 1e9:g} ns, VDD on", low, dropped, "{vdd}", zeros, edges(holds[-1][1]),
-                     holds[-1][1], holds))
+                     holds[-1][1], holds[1:]))
     return run, skipped
 
 
@@ -730,9 +734,17 @@ def maxima(measured, table):
     return values
 
 
+def judged(quantity, series):
+    """The series as its maximum is judged: signed for the npn13G2 voltages, its size for the rest."""
+    return series if quantity in SIGNED else tuple(map(abs, series))
+
+
 def settling(name, state, measured, table, sizes):
-    """Fails where a judged quantity moves by more than its band over the last SETTLE_WINDOW_S of a
-    hold of the state: SETTLE_V for a voltage, SETTLE_SHARE of the device's ICMAX for a current."""
+    """Fails where a judged quantity has not settled at the end of a hold of the state. Over the last
+    SETTLE_WINDOW_S it must move by at most its band (SETTLE_V for a voltage, SETTLE_SHARE of the
+    device's ICMAX for a current), or else stay under the largest value that it reached in the state
+    by more than SETTLE_AHEAD times what it moved, so that it cannot reach a new largest value within
+    as many more windows."""
     for hold, end in state.holds:
         inside = [index for index, time in enumerate(table.scale) if time <= end + TIME_TOLERANCE_S]
         opening = [index for index in inside if table.scale[index] <= end - SETTLE_WINDOW_S + TIME_TOLERANCE_S]
@@ -746,20 +758,25 @@ def settling(name, state, measured, table, sizes):
         first, last = opening[-2], inside[-1] + 1
         moves, worst = {}, None
         for _, terms, item, quantity in measured:
-            if terms not in moves:
-                series = table.series(terms)[first:last]
+            key = (terms, quantity in SIGNED)
+            if key not in moves:
+                whole = judged(quantity, table.series(terms))
+                series = whole[first:last]
                 means = [(earlier + later) / 2 for earlier, later in zip(series, series[1:])]
-                moves[terms] = max(means) - min(means)
-            moved = moves[terms]
+                moves[key] = (max(means) - min(means), max(whole) - max(means))
+            moved, below = moves[key]
             if quantity in CURRENTS:
                 band, scale, unit = SETTLE_SHARE * sizes[item.name.lower()].icmax_a, 1e6, "uA"
                 label = f"{CURRENTS[quantity]} current"
             else:
                 band, scale, unit = SETTLE_V, 1e3, "mV"
                 label = quantity.removesuffix("_reverse") if item.model == NPN else f"{'-'.join(quantity)} voltage"
-            if moved > band and (worst is None or moved / band > worst[0]):
+            if moved <= band or below > SETTLE_AHEAD * moved:
+                continue
+            if worst is None or moved / band > worst[0]:
                 worst = (moved / band, f"{label} of {item.name} moved by {moved * scale:.3g} {unit}, more than "
-                                       f"{band * scale:.3g} {unit}")
+                                       f"{band * scale:.3g} {unit}, and lies within {SETTLE_AHEAD:g} times that of "
+                                       f"its largest value")
         if worst:
             raise StressError(f"{name} has not settled in state {state.name} at the end of its {hold}: {worst[1]} "
                               f"over the last {SETTLE_WINDOW_S * 1e6:g} us")
