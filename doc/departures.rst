@@ -223,8 +223,8 @@ bilt_cml_under_taper4 runs its logic as bilt_cml_buffer does: VBIAS comes from a
 instance of bilt_bias_reference, IN_P_0 and IN_N_0 are complementary (``legal``) between VCC -
 0.3 V and VCC, and LINE_P and LINE_N are judged between VCC - 1.03 V and VCC - 0.95 V. In the
 logic run of commit e8f6707, with the wires tied to 0 V, VCC drew 312.4 mA at tt and 178.3 mA
-at ss. With the wires left to the followers (a scratch signoff run of the logic item on the
-netlists of commit e8f6707, 2026-12-23, not kept), VCC draws 15.0 mA on average at tt (14.7 to
+at ss. With the wires left to the followers (the logic item of the two-core CI run of commit
+8d17590 on 2026-12-23, read from its waveforms), VCC draws 15.0 mA on average at tt (14.7 to
 15.3 mA) and 12.0 mA at ss (11.8 to 12.3 mA), the buffer and the bias reference together, and
 both wires pass at both corners over 48 steps. The hand figure at tt is 16 followers, each over its
 1760 ohm pull-down from a wire at 1.47 V on average (13.4 mA), plus the 1.0 mA tail and the 0.59

@@ -216,6 +216,17 @@ reviewers, and changed the plan.
                                                                                the input slice.
 34  A thin-oxide device and one npn13G2 cannot share a stack from   high      Thick-oxide switches on the VCC side; a locked row at       the input slice step (row
     VCC at 2.75 V.                                                             3.63 V.                                                     cml_thick_oxide); pending
+38  The budget could not hold the columns: two cores took 34.4 min   high      Datasheets at five points with the load table at one;       the CI timing document (two-core run of
+    and 65.8 CPU min on e8f6707, and the columns add at least                  the pull-down comparison under make compare-pulldowns;      commit 8d17590, 23.3 min and 43.9 CPU
+    100 CPU min more.                                                          the buffer study takes the taper's toggle figures; the      min); tests/test_stress.py (a slow cell
+                                                                               stress bench reads one wrdata table a state and holds 2     fails the settling check);
+                                                                               us after the last edge, with a settling check in place of   tests/test_cml_pulldowns.py; the stacks
+                                                                               4 us.                                                       leave with the columns, pending
+39  The logic run of bilt_cml_under_taper4 tied LINE_P and LINE_N   medium    The stack's wires are left out of bias and judged at CML    logic of bilt_cml_under_taper4 in signoff
+    to 0 V while the buffer drove them: VCC drew 312 mA and each               levels, with legal inputs and the bias reference as its     run of commit 8d17590 (VCC 15.0 mA at tt,
+    follower 16.6 mA, 4.7 times ICMAX.                                         fixture; a test of the configuration fails where a bias     12.0 mA at ss); tests/test_cells.py
+                                                                               ties a driven port (Departures from the plan, logic bias
+                                                                               of the line wires).
 ==  ==============================================================  ========  ==========================================================  ==========================================
 
 Review of the rail departure
