@@ -721,22 +721,21 @@ class Table:
         return self.cache[terms]
 
 
+def judged(quantity, series):
+    """The series as its maximum is judged: signed for the npn13G2 voltages, its size for the rest."""
+    return series if quantity in SIGNED else tuple(map(abs, series))
+
+
 def maxima(measured, table):
     """The largest value of every judged quantity over the table: signed for the npn13G2 voltages, in
     either direction for the currents and the thin-oxide pairs."""
     values = {}
     for vector, terms, _, quantity in measured:
-        series = table.series(terms)
-        value = max(series) if quantity in SIGNED else max(max(series), -min(series))
+        value = max(judged(quantity, table.series(terms)))
         # kept to the seven digits that ngspice's print gave, so that the tables and figures read
         # exactly as they did when ngspice computed the maxima
         values[vector] = float(f"{value:.6e}")
     return values
-
-
-def judged(quantity, series):
-    """The series as its maximum is judged: signed for the npn13G2 voltages, its size for the rest."""
-    return series if quantity in SIGNED else tuple(map(abs, series))
 
 
 def settling(name, state, measured, table, sizes):
