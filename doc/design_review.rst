@@ -227,8 +227,9 @@ reviewers, and changed the plan.
     follower 16.6 mA, 4.7 times ICMAX.                                         fixture; a test of the configuration fails where a bias     12.0 mA at ss); tests/test_cells.py
                                                                                ties a driven port (Departures from the plan, logic bias
                                                                                of the line wires).
-40  The taper datasheets gave the sizing figure 16.6 fF as the      low       Named a sizing figure; no kept run measures IN, so none is  bilt.study.taper's text
-    capacitance of IN; a scratch run gave 14.1 fF.                            given.
+40  The taper datasheets gave the sizing figure 16.6 fF as IN's     low       Named a sizing figure; no kept run measures IN, so none is  bilt.study.taper's text
+    capacitance; scratch runs of commit 0aa786a, not kept, gave               given.
+    14.1 fF.
 ==  ==============================================================  ========  ==========================================================  ==========================================
 
 Review of the rail departure
