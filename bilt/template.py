@@ -58,6 +58,9 @@ VDD_CROSSING = (2.40, 5.28)
 NPN_ORIGIN_Y = 3.555
 NPN_HALF_WIDTH = 3.35
 TRACK_END_GAP = 0.24
+# the kit's rule Mn.e: space on metal2 to metal5 beside a line wider than 0.39 um, over a run of
+# more than 1.0 um
+WIDE_SPACE = 0.24
 
 
 @dataclass(frozen=True)

@@ -1,9 +1,10 @@
 import dataclasses
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
-from bilt import measure, template as t
+from bilt import layers, measure, template as t
 from bilt.slices import cml_buffer
 
 BUILT = Path(__file__).resolve().parents[1] / "build" / "gds"
@@ -65,3 +66,17 @@ def test_the_landings_of_the_built_cell_carry_the_largest_static_currents():
     for (y0, y1), side in zip(cml_buffer.VSS_BUSES, ("VSS, lower", "VSS, upper")):
         cuts = measure.cuts(layout, cell, "TopVia1", (vss.x0, y0, vss.x1, y1))
         assert len(cuts) * t.CUT_CURRENT["TopVia1"] >= cml_buffer.SUPPLY_MA[side], side
+
+
+def test_the_line_n_lane_keeps_the_wide_line_space_from_the_line_track():
+    path = BUILT / "bilt_cml_buffer.gds"
+    assert path.is_file(), f"{path} is missing; make cells writes it"
+    layout, cell = measure.read(str(path))
+    metal2 = measure.region(layout, cell, layers.METAL2)
+    line = t.track("LINE")
+    y0, y1 = cml_buffer.LINE_N_LANE
+    assert y1 - y0 > 1.0 and line.width > 0.39
+    gap = db.DBox(line.x1, y0, line.x1 + t.WIDE_SPACE, y1).to_itype(layout.dbu)
+    assert (metal2 & db.Region(gap)).is_empty()
+    lane = db.DBox(line.x1 + t.WIDE_SPACE, y0, line.x1 + t.WIDE_SPACE + 0.01, y1).to_itype(layout.dbu)
+    assert (metal2 & db.Region(lane)).area() == db.Region(lane).area()

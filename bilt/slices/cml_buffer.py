@@ -339,7 +339,8 @@ def draw(layout, name, design):
     last_n = line_pads[("N", design.followers - 1)]
     canvas.metal("Metal1", t.track("LINE_P").x0, LINE_P_LANE[0], last_p[2], LINE_P_LANE[1])
     drawer.via1(t.track("LINE_P").centre, sum(LINE_P_LANE) / 2)
-    lane_start = t.track("LINE").x1 + 0.21
+    # the lane and the LINE track are both wide lines over the lane's height
+    lane_start = t.track("LINE").x1 + t.WIDE_SPACE
     canvas.metal("Metal2", lane_start, LINE_N_LANE[0], last_n[2], LINE_N_LANE[1])
     canvas.metal("Metal1", t.track("LINE_N").x0, LINE_N_LANE[0], lane_start + 0.45, LINE_N_LANE[1])
     drawer.via1(lane_start + 0.25, sum(LINE_N_LANE) / 2, 1)

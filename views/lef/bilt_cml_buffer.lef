@@ -95,8 +95,8 @@ MACRO bilt_cml_buffer
       RECT 6.720 3.560 180.040 4.000 ;
       RECT 6.720 4.000 181.480 7.340 ;
     LAYER Metal2 ;
-      RECT 9.970 0.000 155.740 0.600 ;
-      RECT 9.970 0.600 163.340 7.560 ;
+      RECT 10.000 0.000 155.740 0.600 ;
+      RECT 10.000 0.600 163.340 7.560 ;
       RECT 156.040 0.000 163.040 0.600 ;
       RECT 163.340 0.000 183.280 7.560 ;
     LAYER Metal3 ;
